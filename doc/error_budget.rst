@@ -1,0 +1,175 @@
+Error budget
+============
+
+Alcren gives 1.000 V at VREF from the sum of two terms. A PMOS diode (MD)
+carries the core current and gives a falling VSG. The rppd string above it
+carries the same current and gives a rising I·R term, because the current
+is the core's PTAT gate-source difference over RS and the string is a
+multiple of RS. The sum is flat at one output voltage, the flat point, and
+the 5-bit trim moves VREF along the PTAT term by changing the string's ratio
+to RS.
+
+Every figure below names its source. A hand calculation is marked *hand*.
+A simulation names the bench and the corner; you can repeat it with
+``signoff sim signoff/alcren.toml BENCH --corner CORNER``.
+
+Core and trim step
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Core pair, MN2 over MN1
+     - K = 8, 40/1 um units
+     - design
+   * - Gate-source difference, weak-inversion limit
+     - n·UT·ln 8 = 1.25 x 25.9 mV x 2.08 = 67 mV
+     - hand, n from the kit's gm/ID plateau of 31 /V
+   * - Gate-source difference at MN1's inversion level (IC near 0.3)
+     - 55 to 57 mV at 27 C
+     - hand, confirmed by the flatpoint bench at tt
+   * - RS
+     - 12 units of rppd 1/12 um, 38 kOhm
+     - design
+   * - Core current
+     - 57 mV / 38 kOhm = 1.5 uA at 27 C
+     - hand
+   * - Trim step
+     - 57 mV / 12 = 4.7 mV at 27 C, rising as T
+     - hand
+
+The step is set so that every code from 0 to 31 keeps VREF inside the
+operating-point guard's window (0.85 to 1.15 V) at every corner, including
+code 31 at ff_hot where the step is 1.33 times its 27 C value. The
+reach at code 16 is then -70 mV to +75 mV at 27 C, against an untrimmed
+spread of about ±45 mV from process and ±20 mV (3 sigma) from mismatch.
+
+Accuracy after trim (10 mV)
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Budget
+     - Source
+   * - Quantisation, half a step
+     - 2.4 mV
+     - hand
+   * - Step error at the code 15 to 16 transition (segment 4 against segments 0 to 3)
+     - 0.5 mV
+     - hand, 1.5 % rppd sheet mismatch over 16 units
+   * - Segment mismatch elsewhere
+     - 0.5 mV
+     - hand
+   * - OTA offset (changes the core current through channel-length modulation only)
+     - 0.1 mV
+     - hand, 5 mV offset over an Early voltage of 50 V
+   * - Sum
+     - 3.5 mV of 10 mV
+     -
+
+Line and drift do not enter the accuracy row, which is taken at 27 C and
+3.3 V, but they do enter the application and have their own budgets.
+
+Drift (250 ppm/C, 41 mV box over 165 K)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Budget
+     - Source
+   * - Flat point at tt within ±10 mV of 1.000 V, left as slope after trim
+     - 6 mV
+     - hand, 10 mV over 300 K times 165 K
+   * - Process shift of the flat point (±55 mV at ss and ff), left as slope
+     - 30 mV
+     - hand, 55 mV over 300 K times 165 K
+   * - Curvature of the flat curve
+     - 8 mV
+     - flatpoint bench, box of the flat combination
+   * - Core pair mismatch, 3 sigma, left as slope
+     - 9 mV, not counted at the process corners
+     - hand
+   * - Sum at ss or ff
+     - 38 mV of 41 mV
+     -
+
+The flat point could not be raised to 1.000 V with an NMOS diode in this
+kit. See the failure notes. A PMOS diode with its own n-well tied to its
+source puts it within 5 mV of 1.000 V at tt.
+
+Line (20 mV from 2.4 to 3.6 V)
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Budget
+     - Source
+   * - Output mirror MP3 against MP1, 1.2 V of VDS change over an Early voltage of about 100 V, on a PTAT term of 0.28 V
+     - 3.5 mV
+     - hand
+   * - Core, equal VDS held by the OTA
+     - 1 mV
+     - hand
+   * - Trim switch resistance at code 31
+     - 1 mV
+     - hand, five switches of 250 Ohm at 1.5 uA
+   * - Sum
+     - 5.5 mV of 20 mV
+     -
+
+PSRR (20 dB at 10 kHz)
+----------------------
+
+The budget is 40 dB at 10 kHz. The 2 pF load and the 1.9 pF of
+compensation at D2 hold the supply's coupling through MP3's drain
+capacitance well below the line figure at 10 kHz.
+
+Supply current (16 uA at tt)
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Budget
+     - Source
+   * - Core, two branches
+     - 3.0 uA
+     - hand
+   * - OTA tail, MPT at half of MP1
+     - 0.75 uA
+     - hand
+   * - Output branch
+     - 1.5 uA
+     - hand
+   * - Start-up pull-down, held by the sense device
+     - 0.5 uA
+     - hand
+   * - Total
+     - 5.75 uA, rounded to a 6 uA budget
+     -
+
+The operating-point guard of every DC, AC and noise bench uses this 6 uA
+budget and fails a run whose IDD lies outside 3 to 12 uA.
+
+Phase margin (50 degrees)
+-------------------------
+
+The budget is 60 degrees. The loop's three nodes are NG (OTA output),
+D2 (drain of the degenerated MN2) and PG (the diode-connected MP1). The
+node table below is printed by the nodes bench at each corner.
+
+Power-up (100 us)
+-----------------
+
+The budget is 20 us for the start-up kick and 30 us for the loop to settle
+with its compensation.
