@@ -1,0 +1,207 @@
+#!/usr/bin/env tclsh
+# Leaf schematics and symbols
+
+# Each device row: instance, kind, sizes, pins in symbol order, reason.
+# Kinds: nmos and pmos (pins D G S B), rppd (pins P M, body VSS),
+# cmim and cpara (pins top bottom).
+
+set cells {}
+
+proc cell {name ports devices} {
+    lappend ::cells $name
+    set ::ports($name) $ports
+    set ::devices($name) $devices
+}
+
+proc repeat {count prefix kind sizes pins reason {chain {}}} {
+    set rows {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set row [list ${prefix}$index $kind $sizes $pins $reason]
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Chain of equal rppd units from net first to net last
+proc string_units {prefix count first last reason} {
+    set rows {}
+    set upper $first
+    for {set index 1} {$index <= $count} {incr index} {
+        set lower [expr {$index == $count ? $last : "${prefix}_$index"}]
+        lappend rows [list R${prefix}$index rppd {w=1u l=12u} [list $upper $lower] \
+            [expr {$index == 1 ? $reason : ""}]]
+        set upper $lower
+    }
+    return $rows
+}
+
+# Start-up
+cell alcren_startup {VDD VSS PG NG} [list \
+    {MK pmos {w=0.5u l=10u} {NG KG VDD VDD} {kick, long L limits the current into NG}} \
+    {MS pmos {w=8u l=8u} {KG PG VDD VDD} {sense, twice MP1 so it beats the pull-down at every corner}} \
+    {MPD1 nmos {w=0.3u l=50u} {KG VDD PD1 VSS} {pull-down stack, about 0.5 uA at tt}} \
+    {MPD2 nmos {w=0.3u l=50u} {PD1 VDD PD2 VSS} {}} \
+    {MPD3 nmos {w=0.3u l=50u} {PD2 VDD PD3 VSS} {}} \
+    {MPD4 nmos {w=0.3u l=50u} {PD3 VDD VSS VSS} {}} \
+    {CW1 cpara {C=5f} {KG VSS} {wire load}} \
+]
+
+# Core
+set core_rows [list \
+    {MP1 pmos {w=4u l=8u} {PG PG VDD VDD} {strong inversion, mirror matching}} \
+    {MP2 pmos {w=4u l=8u} {D2 PG VDD VDD} {same as MP1}} \
+    {MN1 nmos {w=40u l=1u} {PG NG VSS VSS} {unit, 40 um2, IC near 0.3}} \
+]
+foreach row [repeat 8 MN2_ nmos {w=40u l=1u} {D2 NG SR VSS} {}] { lappend core_rows $row }
+lset core_rows 3 4 {eight units, never m=}
+foreach row [string_units RS 12 SR VSS {RS, twelve string units}] { lappend core_rows $row }
+lappend core_rows {MDUM nmos {w=40u l=1u m=16} {VSS VSS VSS VSS} {dummy ring, tied off}}
+lappend core_rows {CW1 cpara {C=10f} {SR VSS} {wire load}}
+cell alcren_core {VDD VSS NG PG D2} $core_rows
+
+# OTA
+cell alcren_ota {VDD VSS INP INN BIAS OUT} [list \
+    {MPT pmos {w=2u l=8u} {CS BIAS VDD VDD} {tail, half of MP1}} \
+    {MPA pmos {w=20u l=1u} {XA INP CS CS} {weak inversion, own well at CS}} \
+    {MPB pmos {w=20u l=1u} {OUT INN CS CS} {same as MPA}} \
+    {MNA nmos {w=4u l=4u} {XA XA VSS VSS} {mirror load}} \
+    {MNB nmos {w=4u l=4u} {OUT XA VSS VSS} {same as MNA}} \
+    {CC cmim {w=36.5u l=36.5u} {OUT INN} {Miller, 2 pF, chosen by the stability bench}} \
+    {CD cmim {w=30u l=30u} {INN VSS} {1.35 pF at D2, keeps start-up out of a slewing cycle}} \
+    {CW1 cpara {C=5f} {CS VSS} {wire load}} \
+    {CW2 cpara {C=5f} {XA VSS} {wire load}} \
+]
+
+# Output branch
+set output_rows [list \
+    {MP3 pmos {w=4u l=8u} {VREF PG VDD VDD} {mirror of MP1, 1:1}} \
+    {MD pmos {w=20u l=2u} {VSS VSS S0 S0} {diode, own well at S0, sets the flat point}} \
+]
+foreach row [string_units F 45 VREF S5 {fixed part, 45 units}] { lappend output_rows $row }
+foreach {segment count} {4 16 3 8 2 4 1 2 0 1} {
+    set upper S[expr {$segment + 1}]
+    set reason "segment $segment, $count units"
+    foreach row [string_units B$segment $count $upper S$segment $reason] { lappend output_rows $row }
+}
+lappend output_rows {CW1 cpara {C=10f} {S0 VSS} {wire load}}
+cell alcren_output {VDD VSS PG VREF S0 S1 S2 S3 S4 S5} $output_rows
+
+# Trim switches
+set trim_rows {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    set reason [expr {$bit == 0 ? {W/L 44, Ron under 0.1 unit at ss 125 C 2.4 V} : {}}]
+    lappend trim_rows [list MSW$bit nmos {w=20u l=0.45u ng=2} \
+        [list S[expr {$bit + 1}] TRIM$bit S$bit VSS] $reason]
+}
+cell alcren_trim {VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 S0 S1 S2 S3 S4 S5} $trim_rows
+
+# Symbol and pin offsets of each kind
+array set symbol {
+    nmos sg13g2_pr/sg13_hv_nmos.sym
+    pmos sg13g2_pr/sg13_hv_pmos.sym
+    rppd sg13g2_pr/rppd.sym
+    cmim sg13g2_pr/cap_cmim.sym
+    cpara sg13g2_pr/cap_cpara.sym
+}
+array set offsets {
+    nmos {{20 -30} {-20 0} {20 30} {20 0}}
+    rppd {{0 -30} {0 30}}
+    cmim {{0 -30} {0 30}}
+    cpara {{0 -30} {0 30}}
+}
+set offsets(pmos) {{20 30} {-20 0} {20 -30} {20 0}}
+
+proc attributes {name kind sizes} {
+    switch $kind {
+        nmos - pmos {
+            array set value {ng 1 m 1}
+            foreach pair $sizes { lassign [split $pair =] key number; set value($key) $number }
+            return "name=$name w=$value(w) l=$value(l) ng=$value(ng) m=$value(m) model=sg13_hv_$kind spiceprefix=X"
+        }
+        rppd {
+            array set value {}
+            foreach pair $sizes { lassign [split $pair =] key number; set value($key) $number }
+            return "name=$name w=$value(w) l=$value(l) model=rppd body=VSS spiceprefix=X b=0 m=1"
+        }
+        cmim {
+            array set value {}
+            foreach pair $sizes { lassign [split $pair =] key number; set value($key) $number }
+            return "name=$name model=cap_cmim w=$value(w) l=$value(l) m=1 spiceprefix=X"
+        }
+        cpara {
+            return "name=$name model=cparasitic $sizes spiceprefix=X"
+        }
+    }
+}
+
+# Write one schematic
+proc write_schematic {cell folder} {
+    set out [open [file join $folder $cell.sch] w]
+    puts $out "v {xschem version=3.4.7 file_version=1.2}"
+    puts $out "G {}\nK {}\nV {}\nS {}\nE {}"
+    puts $out "T {$cell, typed out by scripts/schematics.tcl} 0 -260 0 0 0.5 0.5 {}"
+
+    # place ports
+    set y -200
+    set label 0
+    foreach port $::ports($cell) {
+        puts $out "C {devices/iopin.sym} 0 $y 0 0 {name=p[incr label] lab=$port}"
+        incr y 20
+    }
+
+    # place devices in rows of four
+    set column 0
+    set row 0
+    foreach device $::devices($cell) {
+        lassign $device name kind sizes pins reason
+        set x [expr {200 + $column * 450}]
+        set y [expr {$row * 160}]
+        puts $out "C {$::symbol($kind)} $x $y 0 0 {[attributes $name $kind $sizes]}"
+        foreach pin $pins offset $::offsets($kind) {
+            lassign $offset dx dy
+            puts $out "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 0 {name=l[incr label] sig_type=std_logic lab=$pin}"
+        }
+        if {$reason ne ""} {
+            puts $out "T {$reason} [expr {$x + 60}] [expr {$y - 10}] 0 0 0.2 0.2 {}"
+        }
+        if {[incr column] == 4} { set column 0; incr row }
+    }
+    close $out
+}
+
+# Write one symbol, ports down the left and right sides
+proc write_symbol {cell folder} {
+    set ports $::ports($cell)
+    set half [expr {([llength $ports] + 1) / 2}]
+    set height [expr {$half * 20 + 20}]
+    set out [open [file join $folder $cell.sym] w]
+    puts $out "v {xschem version=3.4.7 file_version=1.2}"
+    puts $out "G {}"
+    puts $out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
+    puts $out "V {}\nS {}\nE {}"
+    puts $out "P 4 5 -60 -20 60 -20 60 $height -60 $height -60 -20 {}"
+    puts $out "T {@symname} -50 [expr {$height + 5}] 0 0 0.2 0.2 {}"
+    puts $out "T {@name} -50 -35 0 0 0.2 0.2 {}"
+    set index 0
+    foreach port $ports {
+        if {$index < $half} {
+            set x -80; set y [expr {$index * 20}]; set align 0; set tx -55
+        } else {
+            set x 80; set y [expr {($index - $half) * 20}]; set align 1; set tx 55
+        }
+        puts $out "L 4 [expr {$x < 0 ? -80 : 60}] $y [expr {$x < 0 ? -60 : 80}] $y {}"
+        puts $out "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=inout}"
+        puts $out "T {$port} $tx [expr {$y - 6}] 0 $align 0.15 0.15 {}"
+        incr index
+    }
+    close $out
+}
+
+# Write every cell
+set folder [expr {$argc > 0 ? [lindex $argv 0] : "xschem"}]
+file mkdir $folder
+foreach cell $cells {
+    puts "schematics: $cell"
+    write_schematic $cell $folder
+    write_symbol $cell $folder
+}

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 120 -60 120 -60 -20 {}
+T {@symname} -50 125 0 0 0.2 0.2 {}
+T {@name} -50 -35 0 0 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
+T {VDD} -55 -6 0 0 0.15 0.15 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+T {VSS} -55 14 0 0 0.15 0.15 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=PG dir=inout}
+T {PG} -55 34 0 0 0.15 0.15 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=VREF dir=inout}
+T {VREF} -55 54 0 0 0.15 0.15 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=S0 dir=inout}
+T {S0} -55 74 0 0 0.15 0.15 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=S1 dir=inout}
+T {S1} 55 -6 0 1 0.15 0.15 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=S2 dir=inout}
+T {S2} 55 14 0 1 0.15 0.15 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=S3 dir=inout}
+T {S3} 55 34 0 1 0.15 0.15 {}
+L 4 60 60 80 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=S4 dir=inout}
+T {S4} 55 54 0 1 0.15 0.15 {}
+L 4 60 80 80 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=S5 dir=inout}
+T {S5} 55 74 0 1 0.15 0.15 {}
