@@ -1,0 +1,37 @@
+Alcren power-up settling
+.include spice/alcren.spice
+.include benches/vref_load.spice
+
+* supply ramp with its source resistance
+vdd SUP 0 pwl(0 0 10u {vdd})
+rsup SUP VDD 10
+
+* trim code 16, pins ramp with the supply
+vtrim TRIMHI 0 pwl(0 0 10u {vdd})
+rt0 T0 0 1k
+rt1 T1 0 1k
+rt2 T2 0 1k
+rt3 T3 0 1k
+rt4 T4 TRIMHI 1k
+
+* device and next stage
+xdut VDD 0 VREF T0 T1 T2 T3 T4 alcren
+vbuf VBUF 0 pwl(0 0 10u {vdd})
+xload VREF 0 VBUF alcren_vref_load
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(vref) i(vdd)
+
+* start from all-zero
+tran 50n 300u 0 0.1u uic
+
+* write the waveform for the settling measure
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata powerup.txt v(vref) i(vdd)
+.endc
+.end
