@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix that is now in the
+design.
+
+NMOS diode flat point far below 1.000 V
+---------------------------------------
+
+With an NMOS diode for MD, the flat point of the output branch was 0.80 to
+0.85 V at tt for every geometry tried (20/2, 10/1, 10/0.5, 4/0.5, 20/0.5 and
+40/0.45 um). Shorter channels lowered it instead of raising it, so the
+kit's sg13_hv NMOS has no length term that lifts the threshold extrapolated
+to 0 K. Trimming 0.84 V up to 1.000 V would leave a slope of about
+0.5 mV/K, a box of about 500 ppm/C.
+
+Fix: MD is a PMOS diode, 20/2 um, with its own n-well tied to its source
+(S0) so that it has no body effect and no supply dependence. Its flat point
+is 0.997 V at tt, 1.053 V at ss_cold and 0.942 V at ff_hot (flatpoint
+bench).
+
+Core current falling with temperature
+-------------------------------------
+
+With MN1 and MN2 units of 20/2 um at about 2.7 uA, MN1 sat at an inversion
+coefficient near 3. The RS drop was almost constant (99 to 105 mV from -40
+to 125 C) and the current fell with temperature, so the output had no
+PTAT term to cancel MD. VREF was 1.61 V at code 16 and IDD 18 uA.
+
+Fix: units of 40/1 um (40 um2 each) and RS of 38 kOhm bring MN1 to an
+inversion coefficient near 0.3 at 1.5 uA. The RS drop now grows from 44 to
+75 mV over the range.
+
+Start-up kick never turned off
+------------------------------
+
+A single 0.3/50 um NMOS with its gate at VDD was meant as the weak
+pull-down of the kick gate (KG). It carried 1.0 to 4.6 uA over the corners,
+more than the 1/8 um sense device could source, so KG stayed at 0.8 V,
+the kick kept pushing NG up, and D2 sat at the supply.
+
+Fix: the pull-down is a stack of four 0.3/50 um devices (about 0.5 uA at
+tt, 1.2 uA at ff and -40 C), and the sense device is 8/8 um, twice MP1, so
+it sources 3 uA or more at every corner once the core runs.
+
+Operating point lost at ss_cold and ff_hot
+------------------------------------------
+
+At ss_cold and ff_hot the .op failed every gmin and source step, and
+ngspice silently used a transient operating point. That point was not a DC
+solution: its IDD was 11.7 uA at ff_hot where the converged value is
+8.4 uA. Two things caused it: an ideal current source in the tail of the
+VREF load, and nodes with no DC path (the kit's rppd carries a thermal
+node).
+
+Fix: the load's tail is an NMOS mirror fed from the bench, every simulation
+adds ``rshunt=1e12`` (1 TOhm to ground at each node, 4 pA at 3.6 V), and
+every DC, AC and noise deck sets node hints on NG, PG and D2. Decks that run
+ngspice themselves reject a log that reports a transient operating point.
+
+Trim step too large for the guard window
+----------------------------------------
+
+With RS of seven 1/20 um units the step was 8 mV at 27 C and 10.7 mV at
+125 C. Code 31 then put VREF at 0.80 V at ff_hot, outside the 0.85 to 1.15 V
+window of the operating-point guard, so a healthy part failed the line
+bench at code 31.
+
+Fix: RS is twelve 1/12 um units and the string has a fixed part of 45 units
+above the 31 units of the segments. The step is 4.6 mV at tt and 27 C, and
+VREF stays between 0.85 and 1.10 V at every code and corner.
