@@ -22,14 +22,15 @@ second one.
      - A capacitor at NG alone leaves right-half-plane poles near 4 MHz.
      - High
      - The plan's D2-to-VSS remedy also failed here: 1 to 6 pF at D2 gave
-       only 6 to 7 degrees. The stability bench chose the Miller remedy:
-       1.5 pF of cap_cmim from NG to D2 with no series resistor (a series
-       rppd only lowered the margin), and the OTA tail equal to MP1 so that
+       only 6 to 7 degrees. The stability bench chose the Miller remedy
+       with no series resistor (a series rppd only lowered the margin):
+       2 pF of cap_cmim from NG to D2, plus 1.35 pF from D2 to VSS so that
        the loop does not slew into a relaxation cycle at power-up.
      - stability bench at tt, ss_cold and ff_hot; node table in the error
        budget (nodes bench)
      - 2 pF at NG alone: unstable at every corner (two right-half-plane
-       poles). Chosen remedy: 69 to 71 degrees.
+       poles). Chosen remedy: 50.8 degrees at tt and 50.3 at ff_hot. At
+       ss_cold the operating point does not converge (open item).
    * - DR2
      - The flat point lies below 1.000 V, so the fast corner drifts too
        much.
@@ -59,8 +60,9 @@ second one.
        VREF after 200 us. The stability bench prints a failing margin when
        the low-frequency loop gain has the wrong sign.
      - fault swapped_ota_inputs against function_tt; loop-gain tests
-     - With the inputs swapped VREF ends at 0.73 V (tt), 2.21 V (ss_cold)
-       and 0.47 V (ff_hot).
+     - The fault entry fails function_tt in ``signoff run``. In a run of
+       the function bench on an earlier netlist with the inputs swapped,
+       VREF ended at 0.73 V (tt), 2.21 V (ss_cold) and 0.47 V (ff_hot).
    * - DR5
      - Crossed trim bits do not show at code 16.
      - Medium
@@ -85,7 +87,9 @@ second one.
        guard).
      - powerup bench; settle measure tests on overshooting, ringing and
        never-starting waveforms
-     - Worst 12.4 us against 100 us.
+     - 16.6 us at worst in 10 of 12 runs. At 125 C and 3.6 V (tt and
+       ss_cold) the loop never settles and the guard fails the run (open
+       item).
    * - DR8
      - Core pair mismatch leaves a slope after trim.
      - Low
@@ -124,6 +128,6 @@ second one.
      - TRIM must be 16 (10000) from power-up until the trimmed code is
        loaded, so the trim register must reset to 16. The port table and
        the datasheet state it. With the 4.6 mV step, code 0 gives 1.07 V at
-       tt rather than 1.16 V.
+       tt rather than 1.16 V (trim search log at tt).
      - port table in the README and the datasheet
      - Stated.

@@ -30,7 +30,7 @@ Core and trim step
      - hand, n from the kit's gm/ID plateau of 31 /V
    * - Gate-source difference at MN1's inversion level (IC near 0.3)
      - 55 to 57 mV at 27 C
-     - hand, confirmed by the flatpoint bench at tt
+     - hand
    * - RS
      - 12 units of rppd 1/12 um, 38 kOhm
      - design
@@ -102,7 +102,33 @@ Drift (250 ppm/C, 41 mV box over 165 K)
 
 The flat point could not be raised to 1.000 V with an NMOS diode in this
 kit. See the failure notes. A PMOS diode with its own n-well tied to its
-source puts it within 5 mV of 1.000 V at tt.
+source puts it within 5 mV of 1.000 V at tt. The flatpoint bench sweeps
+the output branch from -40 to 125 C at 3.3 V and code 16, and scales the
+PTAT term until the slope from end to end is zero:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flat point
+     - Box of the flat curve
+     - PTAT scale against code 16
+   * - tt
+     - 0.997 V
+     - 7.8 mV
+     - 0.995
+   * - ss_cold (ss MOS, wcs rppd)
+     - 1.053 V
+     - 8.0 mV
+     - 1.034
+   * - ff_hot (ff MOS, bcs rppd)
+     - 0.942 V
+     - 7.7 mV
+     - 0.953
+
+The drift bench reads, at the corner's trim code, 48 to 51 ppm/C at tt,
+170 to 173 ppm/C at ss_cold and 183 to 188 ppm/C at ff_hot over the
+three supplies.
 
 Line (20 mV from 2.4 to 3.6 V)
 ------------------------------
@@ -129,9 +155,10 @@ Line (20 mV from 2.4 to 3.6 V)
 PSRR (20 dB at 10 kHz)
 ----------------------
 
-The budget is 40 dB at 10 kHz. The 2 pF load and the 1.9 pF of
-compensation at D2 hold the supply's coupling through MP3's drain
-capacitance well below the line figure at 10 kHz.
+The budget was 40 dB at 10 kHz. The psrr bench reads 28.1 dB at tt,
+20.1 dB at ss_cold and 23.3 dB at ff_hot, so the margin at ss_cold is thin.
+The Miller capacitor couples supply ripple on D2 into NG, which lowered
+PSRR by about 2 dB against compensation at D2 alone.
 
 Supply current (16 uA at tt)
 ----------------------------
@@ -164,12 +191,43 @@ budget and fails a run whose IDD lies outside 3 to 12 uA.
 Phase margin (50 degrees)
 -------------------------
 
-The budget is 60 degrees. The loop's three nodes are NG (OTA output),
+The budget was 60 degrees. The loop's three nodes are NG (OTA output),
 D2 (drain of the degenerated MN2) and PG (the diode-connected MP1). The
-node table below is printed by the nodes bench at each corner.
+table is printed by the nodes bench from the devices' small-signal
+parameters at the operating point. The capacitance of NG and of D2 includes
+the 2 pF Miller capacitor to ground, and D2 also holds the 1.35 pF to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - ss_cold
+     - ff_hot
+   * - NG resistance, capacitance, pole
+     - 41 MOhm, 2.4 pF, 1.6 kHz
+     - 48 MOhm, 2.6 pF, 1.3 kHz
+     - 30 MOhm, 2.2 pF, 2.3 kHz
+   * - D2 resistance, capacitance, pole
+     - 10 MOhm, 3.4 pF, 4.6 kHz
+     - 11 MOhm, 3.8 pF, 3.8 kHz
+     - 8.9 MOhm, 3.1 pF, 5.8 kHz
+   * - PG resistance, capacitance, pole
+     - 155 kOhm, 0.71 pF, 1.45 MHz
+     - 164 kOhm, 0.69 pF, 1.41 MHz
+     - 151 kOhm, 0.73 pF, 1.45 MHz
+
+The PG pole sits near 1.4 MHz, below the 4 MHz of the hand estimate,
+because PG carries the gates of MP1, MP2, MP3, the sense device, the tail
+and one input of the OTA. The stability bench reads 50.8 degrees at tt
+and 50.3 degrees at ff_hot with the Miller capacitor of 2 pF and 1.35 pF
+at D2. At ss_cold its operating point does not converge, so that corner
+has no figure yet.
 
 Power-up (100 us)
 -----------------
 
-The budget is 20 us for the start-up kick and 30 us for the loop to settle
-with its compensation.
+The budget was 20 us for the start-up kick and 30 us for the loop to
+settle with its compensation. The powerup bench settles within 16.6 us in
+10 of its 12 runs. At 125 C and 3.6 V (tt and ss_cold) the loop falls into
+a slewing cycle and never settles, which the end-of-run guard reports.

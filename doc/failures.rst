@@ -69,3 +69,33 @@ bench at code 31.
 Fix: RS is twelve 1/12 um units and the string has a fixed part of 45 units
 above the 31 units of the segments. The step is 4.6 mV at tt and 27 C, and
 VREF stays between 0.85 and 1.10 V at every code and corner.
+
+Capacitance at D2 alone leaves 7 degrees
+----------------------------------------
+
+The plan's first remedy, a capacitor from D2 to VSS, gave only 6 to 7
+degrees of phase margin for every size from 1 to 6 pF, with a ringing at
+about 4 MHz. Tian's loop gain showed a right-half-plane pole pair from the
+local loop NG, MN1, PG, MP2, D2 and back to NG through the gate-drain
+capacitance of MN2.
+
+Fix: a Miller capacitor from NG to D2. A series rppd only lowered the
+margin, so it has none.
+
+Miller compensation slews into a relaxation cycle
+-------------------------------------------------
+
+With 1.5 pF of Miller capacitance alone and the OTA tail at half of MP1,
+the function bench ended at 0.70 V. After the supply ramp D2 fell slowly
+from the rail to 0 V while the OTA, whose tail is biased from PG and so
+starved when the core current is low, could not lift NG against the Miller
+capacitance. The core then turned on abruptly, D2 jumped to the rail and
+the cycle repeated every 17 us.
+
+A tail equal to MP1 cured the cycle but made the operating point fail to
+converge in about a third of the DC runs, the trim search included. The
+present design keeps the half-size tail and splits the compensation into
+2 pF of Miller capacitance and 1.35 pF from D2 to VSS. That starts at every
+corner of the function bench and gives 50.3 to 50.8 degrees, but the cycle
+still appears at 125 C and 3.6 V (tt and ss_cold) in the powerup bench.
+This stays open.
