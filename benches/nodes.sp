@@ -37,14 +37,14 @@ let cdd2 = @n.xdut.xcore.xmn2_1.nsg13_hv_nmos[cdd] + @n.xdut.xcore.xmn2_2.nsg13_
 let cgg2 = @n.xdut.xcore.xmn2_1.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xmn2_2.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xmn2_3.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xmn2_4.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xmn2_5.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xmn2_6.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xmn2_7.nsg13_hv_nmos[cgg] + @n.xdut.xcore.xmn2_8.nsg13_hv_nmos[cgg]
 let rs = @n.xdut.xcore.xrrs1.nr1[r_dc] + @n.xdut.xcore.xrrs2.nr1[r_dc] + @n.xdut.xcore.xrrs3.nr1[r_dc] + @n.xdut.xcore.xrrs4.nr1[r_dc] + @n.xdut.xcore.xrrs5.nr1[r_dc] + @n.xdut.xcore.xrrs6.nr1[r_dc] + @n.xdut.xcore.xrrs7.nr1[r_dc] + @n.xdut.xcore.xrrs8.nr1[r_dc] + @n.xdut.xcore.xrrs9.nr1[r_dc] + @n.xdut.xcore.xrrs10.nr1[r_dc] + @n.xdut.xcore.xrrs11.nr1[r_dc] + @n.xdut.xcore.xrrs12.nr1[r_dc]
 
-* NG: OTA output against the core gates, with the Miller cap to ground
+* NG: OTA output against the core gates, the Miller cap taken to ground
 let ng_r = 1 / (@n.xdut.xota.xmpb.nsg13_hv_pmos[gds] + @n.xdut.xota.xmnb.nsg13_hv_nmos[gds])
 let ng_c = @n.xdut.xota.xmpb.nsg13_hv_pmos[cdd] + @n.xdut.xota.xmnb.nsg13_hv_nmos[cdd] + @n.xdut.xcore.xmn1.nsg13_hv_nmos[cgg] + cgg2 + @n.xdut.xstartup.xmk.nsg13_hv_pmos[cdd] + @c.xdut.xota.xcc.c1[capacitance] + @c.xdut.xwire_ng.c1[capacitance]
 
 * D2: MP2 against the degenerated MN2
 let mn2_r = (1 + gm2 * rs) / gds2 + rs
 let d2_r = 1 / (@n.xdut.xcore.xmp2.nsg13_hv_pmos[gds] + 1 / mn2_r)
-let d2_c = @n.xdut.xcore.xmp2.nsg13_hv_pmos[cdd] + cdd2 + @n.xdut.xota.xmpb.nsg13_hv_pmos[cgg] + @c.xdut.xota.xcc.c1[capacitance] + @c.xdut.xota.xcd.c1[capacitance] + @c.xdut.xwire_d2.c1[capacitance]
+let d2_c = @n.xdut.xcore.xmp2.nsg13_hv_pmos[cdd] + cdd2 + @n.xdut.xota.xmpb.nsg13_hv_pmos[cgg] + @n.xdut.xota.xmptb.nsg13_hv_pmos[cgg] + @c.xdut.xota.xcc.c1[capacitance] + @c.xdut.xwire_d2.c1[capacitance]
 
 * PG: diode MP1 and every PMOS gate on it
 let pg_r = 1 / (@n.xdut.xcore.xmp1.nsg13_hv_pmos[gm] + @n.xdut.xcore.xmp1.nsg13_hv_pmos[gds] + @n.xdut.xcore.xmn1.nsg13_hv_nmos[gds])

@@ -44,9 +44,19 @@ Characteristics
      - 0.952 to 1.039 V
      - 0.85 to 1.15 V
      - schematic
+   * - Power-up settling to 1 %
+     - every corner, -40 and 125 C, 2.4 and 3.6 V
+     - 15.9 us at worst
+     - 100 us
+     - schematic
+   * - Phase margin of the OTA loop
+     - tt, ss_cold, ff_hot
+     - 71.8 degrees at worst
+     - 50 degrees
+     - schematic
    * - Supply current
      - tt, 3.3 V, 27 C
-     - 5.73 uA
+     - 6.13 uA
      - 16 uA
      - schematic
    * - Trim step
@@ -61,12 +71,12 @@ Characteristics
      - schematic
    * - VREF after trim
      - 30 mismatch samples at tt
-     - 0.9978 to 1.0026 V
+     - 0.9976 to 1.0016 V
      - 0.99 to 1.01 V
      - schematic
    * - Untrimmed spread, one sigma
      - 30 mismatch samples at tt
-     - 7.6 mV
+     - 6.9 mV
      - 10 mV (stretch)
      - schematic
    * - Drift, box method
@@ -86,7 +96,7 @@ Characteristics
      - schematic
    * - PSRR at 10 kHz
      - every corner
-     - 20.1 dB at worst
+     - 24.3 dB at worst
      - 20 dB
      - schematic
    * - Output noise at 1 kHz, from .noise
@@ -111,13 +121,6 @@ Unmet rows
    * - Row
      - Best figure
      - Why it is open
-   * - Power-up settling, 100 us
-     - 16.6 us in 10 of 12 runs
-     - At 125 C and 3.6 V (tt and ss_cold) the loop falls into a slewing
-       cycle and does not settle.
-   * - Phase margin, 50 degrees
-     - 50.8 degrees at tt, 50.3 at ff_hot
-     - At ss_cold the operating point does not converge.
    * - Model against transistors, 3 mV
      - none
      - The real-number model is not built yet.

@@ -24,13 +24,13 @@ second one.
      - The plan's D2-to-VSS remedy also failed here: 1 to 6 pF at D2 gave
        only 6 to 7 degrees. The stability bench chose the Miller remedy
        with no series resistor (a series rppd only lowered the margin):
-       2 pF of cap_cmim from NG to D2, plus 1.35 pF from D2 to VSS so that
-       the loop does not slew into a relaxation cycle at power-up.
+       2 pF of cap_cmim from NG to D2. A tail boost device with its gate on
+       D2 keeps the OTA from slewing into a relaxation cycle at power-up.
      - stability bench at tt, ss_cold and ff_hot; node table in the error
        budget (nodes bench)
      - 2 pF at NG alone: unstable at every corner (two right-half-plane
-       poles). Chosen remedy: 50.8 degrees at tt and 50.3 at ff_hot. At
-       ss_cold the operating point does not converge (open item).
+       poles). Chosen remedy: 73.3 degrees (tt), 71.8 (ss_cold) and 73.2
+       (ff_hot).
    * - DR2
      - The flat point lies below 1.000 V, so the fast corner drifts too
        much.
@@ -87,9 +87,7 @@ second one.
        guard).
      - powerup bench; settle measure tests on overshooting, ringing and
        never-starting waveforms
-     - 16.6 us at worst in 10 of 12 runs. At 125 C and 3.6 V (tt and
-       ss_cold) the loop never settles and the guard fails the run (open
-       item).
+     - 15.9 us at worst (ss_cold, -40 C, 2.4 V) against 100 us.
    * - DR8
      - Core pair mismatch leaves a slope after trim.
      - Low

@@ -155,10 +155,10 @@ Line (20 mV from 2.4 to 3.6 V)
 PSRR (20 dB at 10 kHz)
 ----------------------
 
-The budget was 40 dB at 10 kHz. The psrr bench reads 28.1 dB at tt,
-20.1 dB at ss_cold and 23.3 dB at ff_hot, so the margin at ss_cold is thin.
-The Miller capacitor couples supply ripple on D2 into NG, which lowered
-PSRR by about 2 dB against compensation at D2 alone.
+The budget was 40 dB at 10 kHz. The psrr bench reads 27.4 dB at tt,
+24.3 dB at ss_cold and 25.8 dB at ff_hot. The Miller capacitor couples
+supply ripple on D2 into NG, which costs a few dB against compensation at
+D2 alone.
 
 Supply current (16 uA at tt)
 ----------------------------
@@ -172,8 +172,8 @@ Supply current (16 uA at tt)
    * - Core, two branches
      - 3.0 uA
      - hand
-   * - OTA tail, MPT at half of MP1
-     - 0.75 uA
+   * - OTA tail, MPT at half of MP1 and the boost device MPTB at a quarter
+     - 1.1 uA
      - hand
    * - Output branch
      - 1.5 uA
@@ -182,7 +182,7 @@ Supply current (16 uA at tt)
      - 0.5 uA
      - hand
    * - Total
-     - 5.75 uA, rounded to a 6 uA budget
+     - 6.1 uA, against a 6 uA budget (function bench at tt: 6.13 uA)
      -
 
 The operating-point guard of every DC, AC and noise bench uses this 6 uA
@@ -195,7 +195,7 @@ The budget was 60 degrees. The loop's three nodes are NG (OTA output),
 D2 (drain of the degenerated MN2) and PG (the diode-connected MP1). The
 table is printed by the nodes bench from the devices' small-signal
 parameters at the operating point. The capacitance of NG and of D2 includes
-the 2 pF Miller capacitor to ground, and D2 also holds the 1.35 pF to VSS.
+the 2 pF Miller capacitor taken to ground.
 
 .. list-table::
    :header-rows: 1
@@ -205,29 +205,27 @@ the 2 pF Miller capacitor to ground, and D2 also holds the 1.35 pF to VSS.
      - ss_cold
      - ff_hot
    * - NG resistance, capacitance, pole
-     - 41 MOhm, 2.4 pF, 1.6 kHz
-     - 48 MOhm, 2.6 pF, 1.3 kHz
-     - 30 MOhm, 2.2 pF, 2.3 kHz
+     - 28 MOhm, 2.4 pF, 2.4 kHz
+     - 33 MOhm, 2.6 pF, 1.9 kHz
+     - 20 MOhm, 2.2 pF, 3.6 kHz
    * - D2 resistance, capacitance, pole
-     - 10 MOhm, 3.4 pF, 4.6 kHz
-     - 11 MOhm, 3.8 pF, 3.8 kHz
-     - 8.9 MOhm, 3.1 pF, 5.8 kHz
+     - 10 MOhm, 2.1 pF, 7.6 kHz
+     - 11 MOhm, 2.3 pF, 6.3 kHz
+     - 8.9 MOhm, 1.9 pF, 9.4 kHz
    * - PG resistance, capacitance, pole
      - 155 kOhm, 0.71 pF, 1.45 MHz
      - 164 kOhm, 0.69 pF, 1.41 MHz
-     - 151 kOhm, 0.73 pF, 1.45 MHz
+     - 151 kOhm, 0.73 pF, 1.44 MHz
 
 The PG pole sits near 1.4 MHz, below the 4 MHz of the hand estimate,
 because PG carries the gates of MP1, MP2, MP3, the sense device, the tail
-and one input of the OTA. The stability bench reads 50.8 degrees at tt
-and 50.3 degrees at ff_hot with the Miller capacitor of 2 pF and 1.35 pF
-at D2. At ss_cold its operating point does not converge, so that corner
-has no figure yet.
+and one input of the OTA. With the 2 pF Miller capacitor the stability
+bench reads 73.3 degrees at tt, 71.8 degrees at ss_cold and 73.2 degrees
+at ff_hot, with the unity-gain frequency near 3.2 MHz.
 
 Power-up (100 us)
 -----------------
 
 The budget was 20 us for the start-up kick and 30 us for the loop to
-settle with its compensation. The powerup bench settles within 16.6 us in
-10 of its 12 runs. At 125 C and 3.6 V (tt and ss_cold) the loop falls into
-a slewing cycle and never settles, which the end-of-run guard reports.
+settle with its compensation. The powerup bench settles within 15.9 us in
+all of its 12 runs (worst at ss_cold, -40 C and 2.4 V).

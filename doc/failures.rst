@@ -93,9 +93,14 @@ capacitance. The core then turned on abruptly, D2 jumped to the rail and
 the cycle repeated every 17 us.
 
 A tail equal to MP1 cured the cycle but made the operating point fail to
-converge in about a third of the DC runs, the trim search included. The
-present design keeps the half-size tail and splits the compensation into
-2 pF of Miller capacitance and 1.35 pF from D2 to VSS. That starts at every
-corner of the function bench and gives 50.3 to 50.8 degrees, but the cycle
-still appears at 125 C and 3.6 V (tt and ss_cold) in the powerup bench.
-This stays open.
+converge in about a third of the DC runs, the trim search included.
+Splitting the compensation into Miller capacitance and capacitance at D2
+traded phase margin against the cycle: 2 pF and 1.35 pF gave 50.3 degrees
+and still cycled at 125 C and 3.6 V.
+
+Fix: a boost device (MPTB, 1/8 um) in parallel with the tail has its gate
+on D2. At balance D2 equals PG, so it adds a quarter of MP1's current to
+the tail. When D2 falls far below PG it turns on hard and lets the OTA lift
+NG, so the cycle cannot start. The OTA now has this sixth device. With the
+Miller capacitor of 2 pF alone, the margin is 72 to 73 degrees and every
+power-up run settles within 16 us.

@@ -62,12 +62,12 @@ cell alcren_core {VDD VSS NG PG D2} $core_rows
 # OTA
 cell alcren_ota {VDD VSS INP INN BIAS OUT} [list \
     {MPT pmos {w=2u l=8u} {CS BIAS VDD VDD} {tail, half of MP1}} \
+    {MPTB pmos {w=1u l=8u} {CS INN VDD VDD} {tail boost while D2 sits far below PG at start-up}} \
     {MPA pmos {w=20u l=1u} {XA INP CS CS} {weak inversion, own well at CS}} \
     {MPB pmos {w=20u l=1u} {OUT INN CS CS} {same as MPA}} \
     {MNA nmos {w=4u l=4u} {XA XA VSS VSS} {mirror load}} \
     {MNB nmos {w=4u l=4u} {OUT XA VSS VSS} {same as MNA}} \
     {CC cmim {w=36.5u l=36.5u} {OUT INN} {Miller, 2 pF, chosen by the stability bench}} \
-    {CD cmim {w=30u l=30u} {INN VSS} {1.35 pF at D2, keeps start-up out of a slewing cycle}} \
     {CW1 cpara {C=5f} {CS VSS} {wire load}} \
     {CW2 cpara {C=5f} {XA VSS} {wire load}} \
 ]

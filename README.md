@@ -9,6 +9,8 @@ only sg13_hv MOS, rppd resistors and cap_cmim capacitors, and draws about
 A beta-multiplier core sets a PTAT current. A five-transistor OTA holds
 the drains of the two core NMOS devices at equal voltage and drives their
 gates, so the core current does not depend on channel-length modulation.
+A sixth device beside its tail boosts the OTA while the loop slews at
+power-up.
 The current is mirrored into a diode-connected PMOS in series with an rppd
 string. The diode's falling voltage and the string's rising I·R term add
 up to a flat 1.000 V, and five switches that bypass binary-weighted string
@@ -58,17 +60,17 @@ marked open.
 |---|---|---|---|---|
 | VREF at code 16, tt | 0.97 to 1.03 V | 0.9987 V | function, tt | met |
 | VREF at code 16, every corner | 0.85 to 1.15 V | 0.9524 V | function, ff_hot | met |
-| Supply current | at most 16 uA | 5.73 uA | function, tt | met |
-| Power-up settling | at most 100 us | 16.6 us in 10 of 12 runs | powerup, ss_cold 125 C 2.4 V | open: no final state at 125 C and 3.6 V (tt, ss_cold) |
-| Phase margin | at least 50 deg | 50.3 deg | stability, ff_hot | open: no operating point at ss_cold |
+| Supply current | at most 16 uA | 6.13 uA | function, tt | met |
+| Power-up settling | at most 100 us | 15.9 us | powerup, ss_cold -40 C 2.4 V | met |
+| Phase margin | at least 50 deg | 71.8 deg | stability, ss_cold | met |
 | VREF after trim, corners | 0.99 to 1.01 V | 0.9979 V | trim, ff_hot 27 C 3.3 V | met |
-| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 1.0026 V | trim, tt sample 27 | met |
-| Untrimmed sigma (stretch) | at most 10 mV | 7.6 mV | trim, tt, 30 samples | met |
+| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 0.9976 V | trim, tt sample 10 | met |
+| Untrimmed sigma (stretch) | at most 10 mV | 6.9 mV | trim, tt, 30 samples | met |
 | Switch on-resistance over one unit | at most 0.1 | 0.070 | switch, ss_cold 125 C | met |
 | Drift, box method | at most 250 ppm/C | 188 ppm/C | drift, ff_hot 3.6 V | met |
 | Drift at tt (stretch) | at most 120 ppm/C | 50 ppm/C | drift, tt 3.3 V | met |
 | Line, 2.4 to 3.6 V | at most 20 mV | 1.08 mV | line, ss_cold | met |
-| PSRR at 10 kHz | at least 20 dB | 20.1 dB | psrr, ss_cold | met |
+| PSRR at 10 kHz | at least 20 dB | 24.3 dB | psrr, ss_cold | met |
 | Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.80 uV/rtHz | noise, ff_hot | met |
 | Model against transistors | at most 3 mV | none | no model yet | open |
 
