@@ -8,7 +8,7 @@ CORNER ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists probe schematics run test signoff faults clean
+.PHONY: all netlists probe schematics run test signoff faults plots crossings clean
 
 all: netlists probe
 
@@ -48,6 +48,14 @@ test: all
 # Run one bench at one corner
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Run each block's shortest bench once at the crossings of the ranges (not CI)
+crossings: all
+	signoff run crossings/alcren_crossings.toml
+
+# Draw the PNGs in doc/plots from their benches (needs gnuplot)
+plots: all
+	tclsh scripts/plots.tcl $(CONFIG)
 
 clean:
 	rm -rf build

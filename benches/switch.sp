@@ -2,11 +2,15 @@ Alcren trim switch resistance
 .include spice/alcren.spice
 .include benches/vref_load.spice
 
-.param code=1
+.param code=17
 
 * Hint the live state, because the operating point often fails from
 * scratch at ss_cold and ff_hot. The hint is released before convergence.
-.nodeset v(xdut.ng)=0.6 v(xdut.pg)={vdd-1.15} v(xdut.d2)={vdd-1.15}
+* PG and D2 sit one core PMOS source-gate voltage below VDD: 1.09 V at tt
+* and 1.27 V at ss MOS, 125 C and 2.4 V, where a hint of 1.15 V left the
+* operating point unsolved at every code. 1.25 V serves every corner and
+* crossing that has been run.
+.nodeset v(xdut.ng)=0.6 v(xdut.pg)={vdd-1.25} v(xdut.d2)={vdd-1.25}
 .nodeset v(xdut.xstartup.kg)={vdd} v(vref)=1.0 v(xdut.s0)=0.7
 
 * supply with its source resistance
@@ -35,10 +39,18 @@ set num_threads=1
 let guard_budget = 6e-6
 let ron_ratio = 0
 
-* Close one switch at a time, so that every other segment stays in the
-* string and the closed switch sits at its own tap voltage.
+* Close one switch at a time with every lower segment in the string, so
+* that the closed switch sits at its own tap voltage. Switches 0 to 3 are
+* closed together with switch 4, the top segment: the taps of a switch
+* depend only on MD and the segments below it, and bypassing the top
+* segment keeps VREF inside the guard's 0.85 to 1.15 V at every code
+* (code 1 gives 1.151 V at ss MOS, bcs rppd, 2.4 V and 125 C).
 foreach bit 0 1 2 3 4
-  let code = 2^$bit
+  let units = 2^$bit
+  let code = units + 16
+  if $bit = 4
+    let code = 16
+  end
   let top = $bit + 1
   alterparam code = $&code
   reset
@@ -85,7 +97,7 @@ foreach bit 0 1 2 3 4
 
   * The closed switch carries the string current less its segment's share
   let drop = v(xdut.s$&top)[0] - v(xdut.s$bit)[0]
-  let ratio = drop / (unit - drop / code)
+  let ratio = drop / (unit - drop / units)
   echo "switch $bit: drop $&drop V, unit drop $&unit V"
   echo "ron_ratio_sw$bit = $&ratio"
   if ratio > ron_ratio

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation.
+The findings below came from reading the plan and from hand calculation,
+before design work.
 Each finding below names the failing case, its severity, the fix now in the
 design and the run that covers it. A result names the bench and corner
 that produced it, on the schematic with estimated wire loads. Findings
@@ -60,9 +61,8 @@ second one.
        VREF after 200 us. The stability bench prints a failing margin when
        the low-frequency loop gain has the wrong sign.
      - fault swapped_ota_inputs against function_tt; loop-gain tests
-     - The fault entry fails function_tt in ``signoff run``. In a run of
-       the function bench on an earlier netlist with the inputs swapped,
-       VREF ended at 0.73 V (tt), 2.21 V (ss_cold) and 0.47 V (ff_hot).
+     - The fault entry fails function_tt in ``signoff run``: with the
+       inputs swapped VREF ends at 3.02 V and IDD at 113 uA at tt.
    * - DR5
      - Crossed trim bits do not show at code 16.
      - Medium
@@ -76,9 +76,11 @@ second one.
      - Switches are 20/0.45 um (W/L 44). The switch bench closes one switch
        at a time with every other segment in place, on MD and the string at
        the core current.
-     - switch bench at every corner and temperature end; one run outside CI
-       at ss MOS, bcs rppd, 2.4 V, 125 C
-     - Worst 0.070 of one unit at the corners. The crossing run gave 0.087.
+     - switch bench at every corner and temperature end; the crossings
+       run (``make crossings``, outside CI) at ss MOS, bcs rppd, 2.4 V,
+       125 C
+     - Worst 0.070 of one unit at the corners (ss_cold, 125 C). The
+       crossings run gave 0.087 at ss MOS, bcs rppd, 2.4 V, 125 C.
    * - DR7
      - The power-up measure can pass on the overshoot.
      - Medium

@@ -46,6 +46,9 @@ operating-point guard's window (0.85 to 1.15 V) at every corner, including
 code 31 at ff_hot where the step is 1.33 times its 27 C value. The
 reach at code 16 is then -70 mV to +75 mV at 27 C, against an untrimmed
 spread of about ±45 mV from process and ±20 mV (3 sigma) from mismatch.
+At the crossing of ss MOS with bcs rppd, 2.4 V and 125 C, code 1 gives
+1.151 V (switch bench, crossings run), just outside the window, where
+code 16 gives 1.057 V (function bench, crossings run).
 
 Accuracy after trim (10 mV)
 ---------------------------
@@ -103,8 +106,9 @@ Drift (250 ppm/C, 41 mV box over 165 K)
 The flat point could not be raised to 1.000 V with an NMOS diode in this
 kit. See the failure notes. A PMOS diode with its own n-well tied to its
 source puts it within 5 mV of 1.000 V at tt. The flatpoint bench sweeps
-the output branch from -40 to 125 C at 3.3 V and code 16, and scales the
-PTAT term until the slope from end to end is zero:
+the output branch from 27 C out to -40 C and to 125 C at 3.3 V and code 16,
+guards every point, and scales the PTAT term until the slope from end to
+end is zero:
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +119,7 @@ PTAT term until the slope from end to end is zero:
      - PTAT scale against code 16
    * - tt
      - 0.997 V
-     - 7.8 mV
+     - 7.9 mV
      - 0.995
    * - ss_cold (ss MOS, wcs rppd)
      - 1.053 V
@@ -229,3 +233,47 @@ Power-up (100 us)
 The budget was 20 us for the start-up kick and 30 us for the loop to
 settle with its compensation. The powerup bench settles within 15.9 us in
 all of its 12 runs (worst at ss_cold, -40 C and 2.4 V).
+
+Crossings of the ranges
+-----------------------
+
+The corners pair ss MOS with wcs passives and ff MOS with bcs ones. The
+crossings run (``make crossings``, configuration
+crossings/alcren_crossings.toml, outside CI and not a sign-off) runs each
+block's shortest bench once where the ranges cross: the function and
+powerup benches for the start-up, core and output, the stability bench for
+the OTA loop and the switch bench for the trim, against the limits of the
+matching rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VREF, code 16
+     - Power-up
+     - Phase margin
+     - Switch, of one unit
+   * - ss MOS, bcs passives, -40 C, 2.4 V
+     - 1.053 V
+     - 13.7 us
+     - 69.8 deg
+     - 0.061
+   * - ss MOS, bcs passives, 125 C, 2.4 V
+     - 1.057 V
+     - 11.6 us
+     - 69.8 deg
+     - 0.087
+   * - ff MOS, bcs passives, 125 C, 2.4 V
+     - 0.952 V
+     - 11.6 us
+     - 71.4 deg
+     - 0.061
+   * - ff MOS, wcs passives, -40 C, 2.4 V
+     - 0.932 V
+     - 12.2 us
+     - 73.5 deg
+     - 0.031
+
+Every figure meets its row. Line, PSRR, noise, drift and the trim search
+were not run at the crossings.
+

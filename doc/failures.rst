@@ -104,3 +104,36 @@ the tail. When D2 falls far below PG it turns on hard and lets the OTA lift
 NG, so the cycle cannot start. The OTA now has this sixth device. With the
 Miller capacitor of 2 pF alone, the margin is 72 to 73 degrees and every
 power-up run settles within 16 us.
+
+Temperature sweep stuck at its first point
+------------------------------------------
+
+A DC sweep of temperature that starts at -40 C stopped at its first point
+in an unstable balance of the loop: at tt and code 16, VREF 0.80 to 0.90 V
+and IDD 2.1 uA, where a lone operating point gives 0.991 V and 5.1 uA and a
+transient from the stuck state reaches 0.991 V within 10 us. The flatpoint
+bench takes its slope from the sweep's end points, so one run printed a
+flat point of 0.884 V at tt against 0.997 V from another.
+
+Fix: the flatpoint and curves benches sweep from 27 C out to each end, so
+every point starts from the live one beside it, and guard every point
+(IDD from 3 to 12 uA, VREF from 0.85 to 1.15 V) so that a stuck point fails
+the run. The flat points printed after the fix are 0.997 V (tt), 1.053 V
+(ss_cold) and 0.942 V (ff_hot), as in the error budget.
+
+Switch bench void at the hardest crossing
+-----------------------------------------
+
+At ss MOS with bcs rppd, 2.4 V and 125 C the switch bench voided itself:
+with PG and D2 hinted 1.15 V below VDD the operating point failed gmin and
+source stepping at every code and fell back to a transient one, which the
+bench's 20 mV supply step exposed. PG sits 1.27 V below VDD there. Once it
+solved, code 1 gave VREF 1.151 V, outside the guard's 0.85 to 1.15 V.
+
+Fix: the hint is 1.25 V below VDD, which solves at every corner and at the
+four crossings of the crossings run, and switches 0 to 3 are measured with
+switch 4 closed as well (codes 17, 18, 20 and 24). A switch's taps depend
+only on MD and the segments below it, so each still sits at its own tap
+voltage, and VREF stays inside the guard. The crossings run gives 0.087 of
+one unit there; the corners' worst is 0.070 (ss_cold, 125 C).
+
