@@ -8,7 +8,7 @@ CORNER ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists probe schematics run test signoff faults plots crossings clean
+.PHONY: all netlists probe schematics run test signoff faults plots crossings drift-mismatch clean
 
 all: netlists probe
 
@@ -52,6 +52,10 @@ bench-%: all
 # Run each block's shortest bench once at the crossings of the ranges (not CI)
 crossings: all
 	signoff run crossings/alcren_crossings.toml
+
+# Drift of 30 mismatch samples at tt and 3.3 V, each trimmed first (not CI)
+drift-mismatch: all
+	signoff sim $(CONFIG) drift --corner tt --samples 30 --at vdd=3.3
 
 # Draw the PNGs in doc/plots from their benches (needs gnuplot)
 plots: all

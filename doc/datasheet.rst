@@ -89,6 +89,11 @@ Characteristics
      - 50 ppm/C
      - 120 ppm/C (stretch)
      - schematic
+   * - Drift at tt, mismatch
+     - 30 samples, each trimmed at 27 C, 3.3 V
+     - 48.3 to 76.7 ppm/C, sigma 8.1 ppm/C
+     - 120 ppm/C (stretch)
+     - schematic, ``make drift-mismatch``
    * - Line, 2.4 to 3.6 V
      - every corner, codes 0, 16 and 31
      - 1.08 mV at worst
@@ -110,7 +115,9 @@ Characteristics
      - 0.1
      - schematic
 
-Each value comes from ``signoff run signoff/alcren.toml``.
+Each value comes from ``signoff run signoff/alcren.toml``, except the drift
+of the mismatch samples, which comes from ``make drift-mismatch`` (a
+``signoff sim`` of the drift bench, not a sign-off).
 
 Unmet rows
 ----------

@@ -94,8 +94,11 @@ second one.
      - Core pair mismatch leaves a slope after trim.
      - Low
      - Counted in the drift budget.
-     - a mismatch run of the drift bench, not made yet
-     - Not covered yet.
+     - ``make drift-mismatch``: the drift bench on 30 mismatch samples at
+       tt and 3.3 V, each trimmed at 27 C first
+     - 30 of 30 samples ran: 48.3 to 76.7 ppm/C, sigma 8.1 ppm/C, against
+       50.5 ppm/C without mismatch; the worst is under the 120 ppm/C of
+       the typical limit. The datasheet carries the figure.
    * - DR9
      - A transient trim search would overrun CI.
      - Medium

@@ -103,6 +103,12 @@ Drift (250 ppm/C, 41 mV box over 165 K)
      - 38 mV of 41 mV
      -
 
+The drift bench on 30 mismatch samples at tt and 3.3 V, each trimmed at
+27 C first (``make drift-mismatch``), gave 48.3 to 76.7 ppm/C with a sigma
+of 8.1 ppm/C, against 50.5 ppm/C without mismatch. The worst sample's box
+is 12.7 mV where the nominal box is 8.3 mV, so the 4.4 mV it adds sits
+inside the 9 mV counted for the pair.
+
 The flat point could not be raised to 1.000 V with an NMOS diode in this
 kit. See the failure notes. A PMOS diode with its own n-well tied to its
 source puts it within 5 mV of 1.000 V at tt. The flatpoint bench sweeps

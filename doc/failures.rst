@@ -137,3 +137,33 @@ only on MD and the segments below it, so each still sits at its own tap
 voltage, and VREF stays inside the guard. The crossings run gives 0.087 of
 one unit there; the corners' worst is 0.070 (ss_cold, 125 C).
 
+
+Trim operating point short of the DC solution
+---------------------------------------------
+
+In a drift run of 30 mismatch samples at tt and 3.3 V (``make
+drift-mismatch``), sample 19 failed the bench's own check that the 27 C
+operating point lies on the temperature sweep: the point gave VREF
+0.999171 V where two sweeps that agree within 1 uV gave 0.998899 V. With the
+default reltol the operating point stops while the self-biased core still
+drifts slowly, as the sweeps did before their options were tightened.
+
+Fix: the trim search tries ``reltol=1e-4 gmin=1e-14`` first, with and
+without ``noopiter``, before the looser sets. After the fix all 30 samples
+pass, with drift from 48.3 to 76.7 ppm/C.
+
+No operating point for one mismatch sample at ff_hot
+----------------------------------------------------
+
+Sample 20 of the trim bench at ff_hot failed every option set at its first
+code: gmin and source stepping failed, and ngspice fell back to a transient
+operating point that gave IDD -2.4 uA, not a DC solution. A DC sweep of the
+supply from 0 V reaches the live point (VREF 0.9522 V, IDD 6.77 uA at code
+16) in 10 mV steps with plain Newton steps at every point; in 100 mV steps
+one swept point needed a transient operating point again.
+
+Fix: when no option set gives an operating point, the trim search ramps the
+supply from 0 V in steps of at most 10 mV and reads the last point of the
+ramp, after the same log checks, and checks that the ramp starts at 0 V and
+ends on the supply. The trim bench at ff_hot then trims all 30 samples,
+sample 20 to code 6 at 0.9992 V.

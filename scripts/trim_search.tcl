@@ -12,8 +12,12 @@ namespace eval ::alcren::trim {
 
     # The operating point of this circuit often fails source stepping with
     # one set of options and converges with another, so a point is retried
-    # with each set in turn. Every converged answer is the same DC solution.
-    variable aids {{} noopiter reltol=1e-4 {noopiter reltol=1e-4} reltol=2e-4 {noopiter reltol=2e-4}}
+    # with each set in turn. Every converged answer is the same DC solution,
+    # but with the default reltol an answer can stop 0.3 mV short of it
+    # (VREF 0.999171 V against 0.998899 V from two sweeps that agree within
+    # 1 uV), so the tighter sets come first.
+    variable aids {{reltol=1e-4 gmin=1e-14} {noopiter reltol=1e-4 gmin=1e-14}
+        {} noopiter reltol=1e-4 {noopiter reltol=1e-4} reltol=2e-4 {noopiter reltol=2e-4}}
 
     # With the default options a DC sweep stops up to 0.1 mV short of the
     # operating point, because the self-biased core pins its current only
@@ -23,6 +27,12 @@ namespace eval ::alcren::trim {
         {reltol=1e-5 gmin=1e-14} {} noopiter {reltol=2e-4 gmin=1e-14}
         {noopiter reltol=2e-4 gmin=1e-14}}
     variable line_limit 200000
+
+    # Some mismatch draws at ff give an operating point that no set of
+    # options reaches from the node sets, while a DC sweep of the supply
+    # from 0 V walks onto it. Steps of 10 mV keep every swept point on
+    # plain Newton steps; steps of 100 mV needed a transient op on the way.
+    variable ramp_step 0.01
 
     # Any of these in an ngspice answer voids the point. Dynamic and true
     # gmin stepping may fail on the way to a good operating point, so
@@ -418,9 +428,64 @@ proc ::alcren::trim::check_point_at {temperature names text} {
     return [check_point $text $temperature $names]
 }
 
+# One operating point as the last point of a supply ramp from 0 V
+proc ::alcren::trim::ramp_point {session parameters temperature names} {
+    variable ramp_step
+    if {![dict exists $parameters vdd]} {
+        error "a supply ramp needs the parameter vdd"
+    }
+    set vdd [dict get $parameters vdd]
+    if {![is_number $vdd] || $vdd <= 0} {
+        error "a supply ramp needs a positive supply, got '$vdd'"
+    }
+    set count [expr {max(1, int(round($vdd / $ramp_step)))}]
+    set step [expr {$vdd / double($count)}]
+    set setup {}
+    dict for {name value} $parameters {
+        lappend setup "alterparam $name=$value"
+    }
+    lappend setup reset "option temp=$temperature"
+    set analysis [list "dc vdd 0 $vdd $step" "print [join $names]"]
+    return [attempt $session $setup $analysis \
+        [list ::alcren::trim::check_ramp $temperature $vdd $names] \
+        $::alcren::trim::sweep_aids]
+}
+
+# Read the last point of a supply ramp
+proc ::alcren::trim::check_ramp {temperature vdd names text} {
+    check_log $text
+    set analysis [parse_temperature $text]
+    if {abs($analysis - $temperature) > 1e-6} {
+        error "the supply ramp ran at $analysis C instead of $temperature C"
+    }
+    set rows [parse_sweep $text [list v-sweep {*}$names]]
+    if {[llength $rows] < 2} {
+        error "the supply ramp has [llength $rows] point"
+    }
+    if {abs([lindex $rows 0 0]) > 1e-9} {
+        error "the supply ramp starts at [lindex $rows 0 0] V instead of 0 V"
+    }
+    set last [lindex $rows end]
+    if {abs([lindex $last 0] - $vdd) > 1e-6} {
+        error "the supply ramp ends at [lindex $last 0] V instead of $vdd V"
+    }
+    set values [dict create]
+    foreach name [string tolower $names] value [lrange $last 1 end] {
+        dict set values $name $value
+    }
+    return $values
+}
+
 proc ::alcren::trim::code_point {session code vdd temperature} {
     set names {v(vref) i(vdd) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4)}
-    set values [operating_point $session [list code $code vdd $vdd] $temperature $names]
+    set parameters [list code $code vdd $vdd]
+    if {[catch {operating_point $session $parameters $temperature $names} values]} {
+        report "no operating point converged, ramping the supply from 0 V"
+        set reason $values
+        if {[catch {ramp_point $session $parameters $temperature $names} values]} {
+            error "$reason; the supply ramp failed too: $values"
+        }
+    }
 
     # Check the applied supply and code
     if {abs([dict get $values v(vdd)] - $vdd) > 1e-6} {

@@ -363,7 +363,7 @@ test session-1.1 {a point sets code, supply and temperature after reset} -body {
     set commands [lindex $::sent 0]
     list [format %.4f [dict get $point vref]] [dict get $point idd] \
         [lrange $commands 0 4] [expr {[lsearch $commands op] > [lsearch $commands "destroy all"]}]
-} -result {0.9417 5.7e-6 {{alterparam code=16} {alterparam vdd=3.3} reset {option temp=27} {destroy all}} 1}
+} -result {0.9417 5.7e-6 {{alterparam code=16} {alterparam vdd=3.3} reset {option temp=27} {option reltol=1e-4 gmin=1e-14}} 1}
 
 test session-1.2 {a transient op is retried and never read} -body {
     set ::answers [list [read_case op_transient.txt]]
@@ -372,14 +372,14 @@ test session-1.2 {a transient op is retried and never read} -body {
         set point [::alcren::trim::code_point session 16 3.3 27]
     }
     list [format %.4f [dict get $point vref]] [llength $::sent] [lindex $::sent 1 4]
-} -result {0.9417 2 {option noopiter}}
+} -result {0.9417 2 {option noopiter reltol=1e-4 gmin=1e-14}}
 
 test session-1.3 {a point fails when every attempt fails} -body {
     set ::answers [lrepeat [llength $::alcren::trim::aids] [read_case op_transient.txt]]
     with_fake_send {
         ::alcren::trim::code_point session 16 3.3 27
     }
-} -returnCodes error -match glob -result {no attempt converged (the deck's options: the operating point fell back*}
+} -returnCodes error -match glob -result {no attempt converged (option reltol=1e-4 gmin=1e-14: the operating point fell back*}
 
 test session-1.4 {a wrong trim level fails} -body {
     set ::answers [list [synthetic_answer 16 3.3 27 0.95 5.7e-6]]
@@ -427,6 +427,77 @@ test session-1.9 {a DC sweep on another grid fails} -body {
         ::alcren::trim::temperature_sweep session 16 3.6 -40 125 5
     }
 } -returnCodes error -result {the sweep from -40 to 125 C has 12 points instead of 34}
+
+# Supply ramp when no operating point converges
+proc synthetic_ramp {code vdd temperature vref idd count {start 0.0}} {
+    set lines [list "ngspice 1 -> dc vdd 0 $vdd [expr {$vdd / $count}]" \
+        [format "Doing analysis at TEMP = %f and TNOM = 27.000000" $temperature] \
+        "No. of Data Rows : [expr {$count + 1}]" \
+        "Index   v-sweep   v(vref)   i(vdd)   v(vdd)   v(t0)   v(t1)   v(t2)   v(t3)   v(t4)"]
+    for {set index 0} {$index <= $count} {incr index} {
+        set supply [expr {$start + ($vdd - $start) * $index / double($count)}]
+        set fraction [expr {$index / double($count)}]
+        set row [list $index [format %.10e $supply] [format %.10e [expr {$vref * $fraction}]] \
+            [format %.10e [expr {-$idd * $fraction}]] [format %.10e $supply]]
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend row [format %.10e [expr {(($code >> $bit) & 1) * $vdd}]]
+        }
+        lappend lines [join $row \t]
+    }
+    return [join $lines \n]
+}
+
+proc failed_ops {} {
+    return [lrepeat [llength $::alcren::trim::aids] [read_case op_transient.txt]]
+}
+
+test ramp-1.1 {a point no option set reaches is read from a supply ramp} -body {
+    set ::answers [list {*}[failed_ops] [synthetic_ramp 16 3.3 27 0.9522 6.77e-6 330]]
+    with_fake_send {
+        set point [::alcren::trim::code_point session 16 3.3 27]
+    }
+    set ramp [lindex $::sent end]
+    list [format %.4f [dict get $point vref]] [format %.3g [dict get $point idd]] \
+        [llength $::sent] [lindex $ramp 3] [lindex $ramp end-1]
+} -result {0.9522 6.77e-06 9 {option temp=27} {dc vdd 0 3.3 0.01}}
+
+test ramp-1.2 {a ramp at 2.4 V takes 240 steps and reads its last point} -body {
+    set ::answers [list {*}[failed_ops] [synthetic_ramp 2 2.4 -40 1.05 4.1e-6 240]]
+    with_fake_send {
+        set point [::alcren::trim::code_point session 2 2.4 -40]
+    }
+    list [format %.4f [dict get $point vref]] [lindex $::sent end end-1]
+} -result {1.0500 {dc vdd 0 2.4 0.01}}
+
+test ramp-1.3 {a ramp that ends below the supply fails} -body {
+    ::alcren::trim::check_ramp 27 3.3 {v(vref) i(vdd) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4)} \
+        [synthetic_ramp 16 3.2 27 0.95 6e-6 320]
+} -returnCodes error -result {the supply ramp ends at 3.2 V instead of 3.3 V}
+
+test ramp-1.4 {a ramp that does not start at 0 V fails} -body {
+    ::alcren::trim::check_ramp 27 3.3 {v(vref) i(vdd)} [synthetic_ramp 16 3.3 27 0.95 6e-6 10 1.0]
+} -returnCodes error -result {the supply ramp starts at 1.0 V instead of 0 V}
+
+test ramp-1.5 {a garbled ramp value fails} -body {
+    set text [string map {9.5000000000e-01 9.5O00000000e-01} [synthetic_ramp 16 3.3 27 0.95 6e-6 10]]
+    ::alcren::trim::check_ramp 27 3.3 {v(vref) i(vdd)} $text
+} -returnCodes error -result {sweep value of v(vref) is not a number: '9.5O00000000e-01'}
+
+test ramp-1.6 {a ramp without its table fails} -body {
+    ::alcren::trim::check_ramp 27 3.3 {v(vref) i(vdd)} [read_case op_good.txt]
+} -returnCodes error -result {no sweep table in the ngspice answer}
+
+test ramp-1.7 {a ramp at another temperature fails} -body {
+    ::alcren::trim::check_ramp 27 3.3 {v(vref) i(vdd)} [synthetic_ramp 16 3.3 125 0.95 6e-6 10]
+} -returnCodes error -result {the supply ramp ran at 125.000000 C instead of 27 C}
+
+test ramp-1.8 {a point fails when the operating points and the ramps all fail} -body {
+    set ::answers [list {*}[failed_ops] \
+        {*}[lrepeat [llength $::alcren::trim::sweep_aids] [read_case op_transient.txt]]]
+    with_fake_send {
+        ::alcren::trim::code_point session 16 3.3 27
+    }
+} -returnCodes error -match glob -result {no attempt converged (*; the supply ramp failed too: no attempt converged (*}
 
 # Deck writing
 puts "trim_search.test: deck"

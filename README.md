@@ -69,6 +69,7 @@ marked open.
 | Switch on-resistance over one unit | at most 0.1 | 0.070 | switch, ss_cold 125 C | met |
 | Drift, box method | at most 250 ppm/C | 188 ppm/C | drift, ff_hot 3.6 V | met |
 | Drift at tt (stretch) | at most 120 ppm/C | 50 ppm/C | drift, tt 3.3 V | met |
+| Drift at tt, 30 mismatch samples (stretch) | at most 120 ppm/C | 76.7 ppm/C | `make drift-mismatch`, tt 3.3 V sample 25 (not a sign-off row) | met |
 | Line, 2.4 to 3.6 V | at most 20 mV | 1.08 mV | line, ss_cold | met |
 | PSRR at 10 kHz | at least 20 dB | 24.3 dB | psrr, ss_cold | met |
 | Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.80 uV/rtHz | noise, ff_hot | met |
@@ -110,7 +111,9 @@ tables in scripts/schematics.tcl. `make crossings` runs each block's shortest be
 the ranges (slow MOS with fast passives, fast MOS with slow ones, hot and
 cold at 2.4 V); its configuration, crossings/alcren_crossings.toml, holds
 its own copies of four rows' limits, is not a sign-off and is not part of
-CI. The error budget records its figures. `make plots` runs the curves and powerup
+CI. The error budget records its figures. `make drift-mismatch` runs the
+drift bench on 30 mismatch samples at tt and 3.3 V, each trimmed first; the
+datasheet and the error budget record its figures. `make plots` runs the curves and powerup
 benches and draws the PNGs in doc/plots/ with gnuplot (Debian package
 gnuplot-nox, which the test command does not need); scripts/plots.tcl is
 their generator.
