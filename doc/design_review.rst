@@ -134,3 +134,35 @@ second one.
        tt rather than 1.16 V (trim search log at tt).
      - port table in the README and the datasheet
      - Stated.
+
+What the run folders of one CI run hold
+---------------------------------------
+
+The run folders of ``.ci/run`` on a clean clone of the commit that adds
+the supply ramp to the trim search (2026-12-25, SIGNOFF OPEN with only the
+model row open) were read as follows. A script listed, for each of the 75
+run folders of ``signoff run signoff/alcren.toml``, the corner libraries,
+the ``.temp`` line and the ``vdd`` parameter of its deck (run.sp, or
+header.spice for the trim and drift commands); the file of the function
+bench at tt (run.sp and run.log) was read in full.
+
+* Every folder names its corner's own libraries: mos_tt, res_typ and
+  cap_typ at tt, mos_ss, res_wcs and cap_wcs at ss_cold, mos_ff, res_bcs and
+  cap_bcs at ff_hot, and the mismatch libraries for the 30 trim samples at
+  tt. The function, line, noise, PSRR and stability decks run tt at 27 C
+  and 3.3 V, ss_cold at -40 C and 2.4 V, and ff_hot at 125 C and 3.6 V; the
+  powerup, switch and drift folders run the temperatures and supplies their
+  names give.
+* The 75 cells.spice files are the same apart from their first comment
+  line. In them the five leaves hold 21 sg13_hv_nmos, 10 sg13_hv_pmos, 88
+  rppd, one cap_cmim and five cparasitic devices and nothing else; the top
+  level in run.sp adds only four cparasitic wire loads. The VREF load adds
+  three sg13_hv_nmos and one cap_cmim.
+* The function bench at tt printed VREF 0.998727 V and IDD 6.129 uA at
+  200 us, with no warning in its log.
+* The logs were searched, not read in full, for errors, failed stepping,
+  transient operating points, singular matrices and too small time steps.
+  Gmin stepping failed and source stepping then solved in some line,
+  noise, PSRR, stability and switch runs; in the drift run at ff_hot and
+  2.4 V some option sets of the trim search fell back to a transient
+  operating point and a later set converged. No other hit was found.
