@@ -157,7 +157,7 @@ bench at tt (run.sp and run.log) was read in full.
   line. In them the five leaves hold 21 sg13_hv_nmos, 10 sg13_hv_pmos, 88
   rppd, one cap_cmim and five cparasitic devices and nothing else; the top
   level in run.sp adds only four cparasitic wire loads. The VREF load adds
-  three sg13_hv_nmos and one cap_cmim.
+  four sg13_hv_nmos and one cap_cmim.
 * The function bench at tt printed VREF 0.998727 V and IDD 6.129 uA at
   200 us, with no warning in its log.
 * The logs were searched, not read in full, for errors, failed stepping,
