@@ -1,6 +1,7 @@
 # Phase margin from a loop-gain table
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] run_input.tcl]
 
 namespace eval loop_gain {
     variable columns {frequency loop_re loop_im node_re node_im}
@@ -192,17 +193,7 @@ proc loop_gain::report {result} {
 }
 
 proc loop_gain::main {arguments} {
-    global env
-    if {[llength $arguments] > 1} {
-        error "usage: loop_gain.tcl ?TABLE?"
-    }
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) loop_gain.txt]
-    } else {
-        error "usage: loop_gain.tcl TABLE (or set SIGNOFF_DIR)"
-    }
+    set path [run_input $arguments loop_gain.txt]
     puts "loop_gain: reading $path"
     foreach line [report [measure [read_table $path]]] {
         puts $line

@@ -1,6 +1,7 @@
 # Operating-point check of an ngspice log
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] run_input.tcl]
 
 namespace eval op_check {}
 
@@ -20,17 +21,7 @@ proc op_check::failure {text} {
 }
 
 proc op_check::main {arguments} {
-    global env
-    if {[llength $arguments] > 1} {
-        error "usage: op_check.tcl ?LOG?"
-    }
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        error "usage: op_check.tcl LOG (or set SIGNOFF_DIR)"
-    }
+    set path [run_input $arguments run.log]
     if {![file isfile $path]} {
         error "no ngspice log at $path"
     }

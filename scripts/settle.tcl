@@ -1,5 +1,7 @@
 # Power-up settling measure
 
+source [file join [file dirname [file normalize [info script]]] run_input.tcl]
+
 namespace eval settle {
     variable band 0.01
     variable window 50e-6
@@ -197,18 +199,8 @@ proc settle::measure {waveform} {
 }
 
 proc settle::main {arguments} {
-    global env
-
-    if {[llength $arguments] > 1} {
-        puts stderr "usage: tclsh scripts/settle.tcl ?WAVEFORM?"
-        return 2
-    }
-    if {[llength $arguments] == 1} {
-        set path [lindex $arguments 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set path [file join $env(SIGNOFF_DIR) powerup.txt]
-    } else {
-        puts stderr "settle failed: no waveform given and SIGNOFF_DIR is not set"
+    if {[catch {run_input $arguments powerup.txt} path]} {
+        puts stderr "settle failed: $path"
         return 1
     }
 

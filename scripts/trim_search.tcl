@@ -173,10 +173,7 @@ proc ::alcren::trim::parse_sweep {text columns} {
 # Check one operating point answer
 proc ::alcren::trim::check_point {text temperature names} {
     check_log $text
-    set analysis [parse_temperature $text]
-    if {abs($analysis - $temperature) > 1e-6} {
-        error "the operating point ran at $analysis C instead of $temperature C"
-    }
+    check_temperature $text $temperature "the operating point"
     return [parse_print $text $names]
 }
 
@@ -411,16 +408,32 @@ proc ::alcren::trim::attempt {session setup analysis checker {aids {}}} {
     error "no attempt converged ([join $reasons {; }])"
 }
 
+# Commands that set parameters and reload the deck, then set the
+# temperature after reset, because reset restores the deck's own
+proc ::alcren::trim::reload_commands {parameters {temperature {}}} {
+    set commands {}
+    dict for {name value} $parameters {
+        lappend commands "alterparam $name=$value"
+    }
+    lappend commands reset
+    if {$temperature ne {}} {
+        lappend commands "option temp=$temperature"
+    }
+    return $commands
+}
+
+# Check that an answer ran at the wanted temperature
+proc ::alcren::trim::check_temperature {text temperature what} {
+    set analysis [parse_temperature $text]
+    if {abs($analysis - $temperature) > 1e-6} {
+        error "$what ran at $analysis C instead of $temperature C"
+    }
+    return
+}
+
 # One operating point
 proc ::alcren::trim::operating_point {session parameters temperature names} {
-    set setup {}
-    dict for {name value} $parameters {
-        lappend setup "alterparam $name=$value"
-    }
-
-    # Set the temperature after reset, because reset restores the deck's own
-    lappend setup reset "option temp=$temperature"
-    return [attempt $session $setup [list op "print [join $names]"] \
+    return [attempt $session [reload_commands $parameters $temperature] [list op "print [join $names]"] \
         [list ::alcren::trim::check_point_at $temperature $names]]
 }
 
@@ -440,13 +453,8 @@ proc ::alcren::trim::ramp_point {session parameters temperature names} {
     }
     set count [expr {max(1, int(round($vdd / $ramp_step)))}]
     set step [expr {$vdd / double($count)}]
-    set setup {}
-    dict for {name value} $parameters {
-        lappend setup "alterparam $name=$value"
-    }
-    lappend setup reset "option temp=$temperature"
     set analysis [list "dc vdd 0 $vdd $step" "print [join $names]"]
-    return [attempt $session $setup $analysis \
+    return [attempt $session [reload_commands $parameters $temperature] $analysis \
         [list ::alcren::trim::check_ramp $temperature $vdd $names] \
         $::alcren::trim::sweep_aids]
 }
@@ -454,10 +462,7 @@ proc ::alcren::trim::ramp_point {session parameters temperature names} {
 # Read the last point of a supply ramp
 proc ::alcren::trim::check_ramp {temperature vdd names text} {
     check_log $text
-    set analysis [parse_temperature $text]
-    if {abs($analysis - $temperature) > 1e-6} {
-        error "the supply ramp ran at $analysis C instead of $temperature C"
-    }
+    check_temperature $text $temperature "the supply ramp"
     set rows [parse_sweep $text [list v-sweep {*}$names]]
     if {[llength $rows] < 2} {
         error "the supply ramp has [llength $rows] point"
@@ -532,9 +537,8 @@ proc ::alcren::trim::trim {session} {
 
 # Temperature sweep as one DC analysis
 proc ::alcren::trim::temperature_sweep {session code vdd start stop step} {
-    set setup [list "alterparam code=$code" "alterparam vdd=$vdd" reset]
     set analysis [list "dc temp $start $stop $step" "print v(vref) i(vdd)"]
-    set table [attempt $session $setup $analysis ::alcren::trim::check_sweep \
+    set table [attempt $session [reload_commands [list code $code vdd $vdd]] $analysis ::alcren::trim::check_sweep \
         $::alcren::trim::sweep_aids]
     check_grid $table $start $stop $step
 

@@ -29,20 +29,9 @@ proc case_text {name} {
 }
 
 # Run the script as signoff's post does
+source [file join [file dirname [file normalize [info script]]] run_post.tcl]
 proc check_run {arguments {folder {}}} {
-    global script env
-    set saved [array get env SIGNOFF_DIR]
-    unset -nocomplain env(SIGNOFF_DIR)
-    if {$folder ne ""} {
-        set env(SIGNOFF_DIR) $folder
-    }
-    set status 0
-    if {[catch {exec tclsh $script {*}$arguments 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-    }
-    unset -nocomplain env(SIGNOFF_DIR)
-    array set env $saved
-    return [list $status $output]
+    return [run_post $::script $arguments $folder]
 }
 
 test op-1.1 {source stepping that completes is a DC solution} -body {
@@ -87,6 +76,11 @@ test op-1.8 {run.log is read from SIGNOFF_DIR} -setup {
 test op-1.9 {no log and no SIGNOFF_DIR fails} -body {
     lindex [check_run {}] 0
 } -result 1
+
+test op-1.10 {two logs fail and print no verdict} -body {
+    lassign [check_run [list [case_file transient.txt] [case_file transient.txt]]] status output
+    list $status [string match "*give at most one file*" $output] [regexp {DC solution} $output]
+} -result {1 1 0}
 
 cleanupTests
 file delete -force $scratch

@@ -28,20 +28,9 @@ proc settle_error {name} {
 }
 
 # Run the script as signoff's post does
+source [file join [file dirname [file normalize [info script]]] run_post.tcl]
 proc settle_run {arguments {folder {}}} {
-    global script env
-    set saved [array get env SIGNOFF_DIR]
-    unset -nocomplain env(SIGNOFF_DIR)
-    if {$folder ne ""} {
-        set env(SIGNOFF_DIR) $folder
-    }
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-    }
-    unset -nocomplain env(SIGNOFF_DIR)
-    array set env $saved
-    return [list $status $output]
+    return [run_post $::script $arguments $folder]
 }
 
 # Value within a tolerance
