@@ -2,24 +2,38 @@
 
 CELLS := alcren_startup alcren_core alcren_ota alcren_output alcren_trim
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard $(CELLS:%=layout/%.tcl) layout/alcren.tcl))
 CONFIG := signoff/alcren.toml
 CORNER ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists probe schematics run test signoff faults plots crossings drift-mismatch clean
+.PHONY: all netlists layouts schematics run test signoff faults plots layout-plot crossings drift-mismatch nodes clean
 
-all: netlists probe
+all: netlists layouts
 
 netlists: $(NETLISTS)
 
-probe: build/probe/alcren_probed.spice
+layouts: $(LAYOUTS)
 
-# Derive the stability bench's top level with Tian's probe at NG
-build/probe/alcren_probed.spice: spice/alcren.spice build/netlist/alcren_ota.spice scripts/probe_top.tcl
-	@mkdir -p build/probe
-	tclsh scripts/probe_top.tcl -cell build/netlist/alcren_ota.spice spice/alcren.spice $@
+# Draw one cell in Magic from its script; the script writes build/gds/CELL.gds
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
+	    || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "layout: $< wrote no $@"; exit 1; }
+
+# The top is drawn from the leaves' layouts
+build/gds/alcren.gds: $(CELLS:%=build/gds/%.gds)
+
+# The top's schematic for LVS: the top level and every leaf netlist
+build/netlist/alcren_top.spice: spice/alcren.spice $(NETLISTS)
+	cat $^ > $@
+
+netlists: build/netlist/alcren_top.spice
 
 # Netlist one leaf; xschem wants its own folder under HOME and a memory undo buffer
 build/netlist/%.spice: xschem/%.sch
@@ -57,9 +71,19 @@ crossings: all
 drift-mismatch: all
 	signoff sim $(CONFIG) drift --corner tt --samples 30 --at vdd=3.3
 
+# Node table of the loop on the schematic at the four corners (not CI)
+nodes: all
+	for corner in tt ss_cold ff_hot ss_hot_bcs; do \
+	    signoff sim tables/alcren_tables.toml nodes --corner $$corner || exit 1; \
+	done
+
 # Draw the PNGs in doc/plots from their benches (needs gnuplot)
 plots: all
 	tclsh scripts/plots.tcl $(CONFIG)
+
+# Draw doc/plots/layout_top.png from the top's GDS (needs KLayout's Python module)
+layout-plot: build/gds/alcren.gds
+	tclsh scripts/layout_plot.tcl build/gds/alcren.gds doc/plots/layout_top.png
 
 clean:
 	rm -rf build

@@ -4,8 +4,20 @@ Alcren VREF against temperature at the trimmed code
 .include benches/vref_load.spice
 
 .param code=16
-.nodeset v(xdut.ng)=0.6 v(xdut.pg)={vdd-1.15} v(xdut.d2)={vdd-1.15}
-.nodeset v(xdut.xstartup.kg)={vdd} v(vref)=1.0 v(xdut.s0)=0.7
+* The hints are the end of a power-up transient at the same corner, code
+* and supply, so that no corner depends on values tuned to another.
+* Gear integration: the trapezoidal rule leaves the kit's MOS internal
+* nodes ringing from step to step, and an operating point from such
+* hints can fail.
+.option method=gear
+.param hint_ng=0 hint_pg=0 hint_d2=0 hint_vref=0 hint_s0=0 hint_tail=0 hint_bias=0
+.param hint_s1=0 hint_s2=0 hint_s3=0 hint_s4=0 hint_s5=0
+.param hint_kg=0 hint_cs=0 hint_xa=0 hint_sr=0
+.nodeset v(xdut.ng)={hint_ng} v(xdut.pg)={hint_pg} v(xdut.d2)={hint_d2}
+.nodeset v(vref)={hint_vref} v(xdut.s0)={hint_s0}
+.nodeset v(xload.tail)={hint_tail} v(xload.bias)={hint_bias}
+.nodeset v(xdut.s1)={hint_s1} v(xdut.s2)={hint_s2} v(xdut.s3)={hint_s3} v(xdut.s4)={hint_s4} v(xdut.s5)={hint_s5}
+.nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
 
 * supply, and trim pins that follow it
 vdd VDD 0 {vdd}
@@ -24,61 +36,158 @@ set wr_singlescale
 set wr_vecnames
 option temp=27
 
-* pick the code nearest 1.000 V at 27 C and 3.3 V by a plain scan, for the plot only
+* pick the code by successive approximation at 27 C and 3.3 V, for the plot only
 let corner_supply = @vdd[dc]
-let best = 16
-let best_error = 1
-let code = 0
-while code < 32
-  alterparam code = $&code
+let best = 0
+foreach bit 16 8 4 2 1
+  let trial = best + $bit
+  alterparam code = $&trial
+  * start each power-up from rest: hints left from the last point
+  * would seed the transient's first time point
+  alterparam hint_ng = 0
+  alterparam hint_pg = 0
+  alterparam hint_d2 = 0
+  alterparam hint_vref = 0
+  alterparam hint_s0 = 0
+  alterparam hint_tail = 0
+  alterparam hint_bias = 0
+  alterparam hint_s1 = 0
+  alterparam hint_s2 = 0
+  alterparam hint_s3 = 0
+  alterparam hint_s4 = 0
+  alterparam hint_s5 = 0
+  alterparam hint_kg = 0
+  alterparam hint_cs = 0
+  alterparam hint_xa = 0
+  alterparam hint_sr = 0
+  reset
+  alter vdd dc=3.3
+  option temp=27
+  * power up from 0 V and hint the operating point with the end
+  save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
+  tran 0.1u 100u 0 0.2u uic
+  let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
+  alterparam hint_ng = $&hint
+  let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
+  alterparam hint_pg = $&hint
+  let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
+  alterparam hint_d2 = $&hint
+  let hint = v(vref)[length(v(vref)) - 1]
+  alterparam hint_vref = $&hint
+  let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
+  alterparam hint_s0 = $&hint
+  let hint = v(xload.tail)[length(v(xload.tail)) - 1]
+  alterparam hint_tail = $&hint
+  let hint = v(xload.bias)[length(v(xload.bias)) - 1]
+  alterparam hint_bias = $&hint
+  let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
+  alterparam hint_s1 = $&hint
+  let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
+  alterparam hint_s2 = $&hint
+  let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
+  alterparam hint_s3 = $&hint
+  let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
+  alterparam hint_s4 = $&hint
+  let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
+  alterparam hint_s5 = $&hint
+  let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
+  alterparam hint_kg = $&hint
+  let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
+  alterparam hint_cs = $&hint
+  let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
+  alterparam hint_xa = $&hint
+  let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
+  alterparam hint_sr = $&hint
   reset
   alter vdd dc=3.3
   option temp=27
   op
-  let error = abs(v(vref) - 1.0)
-  if error < best_error
-    let best_error = error
-    let best = code
+  if v(vref) >= 1.0
+    let best = trial
   end
-  let code = code + 1
 end
-alterparam code = $&best
-reset
-alter vdd dc=$&corner_supply
 
 * Sweep the temperature at that code and the corner's supply, out from
-* 27 C both ways. A sweep started at -40 C stopped at its first point in
-* an unstable balance of the loop (VREF 0.80 V and IDD 2.1 uA at tt, which
-* a transient leaves for 0.991 V within 10 us); from 27 C each point
-* starts from the live one beside it.
+* 27 C both ways, each from the hinted operating point
+alterparam code = $&best
+* start each power-up from rest: hints left from the last point
+* would seed the transient's first time point
+alterparam hint_ng = 0
+alterparam hint_pg = 0
+alterparam hint_d2 = 0
+alterparam hint_vref = 0
+alterparam hint_s0 = 0
+alterparam hint_tail = 0
+alterparam hint_bias = 0
+alterparam hint_s1 = 0
+alterparam hint_s2 = 0
+alterparam hint_s3 = 0
+alterparam hint_s4 = 0
+alterparam hint_s5 = 0
+alterparam hint_kg = 0
+alterparam hint_cs = 0
+alterparam hint_xa = 0
+alterparam hint_sr = 0
+reset
+alter vdd dc=$&corner_supply
+option temp=27
+* power up from 0 V and hint the operating point with the end
+save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
+tran 0.1u 100u 0 0.2u uic
+let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
+alterparam hint_ng = $&hint
+let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
+alterparam hint_pg = $&hint
+let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
+alterparam hint_d2 = $&hint
+let hint = v(vref)[length(v(vref)) - 1]
+alterparam hint_vref = $&hint
+let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
+alterparam hint_s0 = $&hint
+let hint = v(xload.tail)[length(v(xload.tail)) - 1]
+alterparam hint_tail = $&hint
+let hint = v(xload.bias)[length(v(xload.bias)) - 1]
+alterparam hint_bias = $&hint
+let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
+alterparam hint_s1 = $&hint
+let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
+alterparam hint_s2 = $&hint
+let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
+alterparam hint_s3 = $&hint
+let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
+alterparam hint_s4 = $&hint
+let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
+alterparam hint_s5 = $&hint
+let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
+alterparam hint_kg = $&hint
+let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
+alterparam hint_cs = $&hint
+let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
+alterparam hint_xa = $&hint
+let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
+alterparam hint_sr = $&hint
+reset
+alter vdd dc=$&corner_supply
+save v(vref) i(vdd) v(vdd) v(xdut.pg) v(xdut.d2)
 option reltol=1e-4 gmin=1e-14
 dc temp 27 125 1
 set hot = $curplot
 dc temp 27 -40 -1
 set cold = $curplot
 
-* both sweeps start from the same operating point at 27 C
-let start_gap = abs(v(vref)[0] - {$hot}.v(vref)[0])
-if start_gap > 0.5e-3
-  echo "guard failed: the two sweeps start $&start_gap V apart at 27 C"
-  quit 1
-end
-
-* guard every point of both sweeps, as the DC benches do at their ends,
-* with IDD from half to twice the 6 uA budget
+* guard every point of both sweeps, judged by the post script
+set guard_supply = "$&corner_supply"
 foreach sweep $cold $hot
   setplot $sweep
   let idd = -i(vdd)
-  let idd_low = vecmin(idd)
-  let idd_high = vecmax(idd)
-  let vref_low = vecmin(v(vref))
-  let vref_high = vecmax(v(vref))
-  echo "sweep $sweep: IDD $&idd_low to $&idd_high A, VREF $&vref_low to $&vref_high V"
-  if (idd_low > 3e-6) & (idd_high < 12e-6) & (vref_low > 0.85) & (vref_high < 1.15)
-    echo "guard passed"
-  else
-    echo "guard failed: sweep $sweep"
-    quit 1
+  let point = 0
+  while point < length(v(vref))
+    let guard_idd = idd[point]
+    let guard_vref = v(vref)[point]
+    let guard_pg = v(xdut.pg)[point]
+    let guard_d2 = v(xdut.d2)[point]
+    echo "guard code=$&best vdd=$guard_supply idd=$&guard_idd vref=$&guard_vref pg=$&guard_pg d2=$&guard_d2"
+    let point = point + 1
   end
 end
 

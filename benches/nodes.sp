@@ -3,8 +3,20 @@ Alcren loop node table
 .include spice/alcren.spice
 .include benches/vref_load.spice
 
-.nodeset v(xdut.ng)=0.6 v(xdut.pg)={vdd-1.15} v(xdut.d2)={vdd-1.15}
-.nodeset v(xdut.xstartup.kg)={vdd} v(vref)=1.0 v(xdut.s0)=0.7
+* The hints are the end of a power-up transient at the same corner, code
+* and supply, so that no corner depends on values tuned to another.
+* Gear integration: the trapezoidal rule leaves the kit's MOS internal
+* nodes ringing from step to step, and an operating point from such
+* hints can fail.
+.option method=gear
+.param hint_ng=0 hint_pg=0 hint_d2=0 hint_vref=0 hint_s0=0 hint_tail=0 hint_bias=0
+.param hint_s1=0 hint_s2=0 hint_s3=0 hint_s4=0 hint_s5=0
+.param hint_kg=0 hint_cs=0 hint_xa=0 hint_sr=0
+.nodeset v(xdut.ng)={hint_ng} v(xdut.pg)={hint_pg} v(xdut.d2)={hint_d2}
+.nodeset v(vref)={hint_vref} v(xdut.s0)={hint_s0}
+.nodeset v(xload.tail)={hint_tail} v(xload.bias)={hint_bias}
+.nodeset v(xdut.s1)={hint_s1} v(xdut.s2)={hint_s2} v(xdut.s3)={hint_s3} v(xdut.s4)={hint_s4} v(xdut.s5)={hint_s5}
+.nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
 
 vdd VDD 0 {vdd}
 vbuf VBUF 0 {vdd}
@@ -18,17 +30,50 @@ xload VREF 0 VBUF alcren_vref_load
 
 .control
 set num_threads=1
-op
 
-* guard the operating point
+* power up from 0 V and hint the operating point with the end
+save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
+tran 0.1u 100u 0 0.2u uic
+let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
+alterparam hint_ng = $&hint
+let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
+alterparam hint_pg = $&hint
+let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
+alterparam hint_d2 = $&hint
+let hint = v(vref)[length(v(vref)) - 1]
+alterparam hint_vref = $&hint
+let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
+alterparam hint_s0 = $&hint
+let hint = v(xload.tail)[length(v(xload.tail)) - 1]
+alterparam hint_tail = $&hint
+let hint = v(xload.bias)[length(v(xload.bias)) - 1]
+alterparam hint_bias = $&hint
+let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
+alterparam hint_s1 = $&hint
+let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
+alterparam hint_s2 = $&hint
+let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
+alterparam hint_s3 = $&hint
+let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
+alterparam hint_s4 = $&hint
+let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
+alterparam hint_s5 = $&hint
+let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
+alterparam hint_kg = $&hint
+let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
+alterparam hint_cs = $&hint
+let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
+alterparam hint_xa = $&hint
+let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
+alterparam hint_sr = $&hint
+reset
+
+* operating point, judged by the post script's guard
+save all
+op
 let idd = -i(vdd)
-let vref = v(vref)
-if (idd > 3u) & (idd < 12u) & (vref > 0.85) & (vref < 1.15)
-  echo "guard passed"
-else
-  echo "guard failed: IDD $&idd A, VREF $&vref V"
-  quit 1
-end
+let supply = v(vdd)
+echo "guard code=16 vdd=$&supply idd=$&idd vref=$&v(vref) pg=$&v(xdut.pg) d2=$&v(xdut.d2)"
 
 * sum the MN2 units and RS
 let gm2 = @n.xdut.xcore.xmn2_1.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn2_2.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn2_3.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn2_4.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn2_5.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn2_6.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn2_7.nsg13_hv_nmos[gm] + @n.xdut.xcore.xmn2_8.nsg13_hv_nmos[gm]
@@ -39,16 +84,16 @@ let rs = @n.xdut.xcore.xrrs1.nr1[r_dc] + @n.xdut.xcore.xrrs2.nr1[r_dc] + @n.xdut
 
 * NG: OTA output against the core gates, the Miller cap taken to ground
 let ng_r = 1 / (@n.xdut.xota.xmpb.nsg13_hv_pmos[gds] + @n.xdut.xota.xmnb.nsg13_hv_nmos[gds])
-let ng_c = @n.xdut.xota.xmpb.nsg13_hv_pmos[cdd] + @n.xdut.xota.xmnb.nsg13_hv_nmos[cdd] + @n.xdut.xcore.xmn1.nsg13_hv_nmos[cgg] + cgg2 + @n.xdut.xstartup.xmk.nsg13_hv_pmos[cdd] + @c.xdut.xota.xcc.c1[capacitance] + @c.xdut.xwire_ng.c1[capacitance]
+let ng_c = @n.xdut.xota.xmpb.nsg13_hv_pmos[cdd] + @n.xdut.xota.xmnb.nsg13_hv_nmos[cdd] + @n.xdut.xcore.xmn1.nsg13_hv_nmos[cgg] + cgg2 + @n.xdut.xstartup.xmk.nsg13_hv_pmos[cdd] + (@c.xdut.xota.xcc1.c1[capacitance] + @c.xdut.xota.xcc2.c1[capacitance] + @c.xdut.xota.xcc3.c1[capacitance] + @c.xdut.xota.xcc4.c1[capacitance])
 
 * D2: MP2 against the degenerated MN2
 let mn2_r = (1 + gm2 * rs) / gds2 + rs
 let d2_r = 1 / (@n.xdut.xcore.xmp2.nsg13_hv_pmos[gds] + 1 / mn2_r)
-let d2_c = @n.xdut.xcore.xmp2.nsg13_hv_pmos[cdd] + cdd2 + @n.xdut.xota.xmpb.nsg13_hv_pmos[cgg] + @n.xdut.xota.xmptb.nsg13_hv_pmos[cgg] + @c.xdut.xota.xcc.c1[capacitance] + @c.xdut.xwire_d2.c1[capacitance]
+let d2_c = @n.xdut.xcore.xmp2.nsg13_hv_pmos[cdd] + cdd2 + @n.xdut.xota.xmpb.nsg13_hv_pmos[cgg] + (@c.xdut.xota.xcc1.c1[capacitance] + @c.xdut.xota.xcc2.c1[capacitance] + @c.xdut.xota.xcc3.c1[capacitance] + @c.xdut.xota.xcc4.c1[capacitance])
 
 * PG: diode MP1 and every PMOS gate on it
 let pg_r = 1 / (@n.xdut.xcore.xmp1.nsg13_hv_pmos[gm] + @n.xdut.xcore.xmp1.nsg13_hv_pmos[gds] + @n.xdut.xcore.xmn1.nsg13_hv_nmos[gds])
-let pg_c = @n.xdut.xcore.xmp1.nsg13_hv_pmos[cgg] + @n.xdut.xcore.xmp2.nsg13_hv_pmos[cgg] + @n.xdut.xoutput.xmp3.nsg13_hv_pmos[cgg] + @n.xdut.xstartup.xms.nsg13_hv_pmos[cgg] + @n.xdut.xota.xmpt.nsg13_hv_pmos[cgg] + @n.xdut.xota.xmpa.nsg13_hv_pmos[cgg] + @n.xdut.xcore.xmn1.nsg13_hv_nmos[cdd] + @c.xdut.xwire_pg.c1[capacitance]
+let pg_c = @n.xdut.xcore.xmp1.nsg13_hv_pmos[cgg] + @n.xdut.xcore.xmp2.nsg13_hv_pmos[cgg] + @n.xdut.xoutput.xmp3.nsg13_hv_pmos[cgg] + @n.xdut.xstartup.xms.nsg13_hv_pmos[cgg] + @n.xdut.xota.xmpt.nsg13_hv_pmos[cgg] + @n.xdut.xota.xmpa.nsg13_hv_pmos[cgg] + @n.xdut.xcore.xmn1.nsg13_hv_nmos[cdd]
 
 * print resistance, capacitance and pole of each node
 let ng_mohm = ng_r / 1e6

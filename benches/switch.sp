@@ -4,14 +4,20 @@ Alcren trim switch resistance
 
 .param code=17
 
-* Hint the live state, because the operating point often fails from
-* scratch at ss_cold and ff_hot. The hint is released before convergence.
-* PG and D2 sit one core PMOS source-gate voltage below VDD: 1.09 V at tt
-* and 1.27 V at ss MOS, 125 C and 2.4 V, where a hint of 1.15 V left the
-* operating point unsolved at every code. 1.25 V serves every corner and
-* crossing that has been run.
-.nodeset v(xdut.ng)=0.6 v(xdut.pg)={vdd-1.25} v(xdut.d2)={vdd-1.25}
-.nodeset v(xdut.xstartup.kg)={vdd} v(vref)=1.0 v(xdut.s0)=0.7
+* The hints are the end of a power-up transient at the same corner, code
+* and supply, so that no corner depends on values tuned to another.
+* Gear integration: the trapezoidal rule leaves the kit's MOS internal
+* nodes ringing from step to step, and an operating point from such
+* hints can fail.
+.option method=gear
+.param hint_ng=0 hint_pg=0 hint_d2=0 hint_vref=0 hint_s0=0 hint_tail=0 hint_bias=0
+.param hint_s1=0 hint_s2=0 hint_s3=0 hint_s4=0 hint_s5=0
+.param hint_kg=0 hint_cs=0 hint_xa=0 hint_sr=0
+.nodeset v(xdut.ng)={hint_ng} v(xdut.pg)={hint_pg} v(xdut.d2)={hint_d2}
+.nodeset v(vref)={hint_vref} v(xdut.s0)={hint_s0}
+.nodeset v(xload.tail)={hint_tail} v(xload.bias)={hint_bias}
+.nodeset v(xdut.s1)={hint_s1} v(xdut.s2)={hint_s2} v(xdut.s3)={hint_s3} v(xdut.s4)={hint_s4} v(xdut.s5)={hint_s5}
+.nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
 
 * supply with its source resistance
 vdd SUP 0 {vdd}
@@ -36,15 +42,12 @@ xload VREF 0 VBUF alcren_vref_load
 
 .control
 set num_threads=1
-let guard_budget = 6e-6
 let ron_ratio = 0
 
 * Close one switch at a time with every lower segment in the string, so
 * that the closed switch sits at its own tap voltage. Switches 0 to 3 are
 * closed together with switch 4, the top segment: the taps of a switch
-* depend only on MD and the segments below it, and bypassing the top
-* segment keeps VREF inside the guard's 0.85 to 1.15 V at every code
-* (code 1 gives 1.151 V at ss MOS, bcs rppd, 2.4 V and 125 C).
+* depend only on MD and the segments below it.
 foreach bit 0 1 2 3 4
   let units = 2^$bit
   let code = units + 16
@@ -53,50 +56,79 @@ foreach bit 0 1 2 3 4
   end
   let top = $bit + 1
   alterparam code = $&code
+  * start each power-up from rest: hints left from the last point
+  * would seed the transient's first time point
+  alterparam hint_ng = 0
+  alterparam hint_pg = 0
+  alterparam hint_d2 = 0
+  alterparam hint_vref = 0
+  alterparam hint_s0 = 0
+  alterparam hint_tail = 0
+  alterparam hint_bias = 0
+  alterparam hint_s1 = 0
+  alterparam hint_s2 = 0
+  alterparam hint_s3 = 0
+  alterparam hint_s4 = 0
+  alterparam hint_s5 = 0
+  alterparam hint_kg = 0
+  alterparam hint_cs = 0
+  alterparam hint_xa = 0
+  alterparam hint_sr = 0
   reset
-  save v(vref) i(vdd) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s$bit) v(xdut.s$&top) @n.xdut.xcore.xmn1.nsg13_hv_nmos[ids]
+  * power up from 0 V and hint the operating point with the end
+  save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
+  tran 0.1u 100u 0 0.2u uic
+  let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
+  alterparam hint_ng = $&hint
+  let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
+  alterparam hint_pg = $&hint
+  let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
+  alterparam hint_d2 = $&hint
+  let hint = v(vref)[length(v(vref)) - 1]
+  alterparam hint_vref = $&hint
+  let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
+  alterparam hint_s0 = $&hint
+  let hint = v(xload.tail)[length(v(xload.tail)) - 1]
+  alterparam hint_tail = $&hint
+  let hint = v(xload.bias)[length(v(xload.bias)) - 1]
+  alterparam hint_bias = $&hint
+  let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
+  alterparam hint_s1 = $&hint
+  let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
+  alterparam hint_s2 = $&hint
+  let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
+  alterparam hint_s3 = $&hint
+  let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
+  alterparam hint_s4 = $&hint
+  let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
+  alterparam hint_s5 = $&hint
+  let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
+  alterparam hint_kg = $&hint
+  let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
+  alterparam hint_cs = $&hint
+  let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
+  alterparam hint_xa = $&hint
+  let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
+  alterparam hint_sr = $&hint
+  reset
+  save v(vref) i(vdd) v(vdd) v(xdut.pg) v(xdut.d2) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s$bit) v(xdut.s$&top)
+  op
 
-  * Solve at the corner's supply, then take one 20 mV step towards 3 V.
-  * An operating point that ngspice could not solve comes back as a
-  * transient one, with capacitor currents in IDD, and the step exposes it.
-  let supply = @vdd[dc]
-  let step = 0.02
-  if supply > 3.0
-    let step = -0.02
-  end
-  let next = supply + step
-  dc vdd $&supply $&next $&step
-  let idd = -i(vdd)
-  let mismatch_vref = abs(v(vref)[0] - v(vref)[1])
-  let mismatch_idd = abs(idd[0] - idd[1])
-  if (mismatch_vref > 0.5e-3) | (mismatch_idd > 0.01 * guard_budget)
-    echo "guard failed: code $&code, a 20 mV supply step moves VREF by $&mismatch_vref V and IDD by $&mismatch_idd A"
-    quit 1
-  end
-
-  * guard the operating point
-  let guard_idd = idd[0]
-  let guard_vref = v(vref)[0]
-  let core = @n.xdut.xcore.xmn1.nsg13_hv_nmos[ids]
-  let guard_core = core[0]
-  echo "code $&code: IDD $&guard_idd A, core $&guard_core A, VREF $&guard_vref V"
-  if (guard_idd > 0.5 * guard_budget) & (guard_idd < 2 * guard_budget) & (guard_vref > 0.85) & (guard_vref < 1.15)
-    echo "guard passed"
-  else
-    echo "guard failed: code $&code"
-    quit 1
-  end
+  * guard the operating point, judged by the post script
+  let guard_idd = -i(vdd)
+  let guard_vdd = v(vdd)
+  echo "guard code=$&code vdd=$&guard_vdd idd=$&guard_idd vref=$&v(vref) pg=$&v(xdut.pg) d2=$&v(xdut.d2)"
 
   * One unit's drop is the string current times the unit resistance. Take
   * it from the one-unit segment, or from the two-unit one when switch 0
   * is the closed one.
-  let unit = v(xdut.s1)[0] - v(xdut.s0)[0]
+  let unit = v(xdut.s1) - v(xdut.s0)
   if $bit = 0
-    let unit = (v(xdut.s2)[0] - v(xdut.s1)[0]) / 2
+    let unit = (v(xdut.s2) - v(xdut.s1)) / 2
   end
 
   * The closed switch carries the string current less its segment's share
-  let drop = v(xdut.s$&top)[0] - v(xdut.s$bit)[0]
+  let drop = v(xdut.s$&top) - v(xdut.s$bit)
   let ratio = drop / (unit - drop / units)
   echo "switch $bit: drop $&drop V, unit drop $&unit V"
   echo "ron_ratio_sw$bit = $&ratio"

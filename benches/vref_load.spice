@@ -10,4 +10,8 @@ xbias BIAS BIAS VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 xsample VREF VSS cap_cmim w=36.5u l=36.5u
 vfb FB VSS 1.0
 ibias VBUF BIAS 2u
+
+* A bleed gives BIAS a DC path before its diode conducts, because an
+* operating point from a floating BIAS left Newton unsolved at every corner.
+rbleed BIAS VSS 10meg
 .ends alcren_vref_load

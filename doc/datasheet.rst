@@ -2,10 +2,12 @@ Alcren datasheet
 ================
 
 Alcren is a trimmed 1.000 V MOS-only voltage reference for IHP SG13G2. It
-runs from 2.4 to 3.6 V over -40 to 125 C and draws about 6 uA. Every
-figure below is marked with its source: *schematic* means the xschem leaf
-netlists with estimated wire loads in ngspice. No figure comes from a model
-or an extracted layout yet, because neither exists.
+runs from 2.4 to 3.6 V over -40 to 125 C and draws about 9.3 uA. Its
+layout measures 159.5 by 150.3 um (23,971 um²). Every figure below is
+marked with its source: *extracted* means the top as Magic extracted it
+from its drawn layout, with its wiring capacitance, simulated in ngspice
+by ``signoff run signoff/alcren.toml`` in the working tree on 2026-12-25
+(13:33 UTC). No figure comes from a model yet, because none exists.
 
 Pins
 ----
@@ -36,84 +38,84 @@ Characteristics
      - Source
    * - VREF at code 16
      - tt, 3.3 V, 27 C
-     - 0.9987 V
+     - 0.9973 V
      - 0.97 to 1.03 V
-     - schematic
+     - extracted
    * - VREF at code 16
-     - tt, ss_cold, ff_hot
-     - 0.952 to 1.039 V
+     - tt, ss_cold, ff_hot, ss_hot_bcs
+     - 0.952 to 1.056 V
      - 0.85 to 1.15 V
-     - schematic
+     - extracted
    * - Power-up settling to 1 %
      - every corner, -40 and 125 C, 2.4 and 3.6 V
-     - 15.9 us at worst
+     - 12.99 us at worst
      - 100 us
-     - schematic
+     - extracted
    * - Phase margin of the OTA loop
-     - tt, ss_cold, ff_hot
-     - 71.8 degrees at worst
+     - every corner
+     - 75.5 degrees at worst
      - 50 degrees
-     - schematic
+     - extracted
    * - Supply current
      - tt, 3.3 V, 27 C
-     - 6.13 uA
+     - 9.30 uA
      - 16 uA
-     - schematic
+     - extracted
    * - Trim step
-     - tt, 27 C
-     - 4.6 mV
+     - tt, 27 C, 3.3 V, codes 8 to 16 (trim search log)
+     - 4.7 mV
      -
-     - schematic
+     - extracted
    * - VREF after trim
-     - tt, ss, ff at 27 C, 3.3 V
-     - 0.9979 to 1.0014 V
+     - every corner at 27 C, 3.3 V
+     - 0.9985 to 1.0024 V
      - 0.99 to 1.01 V
-     - schematic
+     - extracted
    * - VREF after trim
      - 30 mismatch samples at tt
-     - 0.9976 to 1.0016 V
+     - 0.9978 to 1.0023 V
      - 0.99 to 1.01 V
-     - schematic
+     - extracted
    * - Untrimmed spread, one sigma
      - 30 mismatch samples at tt
-     - 6.9 mV
+     - 6.5 mV
      - 10 mV (stretch)
-     - schematic
+     - extracted
    * - Drift, box method
      - every corner and supply, at the corner's code
-     - 48 to 188 ppm/C
+     - 62 to 211 ppm/C
      - 250 ppm/C
-     - schematic
+     - extracted
    * - Drift at tt
      - 3.3 V
-     - 50 ppm/C
+     - 64 ppm/C
      - 120 ppm/C (stretch)
-     - schematic
+     - extracted
    * - Drift at tt, mismatch
      - 30 samples, each trimmed at 27 C, 3.3 V
-     - 48.3 to 76.7 ppm/C, sigma 8.1 ppm/C
+     - 48.8 to 95.1 ppm/C, sigma 13.4 ppm/C
      - 120 ppm/C (stretch)
-     - schematic, ``make drift-mismatch``
+     - extracted, ``make drift-mismatch`` (2026-12-25)
    * - Line, 2.4 to 3.6 V
      - every corner, codes 0, 16 and 31
-     - 1.08 mV at worst
+     - 1.39 mV at worst
      - 20 mV
-     - schematic
+     - extracted
    * - PSRR at 10 kHz
      - every corner
-     - 24.3 dB at worst
+     - 24.4 dB at worst
      - 20 dB
-     - schematic
+     - extracted
    * - Output noise at 1 kHz, from .noise
      - every corner
-     - 0.80 uV/rtHz at worst
+     - 0.85 uV/rtHz at worst
      - 1 uV/rtHz (stretch)
-     - schematic
+     - extracted
    * - Trim switch resistance over one unit
      - every corner at -40 and 125 C
-     - 0.070 at worst
+     - 0.087 at worst
      - 0.1
-     - schematic
+     - extracted
 
 Each value comes from ``signoff run signoff/alcren.toml``, except the drift
 of the mismatch samples, which comes from ``make drift-mismatch`` (a

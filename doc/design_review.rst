@@ -4,10 +4,12 @@ Design review
 The findings below came from reading the plan and from hand calculation,
 before design work.
 Each finding below names the failing case, its severity, the fix now in the
-design and the run that covers it. A result names the bench and corner
-that produced it, on the schematic with estimated wire loads. Findings
-DR1 to DR9 come from the first review of the plan, and R2-1 to R2-3 from a
-second one.
+design and the run that covers it. Findings DR1 to DR9 come from the first
+review of the plan, R2-1 to R2-3 from a second one, and R3-1 to R3-4 from a
+review of the drawing stage. Unless a result says otherwise, it comes from
+``signoff run signoff/alcren.toml`` in the working tree on 2026-12-25
+(13:33 UTC, SIGNOFF OPEN with only the model row open), which simulates
+the top extracted by Magic from its drawn layout.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +27,15 @@ second one.
      - The plan's D2-to-VSS remedy also failed here: 1 to 6 pF at D2 gave
        only 6 to 7 degrees. The stability bench chose the Miller remedy
        with no series resistor (a series rppd only lowered the margin):
-       2 pF of cap_cmim from NG to D2. A tail boost device with its gate on
-       D2 keeps the OTA from slewing into a relaxation cycle at power-up.
-     - stability bench at tt, ss_cold and ff_hot; node table in the error
-       budget (nodes bench)
+       2 pF of cap_cmim from NG to D2, drawn as four 18.25 um units. The
+       OTA has five devices; its tail is three units of MP1 (12/8 um),
+       which keeps it from slewing into a relaxation cycle at power-up
+       (R3-1).
+     - stability bench at all four corners, on the extracted top; node
+       table in the error budget (``make nodes``, schematic)
      - 2 pF at NG alone: unstable at every corner (two right-half-plane
-       poles). Chosen remedy: 73.3 degrees (tt), 71.8 (ss_cold) and 73.2
-       (ff_hot).
+       poles). Chosen remedy, extracted: 78.1 degrees (tt), 76.5
+       (ss_cold), 78.8 (ff_hot) and 75.5 (ss_hot_bcs).
    * - DR2
      - The flat point lies below 1.000 V, so the fast corner drifts too
        much.
@@ -40,17 +44,19 @@ second one.
        geometry. MD is a PMOS diode in its own n-well, which puts the flat
        point at 0.997 V at tt.
      - flatpoint bench at tt, ss_cold and ff_hot; drift bench
-     - Flat point 0.997 V (tt), 1.053 V (ss_cold), 0.942 V (ff_hot).
-       Drift meets 250 ppm/C at every corner and supply.
+     - Flat point, extracted (flatpoint bench by ``signoff sim``): see
+       the error budget. Drift meets 250 ppm/C at every corner and supply,
+       211 ppm/C at worst (ff_hot, 3.6 V).
    * - DR3
      - A dead or stale operating point passes line, PSRR, noise and the
        trim search.
      - High
-     - Every DC, AC and noise bench checks IDD (3 to 12 uA, half to twice
-       the 6 uA budget) and VREF (0.85 to 1.15 V), and prints its figure
-       only when both hold. A log showing a transient operating point voids
-       the run. The trim search re-simulates its choice and exits non-zero
-       on any failed point.
+     - Every DC, AC and noise bench prints a guard line for each point it
+       reads, and its post script fails the run unless D2 is within 10 mV
+       of PG, IDD is half to twice the 9.4 uA budget and VREF is inside
+       0.85 to 1.15 V moved by 5 mV for each count below 16 (R3-3). A log
+       showing a transient operating point voids the run. The trim search
+       re-simulates its choice and exits non-zero on any failed point.
      - each bench's guard; tests of the trim search on garbled, missing
        and transient-op output
      - In place on every bench.
@@ -61,8 +67,10 @@ second one.
        VREF after 200 us. The stability bench prints a failing margin when
        the low-frequency loop gain has the wrong sign.
      - fault swapped_ota_inputs against function_tt; loop-gain tests
-     - The fault entry fails function_tt in ``signoff run``: with the
-       inputs swapped VREF ends at 3.02 V and IDD at 113 uA at tt.
+     - The fault entry, one patch of spice/alcren.spice and the top's
+       layout script, is caught by function_tt in ``signoff run`` on the
+       extracted top (R3-2). In a patched copy, the top's LVS still
+       matched and VREF ended at 3.02 V at tt.
    * - DR5
      - Crossed trim bits do not show at code 16.
      - Medium
@@ -79,8 +87,9 @@ second one.
      - switch bench at every corner and temperature end; the crossings
        run (``make crossings``, outside CI) at ss MOS, bcs rppd, 2.4 V,
        125 C
-     - Worst 0.070 of one unit at the corners (ss_cold, 125 C). The
-       crossings run gave 0.087 at ss MOS, bcs rppd, 2.4 V, 125 C.
+     - ss_hot_bcs is now a corner of the specification. Worst 0.087 of one
+       unit (ss_hot_bcs, 125 C); the crossings run on the extracted top
+       gave the same 0.087 there.
    * - DR7
      - The power-up measure can pass on the overshoot.
      - Medium
@@ -89,15 +98,17 @@ second one.
        guard).
      - powerup bench; settle measure tests on overshooting, ringing and
        never-starting waveforms
-     - 15.9 us at worst (ss_cold, -40 C, 2.4 V) against 100 us.
+     - 12.99 us at worst (ss_cold, 125 C, 2.4 V) against 100 us, in all
+       16 runs.
    * - DR8
      - Core pair mismatch leaves a slope after trim.
      - Low
      - Counted in the drift budget.
      - ``make drift-mismatch``: the drift bench on 30 mismatch samples at
        tt and 3.3 V, each trimmed at 27 C first
-     - 30 of 30 samples ran: 48.3 to 76.7 ppm/C, sigma 8.1 ppm/C, against
-       50.5 ppm/C without mismatch; the worst is under the 120 ppm/C of
+     - On the extracted top (2026-12-25): 30 of 30 samples ran, 48.8 to
+       95.1 ppm/C (worst sample 11, code 12), sigma 13.4 ppm/C, against
+       64.3 ppm/C without mismatch; the worst is under the 120 ppm/C of
        the typical limit. The datasheet carries the figure.
    * - DR9
      - A transient trim search would overrun CI.
@@ -110,11 +121,19 @@ second one.
      - The assembled top layout gets no DRC, LVS or extraction, so a wiring
        fault between leaves would pass.
      - High
-     - The top layout must get its own configuration of kind analog, with
-       DRC and LVS against alcren.spice, and the extracted stability,
-       drift, line and PSRR figures must come from it.
-     - not built yet: listed in the pending list
-     - Not covered yet.
+     - The top layout has its own configuration of kind analog,
+       signoff/alcren_top.toml, with DRC and LVS against spice/alcren.spice
+       and the leaf netlists, a VREF row at four corners, and a planted
+       layout fault (a via2 left out of the start-up's NG wire). The
+       models configuration simulates the extracted top, so every row of
+       it, stability, drift, line and PSRR among them, includes the wiring
+       between the leaves.
+     - ``signoff run signoff/alcren_top.toml``; the rows of
+       ``signoff run signoff/alcren.toml``; the run folders read below
+     - SIGNOFF PASS for the top: DRC and LVS clean, VREF 0.9516 to
+       1.0561 V, and the fault missing_ng_via caught by LVS (the layout's
+       NG split in two nets). Every row of the models configuration is an
+       extracted figure.
    * - R2-2
      - The power-up bench could pass a reference that never starts.
      - High
@@ -134,35 +153,83 @@ second one.
        tt rather than 1.16 V (trim search log at tt).
      - port table in the README and the datasheet
      - Stated.
+   * - R3-1
+     - A tail equal to MP1 may not replace the boost device at the new
+       corner (ss MOS, bcs passives, 2.4 V, 125 C).
+     - High
+     - The boost device is gone. Tails of 2/8, 3/8, 4/8 and 12/8 um were
+       run at the four corners (failure notes): 2/8 and 3/8 cycle at
+       -40 C, 4/8 settles one step from cycling, and 12/8 (three MP1 units)
+       settles. The tail is 12/8 um.
+     - function, powerup and stability at all four corners; ``make
+       crossings``
+     - Extracted: every function run ends live (0.9516 to 1.0561 V),
+       all 16 power-up runs settle within 12.99 us with no cycle, and the
+       margin is 75.5 to 78.8 degrees. The crossings run (``make
+       crossings``, 2026-12-25, SIGNOFF PASS) gave 0.9304 to 1.0561 V,
+       11.6 to 12.5 us and 75.5 to 78.5 degrees at its four crossings.
+       A relaxation cycle is still a second state at ss MOS and -40 C,
+       reached only from a seeded, non-physical start (failure notes).
+   * - R3-2
+     - Circuit faults stop reaching the simulation once the top is drawn.
+     - High
+     - The swapped-OTA fault is one patch of spice/alcren.spice and
+       layout/alcren.tcl, and its build remakes the layout and the
+       netlists, so LVS matches and the extracted simulation fails
+       function_tt. The crossed-trim fault is not built yet (it comes
+       with the model).
+     - faults check of ``signoff run signoff/alcren.toml``
+     - swapped_ota_inputs caught by function_tt on the extracted top. The
+       crossed bits are on the pending list.
+   * - R3-3
+     - The guard's fixed VREF window rejects live parts at the new corner.
+     - High
+     - The guard passes a point only with D2 within 10 mV of PG, IDD from
+       half to twice the 9.4 uA budget, and VREF inside 0.85 to 1.15 V
+       moved by 5 mV for each count below 16. Every bench's hints come
+       from a power-up transient from rest at its own corner, code and
+       supply, so no bench depends on one corner's hints.
+     - op_check tests guard-1.1 to guard-1.12 (dead, stuck, unbalanced,
+       garbled and live logs); settle test settle-3.6 (a cycling power-up
+       run); the line bench at ss_hot_bcs
+     - Tests pass. The line bench at ss_hot_bcs reads 1.39 mV with every
+       point of its three sweeps guarded live.
+   * - R3-4
+     - Per-leaf configurations fail the lock check (wrong).
+     - None
+     - Each leaf's configuration, signoff/alcren_LEAF.toml, includes no
+       locked limits file and has its own four corners and one row.
+     - lock check of each leaf's ``signoff run``
+     - Each of the five passes the lock check with the note that its
+       limits are its own, and signs off (SIGNOFF PASS).
 
-What the run folders of one CI run hold
----------------------------------------
+What the run folders of the extracted sign-off hold
+---------------------------------------------------
 
-The run folders of ``.ci/run`` on a clean clone of the commit that adds
-the supply ramp to the trim search (2026-12-25, SIGNOFF OPEN with only the
-model row open) were read as follows. A script listed, for each of the 75
-run folders of ``signoff run signoff/alcren.toml``, the corner libraries,
-the ``.temp`` line and the ``vdd`` parameter of its deck (run.sp, or
-header.spice for the trim and drift commands); the file of the function
-bench at tt (run.sp and run.log) was read in full.
+The run folders of ``signoff run signoff/alcren.toml`` in the working tree
+on 2026-12-25 (13:33 UTC) were read as follows; this is the run that the
+results above name, not a run of ``.ci/run``.
 
-* Every folder names its corner's own libraries: mos_tt, res_typ and
-  cap_typ at tt, mos_ss, res_wcs and cap_wcs at ss_cold, mos_ff, res_bcs and
-  cap_bcs at ff_hot, and the mismatch libraries for the 30 trim samples at
-  tt. The function, line, noise, PSRR and stability decks run tt at 27 C
-  and 3.3 V, ss_cold at -40 C and 2.4 V, and ff_hot at 125 C and 3.6 V; the
-  powerup, switch and drift folders run the temperatures and supplies their
-  names give.
-* The 75 cells.spice files are the same apart from their first comment
-  line. In them the five leaves hold 21 sg13_hv_nmos, 10 sg13_hv_pmos, 88
-  rppd, one cap_cmim and five cparasitic devices and nothing else; the top
-  level in run.sp adds only four cparasitic wire loads. The VREF load adds
-  four sg13_hv_nmos and one cap_cmim.
-* The function bench at tt printed VREF 0.998727 V and IDD 6.129 uA at
-  200 us, with no warning in its log.
-* The logs were searched, not read in full, for errors, failed stepping,
-  transient operating points, singular matrices and too small time steps.
-  Gmin stepping failed and source stepping then solved in some line,
-  noise, PSRR, stability and switch runs; in the drift run at ff_hot and
-  2.4 V some option sets of the trim search fell back to a transient
-  operating point and a later set converged. No other hit was found.
+* A script counted the devices of each of the 90 cells.spice files, and
+  compared the files with their first comment line left out: all 90 are
+  the same netlist, the top as Magic extracted it (its first line after
+  the bench's reads "alcren, extracted by Magic").
+* In it the top holds 216 sg13_hv_nmos and 20 sg13_hv_pmos (the fingers
+  of the leaves' devices, dummies included), 92 rppd, the four cap_cmim
+  units of the Miller capacitor from ng to d2, 957 wire capacitors, and
+  92 resistors of 1e15 Ohm that signoff puts on nets joined to no device.
+  Wire capacitance sums to 93.6 fF on pg (19 capacitors), 147.1 fF on ng
+  (17) and 103.3 fF on d2 (17); a leaf's inner nets carry its instance's
+  name (xcore_sr, xota_cs, xstartup_kg).
+* The function deck at tt (run.sp) instantiates that netlist through
+  ``.include cells.spice``; the deck's own include of spice/alcren.spice
+  is gone. The stability command's deck (stability.sp) includes the probed
+  copy that scripts/probe_top.tcl wrote from the same netlist, and its
+  log names the cut: the pmos X128 and X240, the nmos X327 and the four
+  capacitors on NGO.
+* The logs were searched, not read in full, for transient operating
+  points: none was found.
+
+The earlier reading of a CI run on the schematic (the commit that added
+the supply ramp to the trim search) no longer describes what CI
+simulates and was taken out.

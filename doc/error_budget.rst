@@ -11,7 +11,10 @@ to RS.
 
 Every figure below names its source. A hand calculation is marked *hand*.
 A simulation names the bench and the corner; you can repeat it with
-``signoff sim signoff/alcren.toml BENCH --corner CORNER``.
+``signoff sim signoff/alcren.toml BENCH --corner CORNER``, which simulates
+the top extracted from its layout. Unless a figure says otherwise, it
+comes from ``signoff run signoff/alcren.toml`` in the working tree on
+2026-12-25 (13:33 UTC) or from ``signoff sim`` of the same tree that day.
 
 Core and trim step
 ------------------
@@ -41,14 +44,12 @@ Core and trim step
      - 57 mV / 12 = 4.7 mV at 27 C, rising as T
      - hand
 
-The step is set so that every code from 0 to 31 keeps VREF inside the
-operating-point guard's window (0.85 to 1.15 V) at every corner, including
-code 31 at ff_hot where the step is 1.33 times its 27 C value. The
-reach at code 16 is then -70 mV to +75 mV at 27 C, against an untrimmed
-spread of about ±45 mV from process and ±20 mV (3 sigma) from mismatch.
-At the crossing of ss MOS with bcs rppd, 2.4 V and 125 C, code 1 gives
-1.151 V (switch bench, crossings run), just outside the window, where
-code 16 gives 1.057 V (function bench, crossings run).
+The reach at code 16 is -70 mV to +75 mV at 27 C, against an untrimmed
+spread of about ±55 mV from process (0.9516 to 1.0561 V at code 16 over
+the four corners, function bench) and ±20 mV (3 sigma) from mismatch.
+The operating-point guard's VREF window moves with the code, 5 mV for
+each count below 16, so that a live part at code 0 at ss MOS, bcs rppd
+and 125 C (about 1.155 V) passes it.
 
 Accuracy after trim (10 mV)
 ---------------------------
@@ -104,9 +105,10 @@ Drift (250 ppm/C, 41 mV box over 165 K)
      -
 
 The drift bench on 30 mismatch samples at tt and 3.3 V, each trimmed at
-27 C first (``make drift-mismatch``), gave 48.3 to 76.7 ppm/C with a sigma
-of 8.1 ppm/C, against 50.5 ppm/C without mismatch. The worst sample's box
-is 12.7 mV where the nominal box is 8.3 mV, so the 4.4 mV it adds sits
+27 C first (``make drift-mismatch`` on the extracted top, 2026-12-25),
+gave 48.8 to 95.1 ppm/C with a sigma of 13.4 ppm/C and codes 12 to 17,
+against 64.3 ppm/C without mismatch. The worst sample's box (sample 11)
+is 15.7 mV where the nominal box is 10.6 mV, so the 5.1 mV it adds sits
 inside the 9 mV counted for the pair.
 
 The flat point could not be raised to 1.000 V with an NMOS diode in this
@@ -124,21 +126,26 @@ end is zero:
      - Box of the flat curve
      - PTAT scale against code 16
    * - tt
-     - 0.997 V
-     - 7.9 mV
-     - 0.995
+     - 0.994 V
+     - 7.95 mV
+     - 0.987
    * - ss_cold (ss MOS, wcs rppd)
-     - 1.053 V
-     - 8.0 mV
-     - 1.034
+     - 1.049 V
+     - 8.11 mV
+     - 1.026
    * - ff_hot (ff MOS, bcs rppd)
-     - 0.942 V
-     - 7.7 mV
-     - 0.953
+     - 0.938 V
+     - 7.78 mV
+     - 0.944
+   * - ss_hot_bcs (ss MOS, bcs rppd)
+     - 1.048 V
+     - 7.79 mV
+     - 0.961
 
-The drift bench reads, at the corner's trim code, 48 to 51 ppm/C at tt,
-170 to 173 ppm/C at ss_cold and 183 to 188 ppm/C at ff_hot over the
-three supplies.
+These are extracted figures (flatpoint bench, ``signoff sim`` at each
+corner). The drift bench reads, at the corner's trim code, 62 to 65 ppm/C
+at tt, 165 to 167 ppm/C at ss_cold, 206 to 211 ppm/C at ff_hot and 166 to
+167 ppm/C at ss_hot_bcs over the three supplies.
 
 Line (20 mV from 2.4 to 3.6 V)
 ------------------------------
@@ -165,10 +172,13 @@ Line (20 mV from 2.4 to 3.6 V)
 PSRR (20 dB at 10 kHz)
 ----------------------
 
-The budget was 40 dB at 10 kHz. The psrr bench reads 27.4 dB at tt,
-24.3 dB at ss_cold and 25.8 dB at ff_hot. The Miller capacitor couples
+The budget was 40 dB at 10 kHz. On the extracted top the psrr bench reads
+26.0 dB at tt, 24.4 dB at ss_cold, 27.5 dB at ff_hot and 27.3 dB at
+ss_hot_bcs; on the schematic it read 26.3, 24.8, 27.8 and 27.6 dB. The
+extracted wiring adds 94 fF to PG, against 0.9 to 1.0 pF of device
+capacitance there, and costs 0.3 to 0.4 dB. The Miller capacitor couples
 supply ripple on D2 into NG, which costs a few dB against compensation at
-D2 alone.
+D2 alone. No capacitance from VDD to PG was needed.
 
 Supply current (16 uA at tt)
 ----------------------------
@@ -182,9 +192,9 @@ Supply current (16 uA at tt)
    * - Core, two branches
      - 3.0 uA
      - hand
-   * - OTA tail, MPT at half of MP1 and the boost device MPTB at a quarter
-     - 1.1 uA
-     - hand
+   * - OTA tail, MPT of three MP1 units (12/8 um)
+     - 4.4 uA
+     - hand, three times the 1.5 uA of MP1 at 3.3 V
    * - Output branch
      - 1.5 uA
      - hand
@@ -192,20 +202,24 @@ Supply current (16 uA at tt)
      - 0.5 uA
      - hand
    * - Total
-     - 6.1 uA, against a 6 uA budget (function bench at tt: 6.13 uA)
+     - 9.4 uA (function bench at tt, extracted: 9.30 uA)
      -
 
-The operating-point guard of every DC, AC and noise bench uses this 6 uA
-budget and fails a run whose IDD lies outside 3 to 12 uA.
+The operating-point guard of every DC, AC and noise bench uses this
+9.4 uA budget and fails a run whose IDD lies outside 4.7 to 18.8 uA.
 
 Phase margin (50 degrees)
 -------------------------
 
 The budget was 60 degrees. The loop's three nodes are NG (OTA output),
 D2 (drain of the degenerated MN2) and PG (the diode-connected MP1). The
-table is printed by the nodes bench from the devices' small-signal
-parameters at the operating point. The capacitance of NG and of D2 includes
-the 2 pF Miller capacitor taken to ground.
+table is printed by the nodes bench (``make nodes``, 2026-12-25) from the
+devices' small-signal parameters at the operating point of the leaf
+schematics, whose device names it reads; the extracted top renumbers its
+devices. The capacitance of NG and of D2 includes the 2 pF Miller
+capacitor taken to ground. Extraction adds 147 fF of wiring to NG, 103 fF
+to D2 and 94 fF to PG (cells.spice of the sign-off run), which the table
+leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -214,39 +228,49 @@ the 2 pF Miller capacitor taken to ground.
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot_bcs
    * - NG resistance, capacitance, pole
-     - 28 MOhm, 2.4 pF, 2.4 kHz
-     - 33 MOhm, 2.6 pF, 1.9 kHz
-     - 20 MOhm, 2.2 pF, 3.6 kHz
+     - 8.9 MOhm, 2.39 pF, 7.5 kHz
+     - 11.5 MOhm, 2.57 pF, 5.4 kHz
+     - 4.0 MOhm, 2.22 pF, 17.8 kHz
+     - 6.0 MOhm, 2.20 pF, 12.1 kHz
    * - D2 resistance, capacitance, pole
-     - 10 MOhm, 2.1 pF, 7.6 kHz
-     - 11 MOhm, 2.3 pF, 6.3 kHz
-     - 8.9 MOhm, 1.9 pF, 9.4 kHz
+     - 10.0 MOhm, 2.06 pF, 7.7 kHz
+     - 11.0 MOhm, 2.26 pF, 6.4 kHz
+     - 8.9 MOhm, 1.86 pF, 9.6 kHz
+     - 9.1 MOhm, 1.86 pF, 9.4 kHz
    * - PG resistance, capacitance, pole
-     - 155 kOhm, 0.71 pF, 1.45 MHz
-     - 164 kOhm, 0.69 pF, 1.41 MHz
-     - 151 kOhm, 0.73 pF, 1.44 MHz
+     - 154 kOhm, 0.95 pF, 1.08 MHz
+     - 163 kOhm, 0.92 pF, 1.06 MHz
+     - 150 kOhm, 0.99 pF, 1.07 MHz
+     - 156 kOhm, 0.93 pF, 1.10 MHz
 
-The PG pole sits near 1.4 MHz, below the 4 MHz of the hand estimate,
-because PG carries the gates of MP1, MP2, MP3, the sense device, the tail
-and one input of the OTA. With the 2 pF Miller capacitor the stability
-bench reads 73.3 degrees at tt, 71.8 degrees at ss_cold and 73.2 degrees
-at ff_hot, with the unity-gain frequency near 3.2 MHz.
+NG's resistance fell from 28 MOhm to 9 MOhm at tt when the tail grew to
+three MP1 units, and PG's capacitance rose from 0.71 pF to 0.95 pF with
+the larger tail's gate and the mirror devices' split fingers, which moves
+the PG pole from 1.45 MHz to about 1.1 MHz. It still sits below the 4 MHz
+of the hand estimate, because PG carries the gates of MP1, MP2, MP3, the
+sense device, the tail and one input of the OTA. With the 2 pF Miller
+capacitor the stability bench on the extracted top reads 78.1 degrees at
+tt, 76.5 at ss_cold, 78.8 at ff_hot and 75.5 at ss_hot_bcs, with the
+unity-gain frequency near 4.5 MHz at tt.
 
 Power-up (100 us)
 -----------------
 
 The budget was 20 us for the start-up kick and 30 us for the loop to
-settle with its compensation. The powerup bench settles within 15.9 us in
-all of its 12 runs (worst at ss_cold, -40 C and 2.4 V).
+settle with its compensation. On the extracted top the powerup bench
+settles within 12.99 us in all of its 16 runs (worst at ss_cold, 125 C and
+2.4 V), each ending live with no cycle.
 
 Crossings of the ranges
 -----------------------
 
 The corners pair ss MOS with wcs passives and ff MOS with bcs ones. The
 crossings run (``make crossings``, configuration
-crossings/alcren_crossings.toml, outside CI and not a sign-off) runs each
-block's shortest bench once where the ranges cross: the function and
+crossings/alcren_crossings.toml, outside CI and not a sign-off; run on the
+extracted top on 2026-12-25, SIGNOFF PASS) runs each block's shortest
+bench once where the ranges cross: the function and
 powerup benches for the start-up, core and output, the stability bench for
 the OTA loop and the switch bench for the trim, against the limits of the
 matching rows.
@@ -260,24 +284,24 @@ matching rows.
      - Phase margin
      - Switch, of one unit
    * - ss MOS, bcs passives, -40 C, 2.4 V
-     - 1.053 V
-     - 13.7 us
-     - 69.8 deg
+     - 1.051 V
+     - 11.6 us
+     - 75.9 deg
      - 0.061
    * - ss MOS, bcs passives, 125 C, 2.4 V
-     - 1.057 V
-     - 11.6 us
-     - 69.8 deg
+     - 1.056 V
+     - 11.8 us
+     - 75.5 deg
      - 0.087
    * - ff MOS, bcs passives, 125 C, 2.4 V
      - 0.952 V
-     - 11.6 us
-     - 71.4 deg
+     - 11.7 us
+     - 77.5 deg
      - 0.061
    * - ff MOS, wcs passives, -40 C, 2.4 V
-     - 0.932 V
-     - 12.2 us
-     - 73.5 deg
+     - 0.930 V
+     - 12.5 us
+     - 78.5 deg
      - 0.031
 
 Every figure meets its row. Line, PSRR, noise, drift and the trim search

@@ -167,3 +167,146 @@ supply from 0 V in steps of at most 10 mV and reads the last point of the
 ramp, after the same log checks, and checks that the ramp starts at 0 V and
 ends on the supply. The trim bench at ff_hot then trims all 30 samples,
 sample 20 to code 6 at 0.9992 V.
+
+A sixth device in the five-transistor OTA
+-----------------------------------------
+
+The boost device MPTB cured the relaxation cycle above, but it made the OTA
+a six-transistor amplifier. Without it, the tail alone must let the OTA
+lift NG while the Miller capacitor draws the difference of MN2 and MP2 out
+of it. The power-up bench (``signoff sim signoff/alcren.toml powerup
+--corner NAME``, four runs a corner at -40 and 125 C, 2.4 and 3.6 V) gave,
+by tail size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail
+     - Result
+   * - 2/8 um, half of MP1
+     - cycles at -40 C at all four corners, IDD 2.0 to 2.8 uA
+   * - 3/8 um
+     - cycles at -40 C and 2.4 V at all four corners (period about 17 us)
+   * - 4/8 um, equal to MP1
+     - settles at all four corners within 14.4 us, one step from cycling
+   * - 12/8 um, three MP1 units
+     - settles at all four corners within 12.9 us
+
+Fix: MPTB is gone, and the tail is three MP1 units (12/8 um). It costs
+about 3 uA at tt (IDD 9.2 uA against 16 uA), and the phase margin rose to
+80 to 84 degrees. At 2.4 V the tail has only 0.5 to 0.7 V across it, so it
+sources 1.6 to 2.2 times MP1's current rather than three times (OTA leaf
+bench), which still clears the cycle.
+
+DC benches that depended on one corner's hints
+----------------------------------------------
+
+The DC, AC and noise benches hinted NG, PG and D2 at fixed values (0.6 V,
+and 1.15 V or 1.25 V below VDD). At ss MOS with bcs passives, 2.4 V and
+125 C, PG sits 1.27 V below the supply, and the line sweep that started at
+2.4 V fell back to a transient operating point, so its two supply sweeps
+disagreed by 3.7 mV and 4 uA at an end. A supply ramp from 0 V was tried as
+the source of the hints: its first point and a point near 0.28 V or 1.67 V
+needed a transient operating point at tt. Hints taken from a 100 us
+power-up transient converged at tt only with the VREF load's bias nodes
+hinted too, and at ss_cold, ff_hot and -40 C only with the start-up's kick
+gate, the OTA's tail and mirror nodes and the core's source node hinted as
+well.
+
+Fix: each bench first powers the part up from 0 V by a transient at its
+own corner, code and supply, sets every hint from the transient's end, and
+solves the operating point from there. The VREF load has a 10 MOhm bleed on
+its bias diode, so that its gate is never floating. The trim search does
+the same before every operating point and every temperature sweep.
+
+On the extracted top, the switch bench at tt and -40 C still fell back to a
+transient operating point at codes 18 and 20, and read IDD of -13 uA there.
+The hinting transient ran with the trapezoidal rule, and the internal
+nodes of the kit's MOS models alternated from step to step (the supply
+current between 4.7 and 10.3 uA, the OTA's mirror node by 0.6 mV), so the
+hints were the last point of a numerical ringing. With Gear integration
+the same deck gave IDD 7.50 uA at every code and no transient operating
+point. Every hinting bench and the trim search now run their transients
+with ``method=gear``.
+
+The drift bench on the extracted top at ss_cold and 3.6 V then failed its
+sweep from -40 C: no option set reached an operating point. The trim
+search had left the hints of its 27 C points in place, and with non-zero
+node sets ngspice seeds the first time point of a ``uic`` transient from
+them, so the hinting transient at -40 C did not start from rest. It began
+with 1.1 mA of supply current and the kick's gate above the supply, and
+fell into a relaxation cycle that was still running at 300 us (the kick
+gate swinging between 0.9 and 3.5 V, VREF 0.81 to 0.84 V, D2 3.2 to
+3.65 V), so the hints were a point of that cycle. The same transient
+started from rest settles at 1.0033 V within 5 us.
+
+Fix: every hinting transient starts from rest. The trim search zeroes all
+hints before the reset of each power-up, and the line, switch and curves
+benches do the same inside their loops. The drift bench at ss_cold then
+met at all three supplies (164.8 to 167.0 ppm/C), with no transient
+operating point in its logs.
+
+The cycle itself is a second state of the loop at ss MOS and -40 C, which
+a start from rest does not reach. Supply dips on the extracted top at
+ss_cold, -40 C, 3.6 V and code 25 (hand-written decks outside CI, from
+the drift run's netlist) all came back to 1.0033 V: to 1.0, 1.5, 2.0 and
+2.4 V for 2 us and for 20 us, and to 0 V for 2 us. A dip to 0 V for 20 us
+was not judged: ngspice stopped with a time step too small at the core's
+source node while the supply was off.
+
+Fixed VREF window of the guard
+------------------------------
+
+The guard passed a point with IDD from half to twice its budget and VREF
+from 0.85 to 1.15 V. A live part at code 0 at ss MOS, bcs passives and
+125 C gives about 1.155 V, and code 31 at ff_hot about 0.852 V, so the
+window rejected a live part at one end and nearly at the other, while the
+stuck state of the cycle (VREF 0.80 to 0.90 V) could pass it.
+
+Fix: every DC, AC and noise bench prints one guard line for each point
+that it reads (code, supply, IDD, VREF, PG and D2), and the post script
+fails the run unless each point has D2 within 10 mV of PG, IDD from half to
+twice the 9.4 uA budget, and VREF inside 0.85 to 1.15 V moved by 5 mV for
+each count below 16. The tests cover a dead, a stuck, an unbalanced and two
+live logs.
+
+Mirror devices with different fingers
+-------------------------------------
+
+The core's layout draws MP1 and MP2 each as two 2/8 um halves (ng=2),
+placed ABBA, while MP3 stayed one 4/8 um finger. The narrow fingers carry
+a different current at the same gate voltage, so the output branch's
+current no longer equalled the core's. The flat point at tt fell from
+0.994 V to 0.984 V and the drift at ff_hot and 3.6 V rose to 250.7 ppm/C
+(drift bench), over the limit.
+
+Fix: MP3 is drawn as two 2/8 um fingers too. The flat point is 0.994 V at
+tt again (flatpoint bench), and the drift at ff_hot is 211 ppm/C. The
+remaining 3.6 mV below the unfolded core comes from the core units' eight
+5 um fingers.
+
+Layout slips met while drawing the leaves
+-----------------------------------------
+
+Each of these failed DRC or LVS of a leaf's own configuration and is mended
+in its layout script.
+
+* Magic wrote the rppd bodies without EXTBlock (111/0), so LVS did not see
+  the resistors. Each script that draws rppd adds EXTBlock after ``gds
+  write`` with a short KLayout step, only where none is.
+* Metal2 pads of 0.3 by 0.3 um under stacked vias were below the Metal2
+  area rule (M2.d). They are 0.5 by 0.3 um now.
+* A 0.30 um tap diffusion gave ThickGateOx 0.84 um wide where it did not
+  merge with a device (TGO.f). Tap diffusions are 0.40 um wide.
+* With one gate contact, the MOS generator shifts the channel 0.095 um off
+  the cell origin. The OTA script places each device from its measured
+  gate box.
+* Magic's via types need the metal around them drawn, and TopMetal1 must
+  extend 0.32 um past a TopVia1 (TV1.d). Each via gets its pads first, and
+  the Miller capacitor's strap is 2.8 um wide.
+* An HV n-tap needs 0.62 um of n-well around it (NW.e1). The taps are
+  inset 0.7 um.
+* The trim leaf's bench first held the switch's source at 0.95 V, above the
+  real S4 (at most 0.873 V), and read 341 Ohm at ss MOS, bcs passives and
+  125 C. The bench now rebuilds the string below S5, so S4 sits at its real
+  voltage.

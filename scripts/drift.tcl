@@ -30,7 +30,7 @@ proc drift {vdd session} {
 
     # Check the rising sweep against an operating point at 27 C
     set point [::alcren::trim::code_point $session $code $vdd $reference_temperature]
-    ::alcren::trim::guard [dict get $point idd] [dict get $point vref]
+    ::alcren::trim::guard [dict get $point idd] [dict get $point vref] $code
     set reference [dict get $point vref]
     set index [expr {$reference_temperature - $low}]
     ::alcren::trim::check_agreement [list [list $reference_temperature $reference]] \

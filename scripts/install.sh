@@ -39,3 +39,19 @@ if ! command -v signoff >/dev/null 2>&1; then
     echo "install: the signoff command is missing" >&2
     exit 1
 fi
+
+# Magic draws the layouts; Debian's archive here has no package for it, so
+# it must come with the machine, as signoff's LVS needs it too
+if ! command -v magic >/dev/null 2>&1; then
+    echo "install: the magic command is missing" >&2
+    exit 1
+fi
+
+# The layout scripts and the layout plot read GDS with KLayout's Python module
+python=${PYTHON_EXE:-python3}
+if ! "$python" -c 'import klayout.db' >/dev/null 2>&1; then
+    echo "install: the Python package klayout for $python"
+    "$python" -m pip install -q klayout
+fi
+"$python" -c 'import klayout.db'
+echo "install: magic and the klayout module for $python are present"

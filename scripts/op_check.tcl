@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] run_input.tcl]
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
 
 namespace eval op_check {}
 
@@ -34,6 +35,8 @@ proc op_check::main {arguments} {
         error "$path: $reason"
     }
     puts "op_check: every operating point in $path is a DC solution"
+    set count [guard::check_log $text]
+    puts "op_check: $count guarded points in $path are live"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

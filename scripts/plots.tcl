@@ -1,7 +1,7 @@
 # Alcren plots
 #
 # Generates doc/plots/vref_temperature.png and doc/plots/powerup_tt.png.
-# Runs the curves bench at tt, ss_cold and ff_hot and the powerup bench at
+# Runs the curves bench at the four corners and the powerup bench at
 # tt through `signoff sim`, keeps each run's data in build/plots/, and
 # draws them with gnuplot. The PNGs are committed; this script is their
 # generator, and each plot's title names the runs that made it.
@@ -11,7 +11,7 @@
 package require Tcl 8.6
 
 namespace eval plots {
-    variable corners {tt ss_cold ff_hot}
+    variable corners {tt ss_cold ff_hot ss_hot_bcs}
     variable data_dir build/plots
     variable plot_dir doc/plots
 }
@@ -74,7 +74,7 @@ proc plots::main {arguments} {
     set config [expr {[llength $arguments] ? [lindex $arguments 0] : "signoff/alcren.toml"}]
     file mkdir $plot_dir
 
-    # VREF against temperature at the code nearest 1.000 V, three corners
+    # VREF against temperature at the code nearest 1.000 V, four corners
     set series {}
     foreach corner $corners {
         set copies [run_bench $config curves $corner curves.txt]
@@ -91,7 +91,7 @@ proc plots::main {arguments} {
         "set terminal pngcairo size 640,400 font 'sans,10'" \
         "set output '$plot_dir/vref_temperature.png'" \
         "set termoption noenhanced" \
-        "set title \"VREF against temperature, code nearest 1.000 V at 27 C and 3.3 V\\n(schematic; signoff sim curves at tt, ss_cold and ff_hot, each at its corner's supply)\"" \
+        "set title \"VREF against temperature, code nearest 1.000 V at 27 C and 3.3 V\\n(extracted top; signoff sim curves at tt, ss_cold, ff_hot and ss_hot_bcs, each at its corner's supply)\"" \
         "set xlabel 'Temperature (C)'" \
         "set ylabel 'VREF (mV)'" \
         "set xrange \[-40:125\]" \
@@ -112,7 +112,7 @@ proc plots::main {arguments} {
         "set terminal pngcairo size 640,400 font 'sans,10'" \
         "set output '$plot_dir/powerup_tt.png'" \
         "set termoption noenhanced" \
-        "set title \"VREF at power-up, VDD ramped from 0 in 10 us, code 16, tt\\n(schematic; signoff sim powerup at tt)\"" \
+        "set title \"VREF at power-up, VDD ramped from 0 in 10 us, code 16, tt\\n(extracted top; signoff sim powerup at tt)\"" \
         "set xlabel 'Time (us)'" \
         "set ylabel 'VREF (V)'" \
         "set xrange \[0:60\]" \

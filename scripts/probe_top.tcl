@@ -10,6 +10,12 @@ namespace eval probe_top {
     variable outPort OUT
     variable loopNet NG
     variable otaNet NG_OTA
+    variable probeNet NGO
+    variable millerNet D2
+    variable groundNet VSS
+    variable pmos sg13_hv_pmos
+    variable nmos sg13_hv_nmos
+    variable capacitor cap_cmim
 }
 
 # Join continuation lines and drop comments
@@ -76,6 +82,31 @@ proc probe_top::cell_ports {path cell} {
     return [lindex $found 0]
 }
 
+# Find the line span of the one definition of a subcircuit
+proc probe_top::find_subckt {lines name} {
+    set start -1
+    set stop -1
+    set count 0
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            incr count
+            set start $index
+            set stop -1
+        } elseif {$keyword eq ".ends" && $start >= 0 && $stop < 0} {
+            set stop $index
+        }
+    }
+    if {$count != 1} {
+        error "found $count definitions of subcircuit $name, expected exactly one"
+    }
+    if {$stop < 0} {
+        error "subcircuit $name has no .ends"
+    }
+    return [list $start $stop]
+}
+
 proc probe_top::read_file {path} {
     if {![file isfile $path]} {
         error "no such file: $path"
@@ -106,26 +137,7 @@ proc probe_top::derive {text {otaPortList {}}} {
 
     # Find the top subcircuit
     set lines [logical_lines $text]
-    set start -1
-    set stop -1
-    set count 0
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        set words [regexp -all -inline {\S+} [lindex $lines $index]]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $top]} {
-            incr count
-            set start $index
-            set stop -1
-        } elseif {$keyword eq ".ends" && $start >= 0 && $stop < 0} {
-            set stop $index
-        }
-    }
-    if {$count != 1} {
-        error "found $count definitions of subcircuit $top, expected exactly one"
-    }
-    if {$stop < 0} {
-        error "subcircuit $top has no .ends"
-    }
+    lassign [find_subckt $lines $top] start stop
     set header [regexp -all -inline {\S+} [lindex $lines $start]]
     set ports [lrange $header 2 end]
     foreach net [list $otaNet $loopNet] {
@@ -199,11 +211,184 @@ proc probe_top::derive {text {otaPortList {}}} {
     return $result
 }
 
+# Derive the probed subcircuit text from a flat, extracted top level
+proc probe_top::derive_flat {text {summaryName ""}} {
+    variable top
+    variable probed
+    variable loopNet
+    variable probeNet
+    variable millerNet
+    variable groundNet
+    variable pmos
+    variable nmos
+    variable capacitor
+
+    if {$summaryName ne ""} {
+        upvar 1 $summaryName summary
+    }
+
+    # Find the flat top
+    set lines [logical_lines $text]
+    lassign [find_subckt $lines $top] start stop
+    set header [regexp -all -inline {\S+} [lindex $lines $start]]
+    set ports [lrange $header 2 end]
+    foreach net [list $probeNet $loopNet] {
+        if {[lsearch -exact -nocase $ports $net] >= 0} {
+            error "$top already has a port named $net"
+        }
+    }
+    set body [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]]
+
+    # Sort the elements that touch NG
+    set pmosMoves {}
+    set nmosMoves {}
+    set capacitorMoves {}
+    set pmosChannels {}
+    set loopLines {}
+    for {set index 0} {$index < [llength $body]} {incr index} {
+        set line [lindex $body $index]
+        set first [string tolower [string index $line 0]]
+        set words [regexp -all -inline {\S+} $line]
+        if {[lsearch -exact -nocase $words $probeNet] >= 0} {
+            error "net $probeNet is already used in $top: $line"
+        }
+        if {$first eq "."} {
+            if {![string equal -nocase [lindex $words 0] ".param"]} {
+                error "unexpected control line inside $top: $line"
+            }
+            continue
+        }
+        if {$first ni {x m}} {
+            if {[lsearch -exact -nocase [lrange $words 1 end] $loopNet] >= 0} {
+                lappend loopLines $index
+            }
+            continue
+        }
+
+        set instance [parse_instance $line]
+        set name [dict get $instance name]
+        set nodes [dict get $instance nodes]
+        set cell [dict get $instance cell]
+        if {[lsearch -exact -nocase $nodes $loopNet] >= 0} {
+            lappend loopLines $index
+        }
+        if {[string match -nocase "alcren_*" $cell]} {
+            error "$name is an instance of $cell, expected a flat $top"
+        }
+
+        if {[string equal -nocase $cell $pmos] || [string equal -nocase $cell $nmos]} {
+            if {[llength $nodes] != 4} {
+                error "$name has [llength $nodes] nodes, expected drain, gate, source and bulk: $line"
+            }
+            lassign $nodes drain gate source
+            if {[string equal -nocase $cell $pmos]} {
+                lappend pmosChannels [list $drain $source]
+            }
+            set drainOnLoop [string equal -nocase $drain $loopNet]
+            if {$drainOnLoop == [string equal -nocase $source $loopNet]} {
+                continue
+            }
+            set pin [expr {$drainOnLoop ? 0 : 2}]
+            set other [expr {$drainOnLoop ? $source : $drain}]
+            if {[string equal -nocase $cell $pmos]} {
+                if {[string equal -nocase $gate $millerNet]} {
+                    lappend pmosMoves [list $index $pin $name $other]
+                }
+            } elseif {[string equal -nocase $other $groundNet] &&
+                    ![string equal -nocase $gate $loopNet]} {
+                lappend nmosMoves [list $index $pin $name $gate]
+            }
+        } elseif {[string equal -nocase $cell $capacitor]} {
+            if {[llength $nodes] != 2} {
+                error "$name has [llength $nodes] nodes, expected two plates: $line"
+            }
+            set pin [lsearch -exact -nocase $nodes $loopNet]
+            set plate [lindex $nodes [expr {1 - $pin}]]
+            if {$pin >= 0 && [string equal -nocase $plate $millerNet]} {
+                lappend capacitorMoves [list $index $pin $name]
+            }
+        }
+    }
+
+    # Demand exactly one set of output devices
+    if {![llength $loopLines]} {
+        error "net $loopNet is not in $top"
+    }
+    if {![llength $pmosMoves]} {
+        error "found no $pmos with its gate on $millerNet between $loopNet and a tail net in $top"
+    }
+    if {![llength $nmosMoves]} {
+        error "found no $nmos between $loopNet and $groundNet with its gate off $loopNet in $top"
+    }
+    if {![llength $capacitorMoves]} {
+        error "found no $capacitor between $loopNet and $millerNet in $top"
+    }
+    set tails [lsort -unique -nocase [lmap move $pmosMoves {lindex $move 3}]]
+    if {[llength $tails] != 1} {
+        error "found output devices on [llength $tails] tail nets ([join $tails {, }]), expected one OTA"
+    }
+    set mirrors [lsort -unique -nocase [lmap move $nmosMoves {lindex $move 3}]]
+    if {[llength $mirrors] != 1} {
+        error "found output devices on [llength $mirrors] mirror nets ([join $mirrors {, }]), expected one OTA"
+    }
+    set tail [lindex $tails 0]
+    set mirror [lindex $mirrors 0]
+
+    # Check that an input device joins the tail to the mirror, so both halves are of one OTA
+    set joined 0
+    foreach channel $pmosChannels {
+        lassign $channel drain source
+        if {([string equal -nocase $drain $tail] && [string equal -nocase $source $mirror]) ||
+                ([string equal -nocase $drain $mirror] && [string equal -nocase $source $tail])} {
+            set joined 1
+            break
+        }
+    }
+    if {!$joined} {
+        error "no $pmos joins tail net $tail to mirror net $mirror, so the output devices are not of one OTA"
+    }
+
+    # Keep something besides the OTA on NG
+    set moves [concat $pmosMoves $nmosMoves $capacitorMoves]
+    set movedLines [lmap move $moves {lindex $move 0}]
+    set loopUsers 0
+    foreach index $loopLines {
+        if {$index ni $movedLines} {
+            incr loopUsers
+        }
+    }
+    if {$loopUsers == 0} {
+        error "net $loopNet reaches nothing in $top but the OTA output"
+    }
+
+    # Move the OTA output onto the probe net
+    foreach move $moves {
+        lassign $move index pin
+        set instance [parse_instance [lindex $body $index]]
+        set nodes [lreplace [dict get $instance nodes] $pin $pin $probeNet]
+        lset body $index [join [concat [list [dict get $instance name]] $nodes \
+            [list [dict get $instance cell]] [dict get $instance parameters]] " "]
+    }
+    set summary [dict create tail $tail mirror $mirror \
+        pmos [lmap move $pmosMoves {lindex $move 2}] \
+        nmos [lmap move $nmosMoves {lindex $move 2}] \
+        capacitor [lmap move $capacitorMoves {lindex $move 2}]]
+
+    # Expose both sides of the break
+    set result "* Alcren flat top level with a loop-gain probe at $loopNet\n"
+    append result "* Derived from the flat top level by scripts/probe_top.tcl. Do not edit.\n\n"
+    append result ".subckt $probed [join $ports " "] $probeNet $loopNet\n"
+    append result [join $body "\n"] "\n"
+    append result ".ends $probed\n"
+    return $result
+}
+
 proc probe_top::main {arguments} {
     set input spice/alcren.spice
     set output build/probe/alcren_probed.spice
     set cell ""
     set check 0
+    set flat 0
     set positional {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
@@ -215,6 +400,8 @@ proc probe_top::main {arguments} {
             set cell [lindex $arguments $index]
         } elseif {$word eq "-check"} {
             set check 1
+        } elseif {$word eq "-flat"} {
+            set flat 1
         } elseif {[string match "-*" $word]} {
             error "unknown option $word"
         } else {
@@ -222,7 +409,13 @@ proc probe_top::main {arguments} {
         }
     }
     if {[llength $positional] > 2} {
-        error "usage: probe_top.tcl ?-check? ?-cell OTA_NETLIST? ?TOP? ?OUTPUT?"
+        error "usage: probe_top.tcl ?-check? ?-flat | -cell OTA_NETLIST? ?TOP? ?OUTPUT?"
+    }
+    if {$flat && $cell ne ""} {
+        error "-cell applies to the hierarchical top only, not with -flat"
+    }
+    if {$flat} {
+        set input build/extracted/alcren.spice
     }
     if {[llength $positional] >= 1} {
         set input [lindex $positional 0]
@@ -231,12 +424,21 @@ proc probe_top::main {arguments} {
         set output [lindex $positional 1]
     }
 
-    set otaPortList {}
-    if {$cell ne ""} {
-        set otaPortList [cell_ports $cell $probe_top::ota]
-        puts "probe_top: $probe_top::ota ports from $cell: $otaPortList"
+    # Derive the probed top in either mode
+    if {$flat} {
+        set text [derive_flat [read_file $input] moved]
+        puts "probe_top: output devices on $probe_top::probeNet in $input:\
+            pmos [join [dict get $moved pmos] { }] (tail [dict get $moved tail]),\
+            nmos [join [dict get $moved nmos] { }] (mirror [dict get $moved mirror]),\
+            capacitors [join [dict get $moved capacitor] { }]"
+    } else {
+        set otaPortList {}
+        if {$cell ne ""} {
+            set otaPortList [cell_ports $cell $probe_top::ota]
+            puts "probe_top: $probe_top::ota ports from $cell: $otaPortList"
+        }
+        set text [derive [read_file $input] $otaPortList]
     }
-    set text [derive [read_file $input] $otaPortList]
 
     # Compare with the file a bench will include
     if {$check} {

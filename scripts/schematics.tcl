@@ -43,38 +43,41 @@ cell alcren_startup {VDD VSS PG NG} [list \
     {MPD2 nmos {w=0.3u l=50u} {PD1 VDD PD2 VSS} {}} \
     {MPD3 nmos {w=0.3u l=50u} {PD2 VDD PD3 VSS} {}} \
     {MPD4 nmos {w=0.3u l=50u} {PD3 VDD VSS VSS} {}} \
-    {CW1 cpara {C=5f} {KG VSS} {wire load}} \
 ]
 
 # Core
 set core_rows [list \
-    {MP1 pmos {w=4u l=8u} {PG PG VDD VDD} {strong inversion, mirror matching}} \
-    {MP2 pmos {w=4u l=8u} {D2 PG VDD VDD} {same as MP1}} \
-    {MN1 nmos {w=40u l=1u} {PG NG VSS VSS} {unit, 40 um2, IC near 0.3}} \
+    {MP1 pmos {w=4u l=8u ng=2} {PG PG VDD VDD} {strong inversion, mirror matching, halves placed ABBA with MP2}} \
+    {MP2 pmos {w=4u l=8u ng=2} {D2 PG VDD VDD} {same as MP1}} \
+    {MN1 nmos {w=40u l=1u ng=8} {PG NG VSS VSS} {unit, 40 um2, IC near 0.3, eight 5 um fingers}} \
 ]
-foreach row [repeat 8 MN2_ nmos {w=40u l=1u} {D2 NG SR VSS} {}] { lappend core_rows $row }
+foreach row [repeat 8 MN2_ nmos {w=40u l=1u ng=8} {D2 NG SR VSS} {}] { lappend core_rows $row }
 lset core_rows 3 4 {eight units, never m=}
 foreach row [string_units RS 12 SR VSS {RS, twelve string units}] { lappend core_rows $row }
-lappend core_rows {MDUM nmos {w=40u l=1u m=16} {VSS VSS VSS VSS} {dummy ring, tied off}}
-lappend core_rows {CW1 cpara {C=10f} {SR VSS} {wire load}}
+lappend core_rows {MDUM nmos {w=40u l=1u ng=8 m=16} {VSS VSS VSS VSS} {dummy ring, tied off}}
+lappend core_rows {MPDUM pmos {w=2u l=8u m=2} {VDD VDD VDD VDD} {PMOS end dummies, tied off}}
+lappend core_rows {RDUM1 rppd {w=1u l=12u} {VSS VSS} {RS end dummies, tied off}}
+lappend core_rows {RDUM2 rppd {w=1u l=12u} {VSS VSS} {}}
 cell alcren_core {VDD VSS NG PG D2} $core_rows
 
 # OTA
 cell alcren_ota {VDD VSS INP INN BIAS OUT} [list \
-    {MPT pmos {w=2u l=8u} {CS BIAS VDD VDD} {tail, half of MP1}} \
-    {MPTB pmos {w=1u l=8u} {CS INN VDD VDD} {tail boost while D2 sits far below PG at start-up}} \
+    {MPT pmos {w=12u l=8u} {CS BIAS VDD VDD} {tail, three MP1 units so the OTA outruns the Miller current at start-up}} \
     {MPA pmos {w=20u l=1u} {XA INP CS CS} {weak inversion, own well at CS}} \
     {MPB pmos {w=20u l=1u} {OUT INN CS CS} {same as MPA}} \
     {MNA nmos {w=4u l=4u} {XA XA VSS VSS} {mirror load}} \
     {MNB nmos {w=4u l=4u} {OUT XA VSS VSS} {same as MNA}} \
-    {CC cmim {w=36.5u l=36.5u} {OUT INN} {Miller, 2 pF, chosen by the stability bench}} \
-    {CW1 cpara {C=5f} {CS VSS} {wire load}} \
-    {CW2 cpara {C=5f} {XA VSS} {wire load}} \
+    {MDUM1 pmos {w=10u l=1u} {CS CS CS CS} {end dummies of the pair, tied off}} \
+    {MDUM2 pmos {w=10u l=1u} {CS CS CS CS} {}} \
+    {CC1 cmim {w=18.25u l=18.25u} {OUT INN} {Miller, 2 pF in four units, chosen by the stability bench}} \
+    {CC2 cmim {w=18.25u l=18.25u} {OUT INN} {}} \
+    {CC3 cmim {w=18.25u l=18.25u} {OUT INN} {}} \
+    {CC4 cmim {w=18.25u l=18.25u} {OUT INN} {}} \
 ]
 
 # Output branch
 set output_rows [list \
-    {MP3 pmos {w=4u l=8u} {VREF PG VDD VDD} {mirror of MP1, 1:1}} \
+    {MP3 pmos {w=4u l=8u ng=2} {VREF PG VDD VDD} {mirror of MP1, 1:1, two 2 um fingers as MP1}} \
     {MD pmos {w=20u l=2u} {VSS VSS S0 S0} {diode, own well at S0, sets the flat point}} \
 ]
 foreach row [string_units F 45 VREF S5 {fixed part, 45 units}] { lappend output_rows $row }
@@ -83,7 +86,8 @@ foreach {segment count} {4 16 3 8 2 4 1 2 0 1} {
     set reason "segment $segment, $count units"
     foreach row [string_units B$segment $count $upper S$segment $reason] { lappend output_rows $row }
 }
-lappend output_rows {CW1 cpara {C=10f} {S0 VSS} {wire load}}
+lappend output_rows {RDUM1 rppd {w=1u l=12u} {VSS VSS} {end dummy of the row, tied off}}
+lappend output_rows {RDUM2 rppd {w=1u l=12u} {VSS VSS} {}}
 cell alcren_output {VDD VSS PG VREF S0 S1 S2 S3 S4 S5} $output_rows
 
 # Trim switches

@@ -1,14 +1,15 @@
 # Power-up settling measure
 
 source [file join [file dirname [file normalize [info script]]] run_input.tcl]
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
 
 namespace eval settle {
     variable band 0.01
     variable window 50e-6
     variable flatness 2e-3
-    variable vref_min 0.85
-    variable vref_max 1.15
-    variable idd_budget 6e-6
+    variable vref_min [lindex [guard::window 16] 0]
+    variable vref_max [lindex [guard::window 16] 1]
+    variable idd_budget $guard::idd_budget
     variable duration 300e-6
     variable columns {time v(vref) i(vdd)}
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}

@@ -1,11 +1,10 @@
 # Alcren trim search
 
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
+
 namespace eval ::alcren::trim {
     variable target 1.0
     variable bits 5
-    variable budget 6e-6
-    variable vref_low 0.85
-    variable vref_high 1.15
     variable trim_vdd 3.3
     variable trim_temp 27
     variable marker 0
@@ -33,6 +32,19 @@ namespace eval ::alcren::trim {
     # from 0 V walks onto it. Steps of 10 mV keep every swept point on
     # plain Newton steps; steps of 100 mV needed a transient op on the way.
     variable ramp_step 0.01
+
+    # Nodes hinted from the end of a power-up transient before every
+    # operating point and sweep, so that no corner depends on fixed values
+    variable hint_nodes {
+        ng xdut.ng pg xdut.pg d2 xdut.d2 vref vref s0 xdut.s0
+        s1 xdut.s1 s2 xdut.s2 s3 xdut.s3 s4 xdut.s4 s5 xdut.s5
+        kg xdut.xstartup.kg cs xdut.xota.cs xa xdut.xota.xa sr xdut.xcore.sr
+        tail xload.tail bias xload.bias
+    }
+    variable hint_transient "tran 0.1u 100u 0 0.2u uic"
+
+    # Whether the deck's top is an extracted, flat one (set by write_deck)
+    variable flat 0
 
     # Any of these in an ngspice answer voids the point. Dynamic and true
     # gmin stepping may fail on the way to a good operating point, so
@@ -177,22 +189,22 @@ proc ::alcren::trim::check_point {text temperature names} {
     return [parse_print $text $names]
 }
 
-# Operating-point guard
+# Operating-point guard: the supply current and the code's VREF window
+# of the benches' guard. The search prints no PG or D2, so the balance is
+# left to the benches.
 proc ::alcren::trim::check_current {idd} {
-    variable budget
-    if {![is_number $idd] || $idd < 0.5 * $budget || $idd > 2.0 * $budget} {
-        error [format "guard failed: IDD %s A is outside %.3g to %.3g A" $idd \
-            [expr {0.5 * $budget}] [expr {2.0 * $budget}]]
+    lassign [::guard::current_window] low high
+    if {![is_number $idd] || $idd < $low || $idd > $high} {
+        error [format "guard failed: IDD %s A is outside %.3g to %.3g A" $idd $low $high]
     }
     return
 }
 
-proc ::alcren::trim::guard {idd vref} {
-    variable vref_low
-    variable vref_high
+proc ::alcren::trim::guard {idd vref {code 16}} {
     check_current $idd
-    if {![is_number $vref] || $vref < $vref_low || $vref > $vref_high} {
-        error "guard failed: VREF $vref V is outside $vref_low to $vref_high V"
+    lassign [::guard::window $code] low high
+    if {![is_number $vref] || $vref < $low || $vref > $high} {
+        error [format "guard failed: VREF %s V is outside %.3f to %.3f V at code %d" $vref $low $high $code]
     }
     return
 }
@@ -290,17 +302,24 @@ proc ::alcren::trim::write_deck {path header netlist root} {
             error "ngspice cannot include a path with spaces: $file"
         }
     }
+
+    # An extracted top comes in the netlist, flat, with a leaf's inner net
+    # named INSTANCE_NET; a schematic one comes from spice/alcren.spice.
+    variable flat
+    set flat [defines_cell $netlist alcren]
     set lines [list "* Alcren trim search" \
         ".include $header" \
-        ".include $netlist" \
-        ".include $root/spice/alcren.spice" \
-        ".include $root/benches/vref_load.spice" \
-        ".option rshunt=1e12" \
-        ".param code=16" \
-        ".nodeset v(xdut.ng)=0.6 v(xdut.pg)={vdd-1.15} v(xdut.d2)={vdd-1.15}" \
-        ".nodeset v(xdut.xstartup.kg)={vdd} v(vref)=1.0 v(xdut.s0)=0.7" \
-        "vdd VDD 0 {vdd}" \
-        "vbuf VBUF 0 {vdd}"]
+        ".include $netlist"]
+    if {!$flat} {
+        lappend lines ".include $root/spice/alcren.spice"
+    }
+    lappend lines ".include $root/benches/vref_load.spice" \
+        ".option rshunt=1e12 method=gear" \
+        ".param code=16"
+    foreach {name node} $::alcren::trim::hint_nodes {
+        lappend lines ".param hint_$name=0" ".nodeset v([node_name $node])={hint_$name}"
+    }
+    lappend lines "vdd VDD 0 {vdd}" "vbuf VBUF 0 {vdd}"
     for {set bit 0} {$bit < 5} {incr bit} {
         lappend lines "vt$bit T$bit 0 {vdd*(floor(code/[expr {1 << $bit}])%2)}"
     }
@@ -311,6 +330,25 @@ proc ::alcren::trim::write_deck {path header netlist root} {
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# A hinted node's name in the deck: a flat top names a leaf's inner net
+# INSTANCE_NET
+proc ::alcren::trim::node_name {node} {
+    variable flat
+    if {$flat} {
+        regsub {^(xdut\.[^.]+)\.} $node {\1_} node
+    }
+    return $node
+}
+
+# Whether a netlist file defines a subcircuit
+proc ::alcren::trim::defines_cell {path cell} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pattern [format {^\s*\.subckt\s+%s(\s|$)} $cell]
+    return [regexp -nocase -line $pattern $text]
 }
 
 # ngspice session
@@ -422,6 +460,43 @@ proc ::alcren::trim::reload_commands {parameters {temperature {}}} {
     return $commands
 }
 
+# Commands that power the part up from 0 V and set the node hints to the
+# transient's end
+proc ::alcren::trim::hint_commands {} {
+    variable hint_nodes
+    variable hint_transient
+    set saved {}
+    foreach {name node} $hint_nodes {
+        lappend saved "v([node_name $node])"
+    }
+    set commands [list "save [join $saved]" $hint_transient]
+    foreach {name node} $hint_nodes {
+        set node [node_name $node]
+        lappend commands "let hint = v($node)\[length(v($node)) - 1\]" "alterparam hint_$name = \$&hint"
+    }
+
+    # The transient saved only the hinted nodes; later analyses save all
+    lappend commands "save all"
+    return $commands
+}
+
+# Hint the operating point at these parameters and temperature
+# The hints are zeroed before the reset, so that the transient starts from
+# rest: with the last point's hints as node sets, ngspice seeds the first
+# time point from them, and at ss_cold, -40 C and 3.6 V such a start ended
+# in a relaxation cycle rather than the live state.
+proc ::alcren::trim::apply_hints {session parameters temperature} {
+    variable hint_nodes
+    set rest {}
+    foreach {name node} $hint_nodes {
+        lappend rest "alterparam hint_$name=0"
+    }
+    set text [send $session [concat $rest [reload_commands $parameters $temperature] [hint_commands]]]
+    check_log $text
+    check_temperature $text $temperature "the power-up transient"
+    return
+}
+
 # Check that an answer ran at the wanted temperature
 proc ::alcren::trim::check_temperature {text temperature what} {
     set analysis [parse_temperature $text]
@@ -484,6 +559,7 @@ proc ::alcren::trim::check_ramp {temperature vdd names text} {
 proc ::alcren::trim::code_point {session code vdd temperature} {
     set names {v(vref) i(vdd) v(vdd) v(t0) v(t1) v(t2) v(t3) v(t4)}
     set parameters [list code $code vdd $vdd]
+    apply_hints $session $parameters $temperature
     if {[catch {operating_point $session $parameters $temperature $names} values]} {
         report "no operating point converged, ramping the supply from 0 V"
         set reason $values
@@ -526,7 +602,7 @@ proc ::alcren::trim::trim {session} {
 
     # Re-simulate the choice under the guard
     set point [code_point $session $code $trim_vdd $trim_temp]
-    guard [dict get $point idd] [dict get $point vref]
+    guard [dict get $point idd] [dict get $point vref] $code
     set searched [dict get $result vref]
     if {abs([dict get $point vref] - $searched) > 1e-5} {
         error "code $code gave $searched V in the search and [dict get $point vref] V again"
@@ -537,6 +613,7 @@ proc ::alcren::trim::trim {session} {
 
 # Temperature sweep as one DC analysis
 proc ::alcren::trim::temperature_sweep {session code vdd start stop step} {
+    apply_hints $session [list code $code vdd $vdd] $start
     set analysis [list "dc temp $start $stop $step" "print v(vref) i(vdd)"]
     set table [attempt $session [reload_commands [list code $code vdd $vdd]] $analysis ::alcren::trim::check_sweep \
         $::alcren::trim::sweep_aids]
@@ -545,7 +622,7 @@ proc ::alcren::trim::temperature_sweep {session code vdd start stop step} {
     set rows {}
     foreach row $table {
         lassign $row temperature vref current
-        guard [expr {-$current}] $vref
+        guard [expr {-$current}] $vref $code
         lappend rows [list $temperature $vref [expr {-$current}]]
     }
     report [format "swept %g to %g C at %g V, code %d, VREF %.6f to %.6f V" $start $stop $vdd \

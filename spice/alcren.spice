@@ -9,10 +9,4 @@ xota VDD VSS PG D2 PG NG alcren_ota
 xoutput VDD VSS PG VREF S0 S1 S2 S3 S4 S5 alcren_output
 xtrim VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 S0 S1 S2 S3 S4 S5 alcren_trim
 
-* estimated wiring between blocks
-xwire_ng NG VSS cparasitic c=20f
-xwire_pg PG VSS cparasitic c=30f
-xwire_d2 D2 VSS cparasitic c=20f
-xwire_vref VREF VSS cparasitic c=15f
-
 .ends alcren

@@ -118,6 +118,15 @@ test settle-3.5 {current above twice the budget fails} -body {
     settle_error heavy_supply
 } -match glob -result {guard failed: IDD 20.000 uA*}
 
+# A tail of 3/8 um cycles at tt, -40 C and 2.4 V: D2 falls from the rail
+# while the starved OTA cannot lift NG, and the core restarts every 17 us.
+# cycling.txt is that power-up run of the schematic (powerup bench's
+# powerup.txt, with a 3/8 um tail), kept one sample in a few; it is no
+# output of make_cases.tcl.
+test settle-3.9 {the relaxation cycle of a starved OTA fails} -body {
+    settle_error cycling
+} -match glob -result {guard failed: IDD 2.855 uA over the last 50 us*}
+
 test settle-3.6 {supply current of the wrong sign fails} -body {
     settle_error reversed_supply
 } -match glob -result {guard failed: IDD -7.000 uA*}

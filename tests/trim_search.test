@@ -290,16 +290,16 @@ test guard-1.1 {typical point passes} -body {
 } -result {}
 
 test guard-1.2 {current just inside both ends passes} -body {
-    ::alcren::trim::guard [expr {0.51 * 6e-6}] 1.0
-    ::alcren::trim::guard [expr {1.99 * 6e-6}] 1.0
+    ::alcren::trim::guard [expr {0.51 * $::guard::idd_budget}] 1.0
+    ::alcren::trim::guard [expr {1.99 * $::guard::idd_budget}] 1.0
 } -result {}
 
 test guard-1.3 {current below half the budget fails} -body {
-    ::alcren::trim::guard [expr {0.49 * 6e-6}] 1.0
+    ::alcren::trim::guard [expr {0.49 * $::guard::idd_budget}] 1.0
 } -returnCodes error -match glob -result {guard failed: IDD*}
 
 test guard-1.4 {current above twice the budget fails} -body {
-    ::alcren::trim::guard [expr {2.01 * 6e-6}] 1.0
+    ::alcren::trim::guard [expr {2.01 * $::guard::idd_budget}] 1.0
 } -returnCodes error -match glob -result {guard failed: IDD*}
 
 test guard-1.5 {current with the wrong sign fails} -body {
@@ -309,6 +309,12 @@ test guard-1.5 {current with the wrong sign fails} -body {
 test guard-1.6 {VREF outside the window fails at both ends} -body {
     list [catch {::alcren::trim::guard 5.73e-6 0.84}] [catch {::alcren::trim::guard 5.73e-6 1.16}]
 } -result {1 1}
+
+test guard-1.7 {the VREF window follows the code} -body {
+    list [catch {::alcren::trim::guard 5.73e-6 1.155 0}] [catch {::alcren::trim::guard 5.73e-6 1.155 16}] \
+        [catch {::alcren::trim::guard 5.73e-6 0.852 31}] [catch {::alcren::trim::guard 5.73e-6 0.852 16}] \
+        [catch {::alcren::trim::guard 5.73e-6 0.77 31}]
+} -result {0 1 0 0 1}
 
 # Session logic with canned answers
 puts "trim_search.test: session with canned answers"
@@ -326,8 +332,16 @@ proc synthetic_answer {code vdd temperature vref idd} {
     return [join $lines \n]
 }
 
-# Answer each command group from a model of the circuit
+# Answer each command group from a model of the circuit. The power-up
+# transient that sets the hints is answered with its temperature alone and
+# kept apart from the analyses.
 proc fake_send {session commands} {
+    if {[lsearch -glob $commands "tran *"] >= 0} {
+        lappend ::hinted $commands
+        set temperature 27
+        regexp {option temp=(\S+)} [join $commands \n] -> temperature
+        return [format "Doing analysis at TEMP = %f and TNOM = 27.000000" $temperature]
+    }
     lappend ::sent $commands
     if {[llength $::answers]} {
         set answer [lindex $::answers 0]
@@ -344,6 +358,7 @@ proc fake_send {session commands} {
 
 proc with_fake_send {script} {
     set ::sent {}
+    set ::hinted {}
     rename ::alcren::trim::send ::alcren::trim::real_send
     rename fake_send ::alcren::trim::send
     try {
@@ -427,6 +442,40 @@ test session-1.9 {a DC sweep on another grid fails} -body {
         ::alcren::trim::temperature_sweep session 16 3.6 -40 125 5
     }
 } -returnCodes error -result {the sweep from -40 to 125 C has 12 points instead of 34}
+
+test hint-1.1 {every point and sweep is hinted by a power-up at its own parameters} -body {
+    set ::answers [list [read_case dc_good.txt]]
+    set ::current 5.7e-6
+    with_fake_send {
+        ::alcren::trim::temperature_sweep session 16 3.6 -40 125 15
+        ::alcren::trim::code_point session 21 2.4 125
+    }
+    set sweep [lindex $::hinted 0]
+    set point [lindex $::hinted 1]
+    set sweep_reload [lsearch $sweep "alterparam code=16"]
+    set point_reload [lsearch $point "alterparam code=21"]
+    list [llength $::hinted] [lrange $sweep $sweep_reload [expr {$sweep_reload + 3}]] \
+        [lrange $point $point_reload [expr {$point_reload + 3}]] \
+        [expr {"tran 0.1u 100u 0 0.2u uic" in $point}] [lindex $point end] \
+        [expr {"alterparam hint_pg = \$&hint" in $point}]
+} -result {2 {{alterparam code=16} {alterparam vdd=3.6} reset {option temp=-40}} {{alterparam code=21} {alterparam vdd=2.4} reset {option temp=125}} 1 {save all} 1}
+
+test hint-1.3 {every hint is zeroed before the reset of its power-up transient} -body {
+    set ::answers [list [read_case dc_good.txt]]
+    set ::current 5.7e-6
+    with_fake_send {
+        ::alcren::trim::code_point session 21 2.4 125
+    }
+    set point [lindex $::hinted 0]
+    set reset [lsearch $point reset]
+    set zeroed [lsearch -all -regexp [lrange $point 0 $reset] {^alterparam hint_[a-z0-9]+=0$}]
+    list [llength $zeroed] [expr {[lsearch $point "alterparam hint_sr=0"] < $reset}] \
+        [expr {$reset < [lsearch $point "tran 0.1u 100u 0 0.2u uic"]}]
+} -result {16 1 1}
+
+test hint-1.2 {a power-up transient that reports an error fails the point} -body {
+    ::alcren::trim::check_log "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nError: no such vector v(xdut.pg)"
+} -returnCodes error -match glob -result {ngspice reported an error*}
 
 # Supply ramp when no operating point converges
 proc synthetic_ramp {code vdd temperature vref idd count {start 0.0}} {
@@ -514,12 +563,48 @@ test deck-1.1 {deck holds the options, sources and instances} -body {
     set channel [open $deck]
     set lines [split [read $channel] \n]
     close $channel
-    list [lindex $lines 0] [expr {".option rshunt=1e12" in $lines}] \
+    list [lindex $lines 0] [expr {".option rshunt=1e12 method=gear" in $lines}] \
         [expr {"vt4 T4 0 {vdd*(floor(code/16)%2)}" in $lines}] \
         [expr {"vt0 T0 0 {vdd*(floor(code/1)%2)}" in $lines}] \
         [expr {"xdut VDD 0 VREF T0 T1 T2 T3 T4 alcren" in $lines}] \
-        [expr {"xload VREF 0 VBUF alcren_vref_load" in $lines}]
-} -result {{* Alcren trim search} 1 1 1 1 1}
+        [expr {"xload VREF 0 VBUF alcren_vref_load" in $lines}] \
+        [llength [lsearch -all -glob $lines ".nodeset *"]] \
+        [llength [lsearch -all -regexp $lines {^\.nodeset v\([a-z0-9_.]+\)=\{hint_[a-z0-9]+\}$}]]
+} -result {{* Alcren trim search} 1 1 1 1 1 16 16}
+
+test deck-1.3 {an extracted top in the netlist replaces the schematic top and renames inner hints} -body {
+    set header [file join $scratch header.spice]
+    set netlist [file join $scratch extracted.spice]
+    close [open $header w]
+    set channel [open $netlist w]
+    puts $channel ".subckt alcren VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4\n.ends alcren"
+    close $channel
+    set deck [::alcren::trim::write_deck [file join $scratch search.spice] $header $netlist $root]
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [llength [lsearch -all -glob $lines "*spice/alcren.spice"]] \
+        [expr {".nodeset v(xdut.xstartup_kg)={hint_kg}" in $lines}] \
+        [expr {".nodeset v(xdut.pg)={hint_pg}" in $lines}] \
+        [expr {".nodeset v(xload.tail)={hint_tail}" in $lines}] \
+        [expr {"let hint = v(xdut.xstartup_kg)\[length(v(xdut.xstartup_kg)) - 1\]" in [::alcren::trim::hint_commands]}] \
+        [expr {"let hint = v(xdut.pg)\[length(v(xdut.pg)) - 1\]" in [::alcren::trim::hint_commands]}]
+} -result {0 1 1 1 1 1}
+
+test deck-1.4 {a schematic netlist keeps the top level and the hierarchical names} -body {
+    set netlist [file join $scratch leaves.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt alcren_core VDD VSS NG PG D2\n.ends\n* .subckt alcren is not here"
+    close $channel
+    set deck [::alcren::trim::write_deck [file join $scratch search.spice] \
+        [file join $scratch header.spice] $netlist $root]
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [llength [lsearch -all -glob $lines "*spice/alcren.spice"]] \
+        [expr {".nodeset v(xdut.xstartup.kg)={hint_kg}" in $lines}] \
+        [expr {"let hint = v(xdut.xstartup.kg)\[length(v(xdut.xstartup.kg)) - 1\]" in [::alcren::trim::hint_commands]}]
+} -result {1 1 1}
 
 test deck-1.2 {missing header fails} -body {
     ::alcren::trim::write_deck [file join $scratch search.spice] [file join $scratch none.spice] \

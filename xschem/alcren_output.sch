@@ -15,12 +15,12 @@ C {devices/iopin.sym} 0 -80 0 0 {name=p7 lab=S2}
 C {devices/iopin.sym} 0 -60 0 0 {name=p8 lab=S3}
 C {devices/iopin.sym} 0 -40 0 0 {name=p9 lab=S4}
 C {devices/iopin.sym} 0 -20 0 0 {name=p10 lab=S5}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP3 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP3 w=4u l=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l11 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l12 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l14 sig_type=std_logic lab=VDD}
-T {mirror of MP1, 1:1} 260 -10 0 0 0.2 0.2 {}
+T {mirror of MP1, 1:1, two 2 um fingers as MP1} 260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 650 0 0 0 {name=MD w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 670 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 630 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
@@ -261,7 +261,10 @@ C {sg13g2_pr/rppd.sym} 650 3040 0 0 {name=RB01 w=1u l=12u model=rppd body=VSS sp
 C {devices/lab_pin.sym} 650 3010 0 0 {name=l169 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 650 3070 0 0 {name=l170 sig_type=std_logic lab=S0}
 T {segment 0, 1 units} 710 3030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 3040 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 3010 0 0 {name=l171 sig_type=std_logic lab=S0}
+C {sg13g2_pr/rppd.sym} 1100 3040 0 0 {name=RDUM1 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 3010 0 0 {name=l171 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 3070 0 0 {name=l172 sig_type=std_logic lab=VSS}
-T {wire load} 1160 3030 0 0 0.2 0.2 {}
+T {end dummy of the row, tied off} 1160 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1550 3040 0 0 {name=RDUM2 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1550 3010 0 0 {name=l173 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1550 3070 0 0 {name=l174 sig_type=std_logic lab=VSS}

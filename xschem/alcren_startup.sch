@@ -42,7 +42,3 @@ C {devices/lab_pin.sym} 670 130 0 0 {name=l25 sig_type=std_logic lab=PD3}
 C {devices/lab_pin.sym} 630 160 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 670 190 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 670 160 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 160 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 130 0 0 {name=l29 sig_type=std_logic lab=KG}
-C {devices/lab_pin.sym} 1100 190 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {wire load} 1160 150 0 0 0.2 0.2 {}

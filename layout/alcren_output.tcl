@@ -1,0 +1,277 @@
+# Output branch
+
+set cell alcren_output
+puts "layout: drawing $cell"
+load $cell
+units microns
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x y} {
+    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    paint via1
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+# Move a placed device so that its lower-left corner is at x y
+proc place {name x y} {
+    select cell $name
+    move to $x $y
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    puts "layout: $name at $x1 $y1 $x2 $y2"
+    select clear
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $x1 $y1 $x2 $y2]
+}
+
+# Row order of the string
+# Slots 0 and 77 are the end dummies. Each segment's units sit at the
+# centres of equal bins along the row, mirrored about its middle, and the
+# fixed part fills the rest.
+set units 76
+set middle [expr {($units + 1) / 2.0}]
+for {set slot 1} {$slot <= $units} {incr slot} { set owner($slot) F }
+foreach {segment count} {B0 1 B1 2 B2 4 B3 8 B4 16} {
+    for {set index 0} {$index < $count} {incr index} {
+        set target [expr {0.5 + ($index + 0.5) * $units / double($count)}]
+        if {$target > $middle} {
+            set slot [expr {$units + 1 - round($units + 1 - $target)}]
+        } else {
+            set slot [expr {round($target)}]
+        }
+        set step 1
+        while {$owner($slot) ne "F"} {
+            set slot [expr {$slot + $step}]
+            set step [expr {$step > 0 ? -$step - 1 : -$step + 1}]
+        }
+        set owner($slot) $segment
+    }
+}
+set order {}
+for {set slot 1} {$slot <= $units} {incr slot} { lappend order $owner($slot) }
+puts "layout: row order $order"
+
+# Place the string as one row of 78 units
+set pitch 1.48
+set row_top 12.86
+box 0 0 0 0
+magic::gencell sg13g2::rppd RSTRING w 1 l 12 nx [expr {$units + 2}] bar 0 guard 0
+place RSTRING 0 0
+proc pad_x {slot} { return [expr {$slot * $::pitch + 0.5}] }
+
+# Chain each group through its units in row order
+# Each group enters its first unit on the side given and leaves its last
+# unit towards the next tap. Taps on the top side are VREF and S0, all
+# others land on the bottom side.
+foreach {group first last side} {F VREF S5 top B4 S5 S4 bottom B3 S4 S3 bottom
+                                 B2 S3 S2 bottom B1 S2 S1 bottom B0 S1 S0 bottom} {
+    set members {}
+    for {set slot 1} {$slot <= $units} {incr slot} {
+        if {$owner($slot) eq $group} { lappend members $slot }
+    }
+    lappend terminals($side,$first) [lindex $members 0]
+    set index 0
+    foreach slot $members {
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+        set next [lindex $members [incr index]]
+        if {$next eq ""} {
+            lappend terminals($side,$last) $slot
+        } else {
+            lappend terminals($side,${group}_$index) $slot $next
+        }
+    }
+}
+
+# Place MD beside the row, in its own well
+# The wiring of MD and MP3 uses offsets from the centre of the generator's
+# drawing at these sizes, so it must be redrawn if a size changes.
+box 0 0 0 0
+magic::gencell sg13g2::sg13_hv_pmos MD w 20 l 2 nf 1 guard 1
+lassign [place MD [expr {($units + 2) * $pitch + 1.6}] 0.1] mx my md_x
+
+# Edges of the cell
+set cell_left -1.0
+set cell_right [expr {$mx + 2.47 + 0.3}]
+
+# Assign channel tracks
+# Tap nets run to the edge of their port, so VREF reaches the left side
+# and the taps S1 to S5 the right side. S0 stops on the guard ring of MD.
+set edge_left [expr {$cell_left - $pitch}]
+set edge_right [expr {$cell_right + $pitch}]
+foreach side {top bottom} {
+    set spans {}
+    foreach key [array names terminals $side,*] {
+        set net [lindex [split $key ,] 1]
+        set xs {}
+        foreach slot $terminals($key) { lappend xs [pad_x $slot] }
+        switch -glob -- $net {
+            VREF { lappend xs $edge_left }
+            S0 { lappend xs $md_x }
+            S[1-5] { lappend xs $edge_right }
+        }
+        set xs [lsort -real $xs]
+        lappend spans [list [lindex $xs 0] [lindex $xs end] $net]
+    }
+    set ends {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span x1 x2 net
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] > $x1 - 1.0} { incr track }
+        if {$track == [llength $ends]} { lappend ends $x2 } else { lset ends $track $x2 }
+        set track_of($side,$net) $track
+    }
+    set tracks($side) [llength $ends]
+    puts "layout: $side channel uses $tracks($side) tracks"
+}
+proc track_y {side track} {
+    if {$side eq "top"} {
+        return [expr {$::row_top + 0.7 + 0.7 * $track}]
+    }
+    return [expr {-0.5 - 0.7 * $track}]
+}
+
+# Draw the tracks on Metal1 and drop Metal2 stubs onto the pads
+foreach key [array names terminals] {
+    lassign [split $key ,] side net
+    set y [track_y $side $track_of($side,$net)]
+    set xs {}
+    foreach slot $terminals($key) {
+        set x [pad_x $slot]
+        lappend xs $x
+        if {$side eq "top"} {
+            rect metal2 [expr {$x - 0.15}] 12.5 [expr {$x + 0.15}] [expr {$y + 0.15}]
+        } else {
+            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] 0.36
+        }
+        via1 $x $y
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    switch -glob -- $net {
+        VREF { set x1 $cell_left }
+        S0 { set x2 [expr {$mx - 1.65}] }
+        S[1-5] { set x2 $cell_right }
+    }
+    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    set track_y($net) $y
+}
+
+# Tap the substrate under the bottom channel
+set vss_y [expr {[track_y bottom [expr {$tracks(bottom) - 1}]] - 1.0}]
+box [expr {$cell_left + 0.2}] [expr {$vss_y - 0.15}] [expr {$cell_right - 0.2}] [expr {$vss_y + 0.15}]
+sg13g2::subconn_draw
+rect metal1 $cell_left [expr {$vss_y - 0.3}] $cell_right [expr {$vss_y + 0.3}]
+
+# Tie both ends of each dummy to VSS
+foreach slot [list 0 [expr {$units + 1}]] {
+    set x [pad_x $slot]
+    rect metal2 [expr {$x - 0.15}] [expr {$vss_y - 0.15}] [expr {$x + 0.15}] 12.84
+    via1 $x $vss_y
+}
+
+# Tie the source of MD to its ring
+rect metal1 [expr {$mx + 1.2}] [expr {$my - 0.5}] [expr {$mx + 1.7}] [expr {$my + 0.5}]
+
+# Join the drain and gate of MD and run them down to VSS
+rect metal2 [expr {$mx - 1.29}] [expr {$my - 10.365}] [expr {$mx - 0.5}] [expr {$my - 9.8}]
+rect metal2 [expr {$mx - 1.29}] [expr {$vss_y - 0.15}] [expr {$mx - 0.89}] [expr {$my - 9.8}]
+via1 [expr {$mx - 1.09}] $vss_y
+
+# Bring S0 out to the right side
+rect metal1 [expr {$mx + 1.65}] [expr {$my - 0.15}] $cell_right [expr {$my + 0.15}]
+
+# Place MP3 above the top channel, as two 2/8 um fingers like MP1 and MP2
+# The fingers are drain, source, drain; the gates have contacts at both ends.
+set band [expr {[track_y top [expr {$tracks(top) - 1}]] + 0.9}]
+box 0 0 0 0
+magic::gencell sg13g2::sg13_hv_pmos MP3 w 2 l 8 nf 2 guard 1
+lassign [place MP3 0.4 $band] px py x1 y1 x2 mp3_top
+set vdd_y [expr {$mp3_top + 0.6}]
+
+# Join the two drains on Metal3 and run the left one down to VREF
+rect metal2 [expr {$px - 8.48}] [expr {$py - 0.8}] [expr {$px - 8.28}] [expr {$py - 0.4}]
+rect metal2 [expr {$px + 8.28}] [expr {$py - 0.8}] [expr {$px + 8.48}] [expr {$py - 0.4}]
+rect metal3 [expr {$px - 8.58}] [expr {$py - 0.8}] [expr {$px + 8.58}] [expr {$py - 0.4}]
+box [expr {$px - 8.48}] [expr {$py - 0.7}] [expr {$px - 8.28}] [expr {$py - 0.5}]
+paint via2
+box [expr {$px + 8.28}] [expr {$py - 0.7}] [expr {$px + 8.48}] [expr {$py - 0.5}]
+paint via2
+rect metal2 0.0 [expr {$py - 0.15}] [expr {$px - 8.28}] [expr {$py + 0.15}]
+rect metal2 -0.3 [expr {$track_y(VREF) - 0.15}] 0.0 [expr {$py + 0.15}]
+via1 -0.15 $track_y(VREF)
+
+# Tie the source to the supply rail over Metal3
+rect metal3 [expr {$px - 0.2}] [expr {$py + 0.3}] [expr {$px + 0.2}] [expr {$vdd_y + 0.2}]
+box [expr {$px - 0.1}] [expr {$py + 0.4}] [expr {$px + 0.1}] [expr {$py + 0.6}]
+paint via2
+rect metal2 [expr {$px - 0.25}] [expr {$vdd_y - 0.2}] [expr {$px + 0.25}] [expr {$vdd_y + 0.2}]
+box [expr {$px - 0.1}] [expr {$vdd_y - 0.1}] [expr {$px + 0.1}] [expr {$vdd_y + 0.1}]
+paint via2
+via1 $px $vdd_y
+
+# Join the gates above the ring and bring them out to the left side
+set pg_y [expr {$py + 1.95}]
+foreach dx {-4.19 4.19} {
+    rect metal2 [expr {$px + $dx - 0.15}] [expr {$py + 1.075}] [expr {$px + $dx + 0.15}] [expr {$pg_y + 0.15}]
+}
+rect metal2 $cell_left [expr {$pg_y - 0.15}] [expr {$px + 4.34}] [expr {$pg_y + 0.15}]
+
+# Supply rail on top, tied to the ring of MP3
+rect metal1 $cell_left [expr {$vdd_y - 0.3}] $cell_right [expr {$vdd_y + 0.3}]
+rect metal1 [expr {$px + 6.0}] [expr {$py + 1.6}] [expr {$px + 6.4}] $vdd_y
+
+# Label the ports on the cell edge
+pin VDD metal1 $cell_left [expr {$vdd_y - 0.3}] $cell_right [expr {$vdd_y + 0.3}]
+pin VSS metal1 $cell_left [expr {$vss_y - 0.3}] $cell_right [expr {$vss_y + 0.3}]
+pin PG metal2 $cell_left [expr {$pg_y - 0.15}] [expr {$cell_left + 0.3}] [expr {$pg_y + 0.15}]
+pin VREF metal1 $cell_left [expr {$track_y(VREF) - 0.15}] [expr {$cell_left + 0.3}] [expr {$track_y(VREF) + 0.15}]
+pin S0 metal1 [expr {$cell_right - 0.3}] [expr {$my - 0.15}] $cell_right [expr {$my + 0.15}]
+foreach net {S1 S2 S3 S4 S5} {
+    pin $net metal1 [expr {$cell_right - 0.3}] [expr {$track_y($net) - 0.15}] $cell_right [expr {$track_y($net) + 0.15}]
+}
+
+# Write the GDS
+select top cell
+puts "layout: $cell is [box values]"
+file mkdir build/gds
+set gds build/gds/$cell.gds
+gds write $gds
+puts "layout: wrote $gds"
+
+# Cover the rppd bodies with EXTBlock
+# Magic writes no EXTBlock (111/0) over rppd, which the kit's rules need
+# 0.18 um around the poly. Add it in the written GDS where it is missing.
+set extblock {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+def region(layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
+bodies = region(128) & region(14) & region(28)
+poly = (region(5) + region(128)).merged().interacting(bodies)
+needed = poly.sized(180).sized(155).sized(-155) - region(111)
+print("layout: EXTBlock added over %d shapes" % needed.count())
+top.shapes(layout.layer(111, 0)).insert(needed)
+layout.write(sys.argv[1])
+}
+# A GDS without EXTBlock must not survive, so it is deleted when the step fails
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+if {[catch {exec $python -c $extblock $gds} result]} {
+    puts "layout: EXTBlock step failed, $gds deleted: $result"
+    file delete $gds
+} else {
+    puts $result
+}
+quit -noprompt

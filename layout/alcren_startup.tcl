@@ -1,0 +1,160 @@
+# Start-up leaf layout
+
+drc off
+load alcren_startup
+puts "alcren_startup: placing devices"
+
+# Place one generated device with its channel centre at x y
+proc device {name type x y orientation args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    set definition [instance list celldef]
+    delete
+
+    # measure the channel, which the generator may draw off the origin
+    load $definition
+    select top cell
+    select area [string map {sg13_hv_ hv} $type]
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    load alcren_startup
+    set dy [expr {($y1 + $y2) / 2.0}]
+
+    box 0 0 0 0
+    getcell $definition $orientation child 0 0 parent $x [expr {$y - $dy}]
+    identify $name
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Draw a via1 centred on x y, with its metal pads
+proc via {x y {half 0.15}} {
+    set pad [expr {$half + 0.05}]
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Drop Metal2 from the middle of a source or drain strip to a bus, with its via
+proc drop {x from bus_bottom bus_top} {
+    set bus_middle [expr {($bus_bottom + $bus_top) / 2.0}]
+    rect metal2 [expr {$x - 0.1}] [expr {min($from, $bus_middle)}] \
+        [expr {$x + 0.1}] [expr {max($from, $bus_middle)}]
+    via $x $bus_middle
+}
+
+# Link two strips at y1 and y2 through a Metal1 riser at x_outside
+proc link {x_strip x_outside y1 y2} {
+    set left [expr {min($x_strip, $x_outside) - 0.15}]
+    set right [expr {max($x_strip, $x_outside) + 0.15}]
+    rect metal1 $left [expr {$y1 - 0.1}] $right [expr {$y1 + 0.1}]
+    rect metal1 $left [expr {$y2 - 0.1}] $right [expr {$y2 + 0.1}]
+    rect metal1 [expr {$x_outside - 0.15}] [expr {min($y1, $y2) - 0.1}] \
+        [expr {$x_outside + 0.15}] [expr {max($y1, $y2) + 0.1}]
+}
+
+proc label_port {name x1 y1 x2 y2 layer} {
+    box $x1 $y1 $x2 $y2
+    label $name FreeSans 0.5 0 0 0 c $layer
+    port make
+}
+
+# Set the rows, bottom to top
+set rail_height 0.8
+set stack_pitch 1.4
+set stack_y1 [expr {$rail_height + 1.0 + 3 * $stack_pitch}]
+set kg_bus [list [expr {$stack_y1 + 1.0}] [expr {$stack_y1 + 1.4}]]
+set well_bottom [expr {[lindex $kg_bus 1] + 1.2}]
+set kick_y [expr {$well_bottom + 1.7}]
+set sense_y [expr {$well_bottom + 5.0}]
+set pg_bus [list [expr {$sense_y + 4.7}] [expr {$sense_y + 5.1}]]
+set vdd_rail [list [expr {[lindex $pg_bus 1] + 0.6}] [expr {[lindex $pg_bus 1] + 1.8}]]
+lassign $vdd_rail vdd_bottom vdd_top
+
+# Set the columns
+set sense_x 6.0
+set kick_x 19.5
+set stack_x 28.0
+set stack_end 25.19
+set width [expr {$stack_x + $stack_end + 1.2}]
+
+# Place the sense and kick devices, the kick mirrored so its drain faces NG.
+# The narrow devices get no Metal2 on their strips, because such islands
+# would fall below the minimum area.
+device MS sg13_hv_pmos $sense_x $sense_y 0 w 8 l 8 nf 1 botc 0 viagate 0
+device MK sg13_hv_pmos $kick_x $kick_y h w 0.5 l 10 nf 1 topc 0 viadrn 0
+
+# Place the pull-down stack, every other device mirrored so the chain folds
+for {set index 1} {$index <= 4} {incr index} {
+    set y [expr {$stack_y1 - ($index - 1) * $stack_pitch}]
+    set stack_y($index) $y
+    set orientation [expr {$index % 2 ? 0 : "h"}]
+    device MPD$index sg13_hv_nmos $stack_x $y $orientation w 0.3 l 50 nf 1 botc 0 viasrc 0 viadrn 0
+}
+
+puts "alcren_startup: wiring"
+
+# Draw the supply rails and tie the substrate and the well
+rect metal1 0 0 $width $rail_height
+rect hvpsd 0.3 0.3 [expr {$width - 0.3}] 0.6
+rect hvpsc 0.4 0.37 [expr {$width - 0.4}] 0.53
+set well_right [expr {$kick_x + 6.2}]
+rect nwell 0.4 $well_bottom $well_right $vdd_top
+rect hvnsd 1.1 [expr {$vdd_bottom + 0.2}] [expr {$well_right - 0.7}] [expr {$vdd_bottom + 0.5}]
+rect hvnsc 1.2 [expr {$vdd_bottom + 0.27}] [expr {$well_right - 0.8}] [expr {$vdd_bottom + 0.43}]
+rect metal1 0 $vdd_bottom $width $vdd_top
+
+# Run KG from the sense drain to the kick gate and the top of the stack
+set left_end [expr {$stack_x - $stack_end}]
+set right_end [expr {$stack_x + $stack_end}]
+rect metal1 1.4 [lindex $kg_bus 0] [expr {$kick_x + 0.3}] [lindex $kg_bus 1]
+drop [expr {$sense_x - 4.19}] $sense_y {*}$kg_bus
+rect metal1 [expr {$kick_x - 0.3}] [lindex $kg_bus 0] [expr {$kick_x + 0.3}] [expr {$kick_y - 0.4}]
+
+# Wire the sense source and gate
+drop [expr {$sense_x + 4.19}] $sense_y $vdd_bottom $vdd_top
+rect metal1 [expr {$sense_x - 0.5}] [expr {$sense_y + 4.2}] [expr {$sense_x + 0.5}] [lindex $pg_bus 1]
+rect metal1 0 [lindex $pg_bus 0] [expr {$sense_x + 0.5}] [lindex $pg_bus 1]
+
+# Wire the kick source up to VDD and its drain out to NG
+drop [expr {$kick_x - 5.19}] $kick_y $vdd_bottom $vdd_top
+set ng_wire [list [expr {$kick_y - 0.15}] [expr {$kick_y + 0.15}]]
+rect metal1 [expr {$kick_x + 5.04}] [lindex $ng_wire 0] $width [lindex $ng_wire 1]
+
+# Link the stack's strips from outside the rows, because the gate contacts
+# run the full length of each channel and leave no room beside a strip
+set left_outside [expr {$left_end - 0.7}]
+set right_outside [expr {$right_end + 0.7}]
+link $left_end $left_outside $stack_y(1) [lindex $kg_bus 0]
+link $right_end $right_outside $stack_y(1) $stack_y(2)
+link $left_end $left_outside $stack_y(2) $stack_y(3)
+link $right_end $right_outside $stack_y(3) $stack_y(4)
+link $left_end $left_outside $stack_y(4) [expr {$rail_height / 2.0}]
+
+# Tie the stack gates to VDD
+rect metal2 [expr {$stack_x - 0.2}] [expr {$stack_y(4) + 0.2}] [expr {$stack_x + 0.2}] $vdd_top
+via $stack_x [expr {($vdd_bottom + $vdd_top) / 2.0}]
+
+puts "alcren_startup: ports"
+
+# Label the ports in the schematic's order
+set edge 0.4
+label_port VDD [expr {$width / 2.0 - 1}] $vdd_bottom [expr {$width / 2.0 + 1}] $vdd_top metal1
+label_port VSS [expr {$width / 2.0 - 1}] 0 [expr {$width / 2.0 + 1}] $rail_height metal1
+label_port PG 0 [lindex $pg_bus 0] $edge [lindex $pg_bus 1] metal1
+label_port NG [expr {$width - $edge}] [lindex $ng_wire 0] $width [lindex $ng_wire 1] metal1
+
+select top cell
+puts "alcren_startup: bounding box [box values]"
+drc on
+drc check
+drc catchup
+puts "alcren_startup: Magic DRC count [drc list count total]"
+gds write build/gds/alcren_startup.gds
+puts "alcren_startup: wrote build/gds/alcren_startup.gds"
+quit -noprompt

@@ -4,17 +4,29 @@ Alcren is a MOS-only voltage reference for IHP SG13G2. It gives a trimmed
 1.000 V at VREF from a 2.4 to 3.6 V supply over -40 to 125 C, for a
 microcontroller's brown-out comparator and ADC reference buffer. It uses
 only sg13_hv MOS, rppd resistors and cap_cmim capacitors, and draws about
-6 uA.
+9.3 uA.
 
 A beta-multiplier core sets a PTAT current. A five-transistor OTA holds
 the drains of the two core NMOS devices at equal voltage and drives their
 gates, so the core current does not depend on channel-length modulation.
-A sixth device beside its tail boosts the OTA while the loop slews at
-power-up.
+Its tail is three times the core's mirror device, so that it outruns the
+Miller capacitor's current while the loop slews at power-up.
 The current is mirrored into a diode-connected PMOS in series with an rppd
 string. The diode's falling voltage and the string's rising I·R term add
 up to a flat 1.000 V, and five switches that bypass binary-weighted string
-segments trim the result in steps of about 4.6 mV.
+segments trim the result in steps of about 4.7 mV.
+
+Each leaf and the top are drawn in Magic by Tcl scripts under layout/, and
+the rows of the specification are simulated on the extracted top
+(159.5 by 150.3 um, 23,971 um²).
+
+![Top layout](doc/plots/layout_top.png)
+
+Top layout from build/gds/alcren.gds (`make layout-plot`, drawn by
+scripts/layout_plot.tcl): the core at the top left with the start-up to
+its right, the OTA and its four Miller capacitor units below it, the
+output string along the bottom with the trim switches at its right, all
+inside the substrate guard ring tied to VSS.
 
 ## Block diagram
 
@@ -51,43 +63,55 @@ about 70 mV high, which would move the brown-out trip point up by 7 %.
 
 ## Results
 
-All figures are on the schematic (leaf netlists from xschem with estimated
-wire loads), from `signoff run signoff/alcren.toml`; each names the bench
-and the condition of its worst value. Rows on the list of open items are
-marked open.
+The figures come from `signoff run signoff/alcren.toml` in the working
+tree on 2026-12-25 (13:33 UTC, SIGNOFF OPEN with only the model row open),
+which simulates the top as Magic extracted it from build/gds/alcren.gds,
+with the wiring capacitance between and inside the leaves. The column
+Netlist says which netlist gave each figure; each names the bench and the
+condition of its worst value. Rows on the list of open items are marked
+open.
 
-| Row | Limit | Worst figure | Where (bench, corner) | Status |
-|---|---|---|---|---|
-| VREF at code 16, tt | 0.97 to 1.03 V | 0.9987 V | function, tt | met |
-| VREF at code 16, every corner | 0.85 to 1.15 V | 0.9524 V | function, ff_hot | met |
-| Supply current | at most 16 uA | 6.13 uA | function, tt | met |
-| Power-up settling | at most 100 us | 15.9 us | powerup, ss_cold -40 C 2.4 V | met |
-| Phase margin | at least 50 deg | 71.8 deg | stability, ss_cold | met |
-| VREF after trim, corners | 0.99 to 1.01 V | 0.9979 V | trim, ff_hot 27 C 3.3 V | met |
-| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 0.9976 V | trim, tt sample 10 | met |
-| Untrimmed sigma (stretch) | at most 10 mV | 6.9 mV | trim, tt, 30 samples | met |
-| Switch on-resistance over one unit | at most 0.1 | 0.070 | switch, ss_cold 125 C | met |
-| Drift, box method | at most 250 ppm/C | 188 ppm/C | drift, ff_hot 3.6 V | met |
-| Drift at tt (stretch) | at most 120 ppm/C | 50 ppm/C | drift, tt 3.3 V | met |
-| Drift at tt, 30 mismatch samples (stretch) | at most 120 ppm/C | 76.7 ppm/C | `make drift-mismatch`, tt 3.3 V sample 25 (not a sign-off row) | met |
-| Line, 2.4 to 3.6 V | at most 20 mV | 1.08 mV | line, ss_cold | met |
-| PSRR at 10 kHz | at least 20 dB | 24.3 dB | psrr, ss_cold | met |
-| Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.80 uV/rtHz | noise, ff_hot | met |
-| Model against transistors | at most 3 mV | none | no model yet | open |
+| Row | Limit | Worst figure | Where (bench, corner) | Netlist | Status |
+|---|---|---|---|---|---|
+| VREF at code 16, tt | 0.97 to 1.03 V | 0.9973 V | function, tt | extracted | met |
+| VREF at code 16, every corner | 0.85 to 1.15 V | 1.0561 V | function, ss_hot_bcs (least 0.9516 V, ff_hot) | extracted | met |
+| Supply current | at most 16 uA | 9.30 uA | function, tt | extracted | met |
+| Power-up settling | at most 100 us | 12.99 us | powerup, ss_cold 125 C 2.4 V | extracted | met |
+| Phase margin | at least 50 deg | 75.5 deg | stability, ss_hot_bcs | extracted | met |
+| VREF after trim, corners | 0.99 to 1.01 V | 1.0024 V | trim, tt 27 C 3.3 V | extracted | met |
+| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 1.0023 V | trim, tt sample 15 | extracted | met |
+| Untrimmed sigma (stretch) | at most 10 mV | 6.5 mV | trim, tt, 30 samples | extracted | met |
+| Switch on-resistance over one unit | at most 0.1 | 0.087 | switch, ss_hot_bcs 125 C | extracted | met |
+| Drift, box method | at most 250 ppm/C | 211 ppm/C | drift, ff_hot 3.6 V | extracted | met |
+| Drift at tt (stretch) | at most 120 ppm/C | 64 ppm/C | drift, tt 3.3 V | extracted | met |
+| Drift at tt, 30 mismatch samples (stretch) | at most 120 ppm/C | see the datasheet | `make drift-mismatch`, tt 3.3 V (not a sign-off row) | extracted | met |
+| Line, 2.4 to 3.6 V | at most 20 mV | 1.39 mV | line, ss_hot_bcs | extracted | met |
+| PSRR at 10 kHz | at least 20 dB | 24.4 dB | psrr, ss_cold | extracted | met |
+| Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.85 uV/rtHz | noise, ss_hot_bcs | extracted | met |
+| Model against transistors | at most 3 mV | none | no model yet | none | open |
+
+Each leaf has its own configuration, signoff/alcren_LEAF.toml, with DRC,
+LVS against its xschem netlist and one row simulated on that leaf alone,
+and signoff/alcren_top.toml runs DRC and LVS of the top against
+spice/alcren.spice with the leaf netlists, and VREF at code 16 after a
+supply ramp at the four corners (0.9516 to 1.0561 V). All six passed
+(SIGNOFF PASS) on 2026-12-25.
 
 ## Curves
 
 ![VREF against temperature](doc/plots/vref_temperature.png)
 
 VREF from -40 to 125 C at the code nearest 1.000 V at 27 C and 3.3 V, at
-each corner's supply, on the schematic (curves bench at tt, ss_cold and
-ff_hot, from `make plots`).
+each corner's supply, on the schematic with estimated wire loads (curves
+bench at tt, ss_cold and ff_hot, from `make plots` before the layout was
+drawn; not yet redrawn from the extracted top).
 
 ![Power-up](doc/plots/powerup_tt.png)
 
 VREF while VDD ramps from 0 in 10 us, code 16, at tt and the four
-temperature and supply ends of the powerup bench, on the schematic
-(powerup bench at tt, from `make plots`).
+temperature and supply ends of the powerup bench, on the schematic with
+estimated wire loads and the first cut's six-transistor OTA (powerup bench
+at tt, from `make plots` before the layout was drawn; not yet redrawn).
 
 ## Getting started
 
@@ -116,13 +140,19 @@ drift bench on 30 mismatch samples at tt and 3.3 V, each trimmed first; the
 datasheet and the error budget record its figures. `make plots` runs the curves and powerup
 benches and draws the PNGs in doc/plots/ with gnuplot (Debian package
 gnuplot-nox, which the test command does not need); scripts/plots.tcl is
-their generator.
+their generator. `make layout-plot` draws doc/plots/layout_top.png from the
+top's GDS with KLayout's Python module (scripts/layout_plot.tcl). `make
+nodes` prints the loop's node table on the leaf schematics at the four
+corners. GDS, extracted netlists and waveforms are built under build/ and
+never committed.
 
 ## Sign-off
 
 The project needs the `signoff` command, which comes installed on the
 machine. It runs the benches at the corners of the locked limits file and
-judges every row. Only a last line of `SIGNOFF PASS` means signed off.
+judges every row; it also runs DRC (the kit's KLayout deck), LVS (Magic
+and netgen) and the extraction of the drawn cells, and the planted faults
+under tests/faults/. Only a last line of `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open
 items in signoff/pending, which `make test` prints at the end.
 
@@ -132,9 +162,11 @@ items in signoff/pending, which `make test` prints at the end.
 |---|---|
 | xschem/ | leaf schematics and symbols (typed out by scripts/schematics.tcl) |
 | spice/ | alcren.spice, the top level |
+| layout/ | Magic Tcl scripts that draw each leaf and the top into build/gds/ |
 | benches/ | ngspice testbenches and the VREF load |
 | scripts/ | trim search, drift, settling and loop-gain measures, schematic and plot generators, install script |
 | tests/ | Tcl tests, their cases and the planted faults |
-| signoff/ | sign-off configuration, the copied limits and the open items |
+| signoff/ | sign-off configurations (the extracted top against the copied limits, the drawn top, each drawn leaf), the copied limits and the open items |
 | crossings/ | configuration of the crossings run (not a sign-off) |
+| tables/ | configuration of the node table on the leaf schematics (`make nodes`, not a sign-off) |
 | doc/ | error budget, design review, failure notes, datasheet and plots (generated by scripts/plots.tcl) |
