@@ -19,7 +19,7 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # Draw one cell in Magic from its script; the script writes build/gds/CELL.gds
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \

@@ -1,6 +1,7 @@
 # Alcren top level
 
 set cell alcren
+source layout/common.tcl
 puts "layout: drawing $cell"
 drc off
 units microns
@@ -19,11 +20,6 @@ load $cell
 units microns
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -41,12 +37,6 @@ proc via {level x y} {
 proc stack {x y} {
     via 1 $x $y
     via 2 $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
 }
 
 proc tag {name layer x1 y1 x2 y2} {
@@ -305,35 +295,5 @@ drc on
 drc check
 drc catchup
 puts "layout: Magic DRC count [drc list count total]"
-file mkdir build/gds
-set gds build/gds/$cell.gds
-gds write $gds
-puts "layout: wrote $gds"
-
-# Check EXTBlock over every rppd body
-# It is added only where a body lacks it, with the leaves' margin.
-set extblock {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-def region(layer):
-    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
-bodies = region(128) & region(14) & region(28)
-poly = (region(5) + region(128)).merged().interacting(bodies)
-needed = poly.sized(180).sized(155).sized(-155) - region(111)
-print("layout: %d rppd bodies, %d EXTBlock shapes missing" % (bodies.count(), needed.count()))
-if not needed.is_empty():
-    top.shapes(layout.layer(111, 0)).insert(needed)
-    layout.write(sys.argv[1])
-    print("layout: EXTBlock added")
-}
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-if {[catch {exec $python -c $extblock $gds} result]} {
-    puts "layout: EXTBlock step failed, $gds deleted: $result"
-    file delete $gds
-} else {
-    puts $result
-}
+write_gds $cell
 quit -noprompt

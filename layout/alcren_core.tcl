@@ -1,6 +1,7 @@
 # Beta-multiplier core
 
 set cell alcren_core
+source layout/common.tcl
 puts "layout: drawing $cell"
 drc off
 load $cell
@@ -22,11 +23,6 @@ set track(SR) 16.45
 set track(NG) 54.25
 set track(D2) 55.25
 set track(PG) 56.25
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 proc pad {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -72,12 +68,6 @@ proc tap {kind x1 y1 x2 y2} {
     rect $contact $x1 $y1 $x2 $y2
     rect $diffusion [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
     rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
 }
 
 # NMOS unit: 40/1 um as eight fingers of 5 um. Even strips (5, both ends
@@ -287,38 +277,5 @@ pin D2 metal2 [expr {$width - 1}] [expr {$track(D2) - 0.25}] $width [expr {$trac
 # Write the cell
 select top cell
 puts "layout: $cell spans [box values]"
-file mkdir build/gds
-gds write build/gds/$cell.gds
-puts "layout: wrote build/gds/$cell.gds"
-
-# Magic writes the rppd bodies without EXTBlock (111/0), so it is added
-# here, 0.18 um around each body and its contact heads, wherever it is
-# missing. Without it the LVS deck sees no resistor.
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set extblock {
-import sys
-import klayout.db as db
-
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-
-def region(layer):
-    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0)))
-
-poly = region(5)
-block = region(111)
-margin = int(round(0.18 / layout.dbu))
-added = db.Region()
-for body in region(128).merged().each():
-    piece = db.Region(body)
-    if (piece - block).is_empty():
-        continue
-    heads = poly.interacting(piece)
-    added.insert((piece + heads).bbox().enlarged(margin, margin))
-top.shapes(layout.layer(111, 0)).insert(added.merged())
-layout.write(sys.argv[1])
-print(f"layout: EXTBlock added over {added.count()} rppd bodies")
-}
-puts [exec $python -c $extblock build/gds/$cell.gds 2>@1]
+write_gds $cell
 quit -noprompt

@@ -7,54 +7,15 @@ set tail_units 3
 # VSS, which may be added later without moving the ports
 set shunt_room 40.0
 
+source layout/common.tcl
+
 drc off
 load alcren_ota
 puts "alcren_ota: placing devices"
 
 # Place one generated device with its channel centre at x y
 proc device {name type x y args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    set definition [instance list celldef]
-    delete
-
-    # measure the channel, which the generator may draw off the origin
-    set dy 0
-    if {[string match *mos $type]} {
-        load $definition
-        select top cell
-        select area [string map {sg13_hv_ hv} $type]
-        lassign [select bbox] x1 y1 x2 y2
-        select clear
-        load alcren_ota
-        set dy [expr {($y1 + $y2) / 2.0}]
-    }
-    box 0 0 0 0
-    getcell $definition child 0 0 parent $x [expr {$y - $dy}]
-    identify $name
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Draw a via1 centred on x y, with its metal pads
-proc via {x y {half 0.15}} {
-    set pad [expr {$half + 0.05}]
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Drop Metal2 from the middle of a source or drain strip to a bus, with its via
-proc drop {x from bus_bottom bus_top} {
-    set bus_middle [expr {($bus_bottom + $bus_top) / 2.0}]
-    rect metal2 [expr {$x - 0.1}] [expr {min($from, $bus_middle)}] \
-        [expr {$x + 0.1}] [expr {max($from, $bus_middle)}]
-    via $x $bus_middle
+    place_generated alcren_ota $name $type $x $y {} {*}$args
 }
 
 # Stack vias from Metal1 up to Metal5 at x y
@@ -70,12 +31,6 @@ proc stack {x y half} {
 
 proc bus {x1 x2 span} {
     rect metal1 $x1 [lindex $span 0] $x2 [lindex $span 1]
-}
-
-proc label_port {name x1 y1 x2 y2 layer} {
-    box $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
 }
 
 # Set the rows, bottom to top
@@ -187,7 +142,7 @@ foreach name $pair_order {
     switch -glob $name {
         MPA* {
             rect metal2 [expr {$x - 0.2}] $pad_top [expr {$x + 0.2}] [lindex $inp_bus 1]
-            via $x [expr {([lindex $inp_bus 0] + [lindex $inp_bus 1]) / 2.0}]
+            via12 $x [expr {([lindex $inp_bus 0] + [lindex $inp_bus 1]) / 2.0}]
         }
         MPB* {
             rect metal1 [expr {$x - 0.3}] $pad_top [expr {$x + 0.3}] [lindex $inn_bus 1]
@@ -223,8 +178,8 @@ for {set unit 1} {$unit <= $tail_units} {incr unit} {
 
 # Strap the tail drains down to the pair sources
 rect metal2 [expr {$strap_x - 0.2}] [lindex $pair_cs_bus 0] [expr {$strap_x + 0.2}] [lindex $tail_cs_bus 1]
-via $strap_x [expr {([lindex $pair_cs_bus 0] + [lindex $pair_cs_bus 1]) / 2.0}]
-via $strap_x [expr {([lindex $tail_cs_bus 0] + [lindex $tail_cs_bus 1]) / 2.0}]
+via12 $strap_x [expr {([lindex $pair_cs_bus 0] + [lindex $pair_cs_bus 1]) / 2.0}]
+via12 $strap_x [expr {([lindex $tail_cs_bus 0] + [lindex $tail_cs_bus 1]) / 2.0}]
 
 # Bring the bottom plates on Metal5 down to INN
 set inn_y [expr {([lindex $inn_bus 0] + [lindex $inn_bus 1]) / 2.0}]
@@ -265,6 +220,5 @@ drc on
 drc check
 drc catchup
 puts "alcren_ota: Magic DRC count [drc list count total]"
-gds write build/gds/alcren_ota.gds
-puts "alcren_ota: wrote build/gds/alcren_ota.gds"
+write_gds alcren_ota
 quit -noprompt

@@ -1,25 +1,15 @@
 # Output branch
 
 set cell alcren_output
+source layout/common.tcl
 puts "layout: drawing $cell"
 load $cell
 units microns
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 proc via1 {x y} {
     box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     paint via1
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make
 }
 
 # Move a placed device so that its lower-left corner is at x y
@@ -243,35 +233,5 @@ foreach net {S1 S2 S3 S4 S5} {
 # Write the GDS
 select top cell
 puts "layout: $cell is [box values]"
-file mkdir build/gds
-set gds build/gds/$cell.gds
-gds write $gds
-puts "layout: wrote $gds"
-
-# Cover the rppd bodies with EXTBlock
-# Magic writes no EXTBlock (111/0) over rppd, which the kit's rules need
-# 0.18 um around the poly. Add it in the written GDS where it is missing.
-set extblock {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-def region(layer):
-    return db.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
-bodies = region(128) & region(14) & region(28)
-poly = (region(5) + region(128)).merged().interacting(bodies)
-needed = poly.sized(180).sized(155).sized(-155) - region(111)
-print("layout: EXTBlock added over %d shapes" % needed.count())
-top.shapes(layout.layer(111, 0)).insert(needed)
-layout.write(sys.argv[1])
-}
-# A GDS without EXTBlock must not survive, so it is deleted when the step fails
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-if {[catch {exec $python -c $extblock $gds} result]} {
-    puts "layout: EXTBlock step failed, $gds deleted: $result"
-    file delete $gds
-} else {
-    puts $result
-}
+write_gds $cell
 quit -noprompt

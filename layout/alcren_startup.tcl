@@ -1,51 +1,14 @@
 # Start-up leaf layout
 
+source layout/common.tcl
+
 drc off
 load alcren_startup
 puts "alcren_startup: placing devices"
 
 # Place one generated device with its channel centre at x y
 proc device {name type x y orientation args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    set definition [instance list celldef]
-    delete
-
-    # measure the channel, which the generator may draw off the origin
-    load $definition
-    select top cell
-    select area [string map {sg13_hv_ hv} $type]
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    load alcren_startup
-    set dy [expr {($y1 + $y2) / 2.0}]
-
-    box 0 0 0 0
-    getcell $definition $orientation child 0 0 parent $x [expr {$y - $dy}]
-    identify $name
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Draw a via1 centred on x y, with its metal pads
-proc via {x y {half 0.15}} {
-    set pad [expr {$half + 0.05}]
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Drop Metal2 from the middle of a source or drain strip to a bus, with its via
-proc drop {x from bus_bottom bus_top} {
-    set bus_middle [expr {($bus_bottom + $bus_top) / 2.0}]
-    rect metal2 [expr {$x - 0.1}] [expr {min($from, $bus_middle)}] \
-        [expr {$x + 0.1}] [expr {max($from, $bus_middle)}]
-    via $x $bus_middle
+    place_generated alcren_startup $name $type $x $y $orientation {*}$args
 }
 
 # Link two strips at y1 and y2 through a Metal1 riser at x_outside
@@ -56,12 +19,6 @@ proc link {x_strip x_outside y1 y2} {
     rect metal1 $left [expr {$y2 - 0.1}] $right [expr {$y2 + 0.1}]
     rect metal1 [expr {$x_outside - 0.15}] [expr {min($y1, $y2) - 0.1}] \
         [expr {$x_outside + 0.15}] [expr {max($y1, $y2) + 0.1}]
-}
-
-proc label_port {name x1 y1 x2 y2 layer} {
-    box $x1 $y1 $x2 $y2
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make
 }
 
 # Set the rows, bottom to top
@@ -138,7 +95,7 @@ link $left_end $left_outside $stack_y(4) [expr {$rail_height / 2.0}]
 
 # Tie the stack gates to VDD
 rect metal2 [expr {$stack_x - 0.2}] [expr {$stack_y(4) + 0.2}] [expr {$stack_x + 0.2}] $vdd_top
-via $stack_x [expr {($vdd_bottom + $vdd_top) / 2.0}]
+via12 $stack_x [expr {($vdd_bottom + $vdd_top) / 2.0}]
 
 puts "alcren_startup: ports"
 
@@ -155,6 +112,5 @@ drc on
 drc check
 drc catchup
 puts "alcren_startup: Magic DRC count [drc list count total]"
-gds write build/gds/alcren_startup.gds
-puts "alcren_startup: wrote build/gds/alcren_startup.gds"
+write_gds alcren_startup
 quit -noprompt

@@ -1,6 +1,7 @@
 # Trim switch row
 
 set cell alcren_trim
+source layout/common.tcl
 puts "layout: drawing $cell"
 load $cell
 units microns
@@ -13,20 +14,9 @@ set strips {0.15 0.98 1.81}
 set cell_left -1.2
 set cell_right [expr {4 * $pitch + 1.96 + 1.2}]
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 proc via1 {x y} {
     box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     paint via1
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make
 }
 
 # Place the five switches
@@ -81,7 +71,5 @@ for {set tap 0} {$tap <= 5} {incr tap} {
 # Write the GDS
 select top cell
 puts "layout: $cell is [box values]"
-file mkdir build/gds
-gds write build/gds/$cell.gds
-puts "layout: wrote build/gds/$cell.gds"
+write_gds $cell
 quit -noprompt

@@ -117,6 +117,38 @@ proc probe_top::read_file {path} {
     return $text
 }
 
+# Ports and body lines of subcircuit top in a netlist's text; none of its
+# ports may already be one of the new nets
+proc probe_top::top_body {text top newNets} {
+    set lines [logical_lines $text]
+    lassign [find_subckt $lines $top] start stop
+    set header [regexp -all -inline {\S+} [lindex $lines $start]]
+    set ports [lrange $header 2 end]
+    foreach net $newNets {
+        if {[lsearch -exact -nocase $ports $net] >= 0} {
+            error "$top already has a port named $net"
+        }
+    }
+    return [list $ports [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]]]
+}
+
+# First letter (lower case) and words of one line of the top's body, or
+# nothing for a .param line; the new net must not be in use yet
+proc probe_top::element {line top newNet} {
+    set first [string tolower [string index $line 0]]
+    set words [regexp -all -inline {\S+} $line]
+    if {[lsearch -exact -nocase $words $newNet] >= 0} {
+        error "net $newNet is already used in $top: $line"
+    }
+    if {$first eq "."} {
+        if {![string equal -nocase [lindex $words 0] ".param"]} {
+            error "unexpected control line inside $top: $line"
+        }
+        return {}
+    }
+    return [list $first $words]
+}
+
 # Derive the probed subcircuit text from the top-level text
 proc probe_top::derive {text {otaPortList {}}} {
     variable top
@@ -136,33 +168,18 @@ proc probe_top::derive {text {otaPortList {}}} {
     }
 
     # Find the top subcircuit
-    set lines [logical_lines $text]
-    lassign [find_subckt $lines $top] start stop
-    set header [regexp -all -inline {\S+} [lindex $lines $start]]
-    set ports [lrange $header 2 end]
-    foreach net [list $otaNet $loopNet] {
-        if {[lsearch -exact -nocase $ports $net] >= 0} {
-            error "$top already has a port named $net"
-        }
-    }
-    set body [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]]
+    lassign [top_body $text $top [list $otaNet $loopNet]] ports body
 
     # Locate the OTA and check every net name
     set otaLines {}
     set loopUsers 0
     for {set index 0} {$index < [llength $body]} {incr index} {
         set line [lindex $body $index]
-        set first [string tolower [string index $line 0]]
-        set words [regexp -all -inline {\S+} $line]
-        if {[lsearch -exact -nocase $words $otaNet] >= 0} {
-            error "net $otaNet is already used in $top: $line"
-        }
-        if {$first eq "."} {
-            if {![string equal -nocase [lindex $words 0] ".param"]} {
-                error "unexpected control line inside $top: $line"
-            }
+        set element [element $line $top $otaNet]
+        if {![llength $element]} {
             continue
         }
+        lassign $element first words
         if {$first ne "x"} {
             if {[lsearch -exact -nocase [lrange $words 1 end] $loopNet] >= 0} {
                 incr loopUsers
@@ -228,16 +245,7 @@ proc probe_top::derive_flat {text {summaryName ""}} {
     }
 
     # Find the flat top
-    set lines [logical_lines $text]
-    lassign [find_subckt $lines $top] start stop
-    set header [regexp -all -inline {\S+} [lindex $lines $start]]
-    set ports [lrange $header 2 end]
-    foreach net [list $probeNet $loopNet] {
-        if {[lsearch -exact -nocase $ports $net] >= 0} {
-            error "$top already has a port named $net"
-        }
-    }
-    set body [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]]
+    lassign [top_body $text $top [list $probeNet $loopNet]] ports body
 
     # Sort the elements that touch NG
     set pmosMoves {}
@@ -247,17 +255,11 @@ proc probe_top::derive_flat {text {summaryName ""}} {
     set loopLines {}
     for {set index 0} {$index < [llength $body]} {incr index} {
         set line [lindex $body $index]
-        set first [string tolower [string index $line 0]]
-        set words [regexp -all -inline {\S+} $line]
-        if {[lsearch -exact -nocase $words $probeNet] >= 0} {
-            error "net $probeNet is already used in $top: $line"
-        }
-        if {$first eq "."} {
-            if {![string equal -nocase [lindex $words 0] ".param"]} {
-                error "unexpected control line inside $top: $line"
-            }
+        set element [element $line $top $probeNet]
+        if {![llength $element]} {
             continue
         }
+        lassign $element first words
         if {$first ni {x m}} {
             if {[lsearch -exact -nocase [lrange $words 1 end] $loopNet] >= 0} {
                 lappend loopLines $index

@@ -6,16 +6,7 @@ namespace eval stability {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
 }
-
-proc stability::read_text {path} {
-    if {![file isfile $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $stability::here probe_top.tcl]
 
 proc stability::require_env {name} {
     global env
@@ -29,7 +20,7 @@ proc stability::require_env {name} {
 # replace its own include of the probed top, and a flat top's inner nets
 # are named INSTANCE_NET.
 proc stability::write_deck {bench header probed load flat path} {
-    set lines [split [read_text $bench] \n]
+    set lines [split [probe_top::read_file $bench] \n]
     set title [lindex $lines 0]
     set body {}
     set replaced 0

@@ -19,13 +19,13 @@ proc write_case {name flat} {
     file mkdir [file dirname $path]
     stability::write_deck [file join $cases $name.sp] /run/header.spice /run/alcren_probed.spice \
         /project/benches/vref_load.spice $flat $path
-    return [stability::read_text $path]
+    return [probe_top::read_file $path]
 }
 
 # Known answer: the header and the probed top replace the probed include,
 # and a flat top's inner nets become INSTANCE_NET
 test stability-1.1 {known bench gives the known run deck} -body {
-    string equal [write_case bench 1] [stability::read_text [file join $cases bench_expected.sp]]
+    string equal [write_case bench 1] [probe_top::read_file [file join $cases bench_expected.sp]]
 } -result 1
 
 test stability-1.2 {a hierarchical top keeps its inner net names} -body {
@@ -49,7 +49,7 @@ test stability-2.2 {a bench with the probed top twice fails} -body {
 
 test stability-2.3 {a missing bench fails} -body {
     write_case no_such_bench 1
-} -returnCodes error -match glob -result {cannot read *no_such_bench.sp}
+} -returnCodes error -match glob -result {no such file: *no_such_bench.sp}
 
 test stability-2.4 {the command fails with no corner's environment} -body {
     set saved [array get env SIGNOFF_*]
