@@ -44,22 +44,9 @@ foreach bit 16 8 4 2 1
   alterparam code = $&trial
   * start each power-up from rest: hints left from the last point
   * would seed the transient's first time point
-  alterparam hint_ng = 0
-  alterparam hint_pg = 0
-  alterparam hint_d2 = 0
-  alterparam hint_vref = 0
-  alterparam hint_s0 = 0
-  alterparam hint_tail = 0
-  alterparam hint_bias = 0
-  alterparam hint_s1 = 0
-  alterparam hint_s2 = 0
-  alterparam hint_s3 = 0
-  alterparam hint_s4 = 0
-  alterparam hint_s5 = 0
-  alterparam hint_kg = 0
-  alterparam hint_cs = 0
-  alterparam hint_xa = 0
-  alterparam hint_sr = 0
+  foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
+    alterparam $zeroed = 0
+  end
   reset
   alter vdd dc=3.3
   option temp=27
@@ -112,22 +99,9 @@ end
 alterparam code = $&best
 * start each power-up from rest: hints left from the last point
 * would seed the transient's first time point
-alterparam hint_ng = 0
-alterparam hint_pg = 0
-alterparam hint_d2 = 0
-alterparam hint_vref = 0
-alterparam hint_s0 = 0
-alterparam hint_tail = 0
-alterparam hint_bias = 0
-alterparam hint_s1 = 0
-alterparam hint_s2 = 0
-alterparam hint_s3 = 0
-alterparam hint_s4 = 0
-alterparam hint_s5 = 0
-alterparam hint_kg = 0
-alterparam hint_cs = 0
-alterparam hint_xa = 0
-alterparam hint_sr = 0
+foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
+  alterparam $zeroed = 0
+end
 reset
 alter vdd dc=$&corner_supply
 option temp=27

@@ -50,22 +50,9 @@ foreach code 0 16 31
   alterparam code = $code
   * start each power-up from rest: hints left from the last point
   * would seed the transient's first time point
-  alterparam hint_ng = 0
-  alterparam hint_pg = 0
-  alterparam hint_d2 = 0
-  alterparam hint_vref = 0
-  alterparam hint_s0 = 0
-  alterparam hint_tail = 0
-  alterparam hint_bias = 0
-  alterparam hint_s1 = 0
-  alterparam hint_s2 = 0
-  alterparam hint_s3 = 0
-  alterparam hint_s4 = 0
-  alterparam hint_s5 = 0
-  alterparam hint_kg = 0
-  alterparam hint_cs = 0
-  alterparam hint_xa = 0
-  alterparam hint_sr = 0
+  foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
+    alterparam $zeroed = 0
+  end
   alterparam start = 2.4
   reset
   * power up from 0 V and hint the operating point with the end

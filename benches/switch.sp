@@ -58,22 +58,9 @@ foreach bit 0 1 2 3 4
   alterparam code = $&code
   * start each power-up from rest: hints left from the last point
   * would seed the transient's first time point
-  alterparam hint_ng = 0
-  alterparam hint_pg = 0
-  alterparam hint_d2 = 0
-  alterparam hint_vref = 0
-  alterparam hint_s0 = 0
-  alterparam hint_tail = 0
-  alterparam hint_bias = 0
-  alterparam hint_s1 = 0
-  alterparam hint_s2 = 0
-  alterparam hint_s3 = 0
-  alterparam hint_s4 = 0
-  alterparam hint_s5 = 0
-  alterparam hint_kg = 0
-  alterparam hint_cs = 0
-  alterparam hint_xa = 0
-  alterparam hint_sr = 0
+  foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
+    alterparam $zeroed = 0
+  end
   reset
   * power up from 0 V and hint the operating point with the end
   save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)

@@ -12,13 +12,11 @@ namespace eval settle {
     variable idd_budget $guard::idd_budget
     variable duration 300e-6
     variable columns {time v(vref) i(vdd)}
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Read a wrdata file with a header line into time, VREF and IDD lists
 proc settle::read_waveform {path} {
     variable columns
-    variable number
 
     if {![file readable $path]} {
         error "cannot read $path"
@@ -61,7 +59,7 @@ proc settle::read_waveform {path} {
             error "$path line $row: expected $width fields, found [llength $fields]"
         }
         foreach field $fields {
-            if {![regexp $number $field]} {
+            if {![guard::is_number $field]} {
                 error "$path line $row: '$field' is not a number"
             }
         }

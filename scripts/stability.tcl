@@ -17,9 +17,9 @@ proc stability::require_env {name} {
 }
 
 # Build the run deck from the bench deck: the header and the probed top
-# replace its own include of the probed top, and a flat top's inner nets
-# are named INSTANCE_NET.
-proc stability::write_deck {bench header probed load flat path} {
+# replace its own include of the probed top, and the inner nets of the
+# flat, extracted top are named INSTANCE_NET.
+proc stability::write_deck {bench header probed load path} {
     set lines [split [probe_top::read_file $bench] \n]
     set title [lindex $lines 0]
     set body {}
@@ -34,9 +34,7 @@ proc stability::write_deck {bench header probed load flat path} {
             lappend body ".include $load"
             continue
         }
-        if {$flat} {
-            regsub -all {(xdut\.x[a-z0-9]+)\.} $line {\1_} line
-        }
+        regsub -all {(xdut\.x[a-z0-9]+)\.} $line {\1_} line
         lappend body $line
     }
     if {$replaced != 1} {
@@ -59,11 +57,11 @@ proc stability::main {} {
     # probe the simulated top at NG
     set probed [file join $folder alcren_probed.spice]
     puts "stability: probing $netlist"
-    exec [info nameofexecutable] [file join $here probe_top.tcl] -flat $netlist $probed >@ stdout 2>@ stderr
+    probe_top::main [list -flat $netlist $probed]
 
     # run the bench deck on it
     set deck [write_deck [file join $root benches stability.sp] $header $probed \
-        [file join $root benches vref_load.spice] 1 [file join $folder stability.sp]]
+        [file join $root benches vref_load.spice] [file join $folder stability.sp]]
     puts "stability: running $deck"
     set log [file join $folder run.log]
     cd $folder
