@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
-# Leaf schematics and symbols
+# Output branch schematic and symbol
+
+# Only the output branch is typed out. The other leaf schematics are drawn
+# by hand in xschem and are never written here.
 
 # Each device row: instance, kind, sizes, pins in symbol order, reason.
-# Kinds: nmos and pmos (pins D G S B), rppd (pins P M, body VSS),
-# cmim and cpara (pins top bottom).
+# Kinds: pmos (pins D G S B) and rppd (pins P M, body VSS).
 
 set cells {}
 
@@ -11,15 +13,6 @@ proc cell {name ports devices} {
     lappend ::cells $name
     set ::ports($name) $ports
     set ::devices($name) $devices
-}
-
-proc repeat {count prefix kind sizes pins reason {chain {}}} {
-    set rows {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set row [list ${prefix}$index $kind $sizes $pins $reason]
-        lappend rows $row
-    }
-    return $rows
 }
 
 # Chain of equal rppd units from net first to net last
@@ -34,46 +27,6 @@ proc string_units {prefix count first last reason} {
     }
     return $rows
 }
-
-# Start-up
-cell alcren_startup {VDD VSS PG NG} [list \
-    {MK pmos {w=0.5u l=10u} {NG KG VDD VDD} {kick, long L limits the current into NG}} \
-    {MS pmos {w=8u l=8u} {KG PG VDD VDD} {sense, twice MP1 so it beats the pull-down at every corner}} \
-    {MPD1 nmos {w=0.3u l=50u} {KG VDD PD1 VSS} {pull-down stack, about 0.5 uA at tt}} \
-    {MPD2 nmos {w=0.3u l=50u} {PD1 VDD PD2 VSS} {}} \
-    {MPD3 nmos {w=0.3u l=50u} {PD2 VDD PD3 VSS} {}} \
-    {MPD4 nmos {w=0.3u l=50u} {PD3 VDD VSS VSS} {}} \
-]
-
-# Core
-set core_rows [list \
-    {MP1 pmos {w=4u l=8u ng=2} {PG PG VDD VDD} {strong inversion, mirror matching, halves placed ABBA with MP2}} \
-    {MP2 pmos {w=4u l=8u ng=2} {D2 PG VDD VDD} {same as MP1}} \
-    {MN1 nmos {w=40u l=1u ng=8} {PG NG VSS VSS} {unit, 40 um2, IC near 0.3, eight 5 um fingers}} \
-]
-foreach row [repeat 8 MN2_ nmos {w=40u l=1u ng=8} {D2 NG SR VSS} {}] { lappend core_rows $row }
-lset core_rows 3 4 {eight units, never m=}
-foreach row [string_units RS 12 SR VSS {RS, twelve string units}] { lappend core_rows $row }
-lappend core_rows {MDUM nmos {w=40u l=1u ng=8 m=16} {VSS VSS VSS VSS} {dummy ring, tied off}}
-lappend core_rows {MPDUM pmos {w=2u l=8u m=2} {VDD VDD VDD VDD} {PMOS end dummies, tied off}}
-lappend core_rows {RDUM1 rppd {w=1u l=12u} {VSS VSS} {RS end dummies, tied off}}
-lappend core_rows {RDUM2 rppd {w=1u l=12u} {VSS VSS} {}}
-cell alcren_core {VDD VSS NG PG D2} $core_rows
-
-# OTA
-cell alcren_ota {VDD VSS INP INN BIAS OUT} [list \
-    {MPT pmos {w=12u l=8u} {CS BIAS VDD VDD} {tail, three MP1 units so the OTA outruns the Miller current at start-up}} \
-    {MPA pmos {w=20u l=1u} {XA INP CS CS} {weak inversion, own well at CS}} \
-    {MPB pmos {w=20u l=1u} {OUT INN CS CS} {same as MPA}} \
-    {MNA nmos {w=4u l=4u} {XA XA VSS VSS} {mirror load}} \
-    {MNB nmos {w=4u l=4u} {OUT XA VSS VSS} {same as MNA}} \
-    {MDUM1 pmos {w=10u l=1u} {CS CS CS CS} {end dummies of the pair, tied off}} \
-    {MDUM2 pmos {w=10u l=1u} {CS CS CS CS} {}} \
-    {CC1 cmim {w=18.25u l=18.25u} {OUT INN} {Miller, 2 pF in four units, chosen by the stability bench}} \
-    {CC2 cmim {w=18.25u l=18.25u} {OUT INN} {}} \
-    {CC3 cmim {w=18.25u l=18.25u} {OUT INN} {}} \
-    {CC4 cmim {w=18.25u l=18.25u} {OUT INN} {}} \
-]
 
 # Output branch
 set output_rows [list \
@@ -90,34 +43,19 @@ lappend output_rows {RDUM1 rppd {w=1u l=12u} {VSS VSS} {end dummy of the row, ti
 lappend output_rows {RDUM2 rppd {w=1u l=12u} {VSS VSS} {}}
 cell alcren_output {VDD VSS PG VREF S0 S1 S2 S3 S4 S5} $output_rows
 
-# Trim switches
-set trim_rows {}
-for {set bit 0} {$bit < 5} {incr bit} {
-    set reason [expr {$bit == 0 ? {W/L 44, Ron under 0.1 unit at ss 125 C 2.4 V} : {}}]
-    lappend trim_rows [list MSW$bit nmos {w=20u l=0.45u ng=2} \
-        [list S[expr {$bit + 1}] TRIM$bit S$bit VSS] $reason]
-}
-cell alcren_trim {VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 S0 S1 S2 S3 S4 S5} $trim_rows
-
 # Symbol and pin offsets of each kind
 array set symbol {
-    nmos sg13g2_pr/sg13_hv_nmos.sym
     pmos sg13g2_pr/sg13_hv_pmos.sym
     rppd sg13g2_pr/rppd.sym
-    cmim sg13g2_pr/cap_cmim.sym
-    cpara sg13g2_pr/cap_cpara.sym
 }
 array set offsets {
-    nmos {{20 -30} {-20 0} {20 30} {20 0}}
+    pmos {{20 30} {-20 0} {20 -30} {20 0}}
     rppd {{0 -30} {0 30}}
-    cmim {{0 -30} {0 30}}
-    cpara {{0 -30} {0 30}}
 }
-set offsets(pmos) {{20 30} {-20 0} {20 -30} {20 0}}
 
 proc attributes {name kind sizes} {
     switch $kind {
-        nmos - pmos {
+        pmos {
             array set value {ng 1 m 1}
             foreach pair $sizes { lassign [split $pair =] key number; set value($key) $number }
             return "name=$name w=$value(w) l=$value(l) ng=$value(ng) m=$value(m) model=sg13_hv_$kind spiceprefix=X"
@@ -127,13 +65,8 @@ proc attributes {name kind sizes} {
             foreach pair $sizes { lassign [split $pair =] key number; set value($key) $number }
             return "name=$name w=$value(w) l=$value(l) model=rppd body=VSS spiceprefix=X b=0 m=1"
         }
-        cmim {
-            array set value {}
-            foreach pair $sizes { lassign [split $pair =] key number; set value($key) $number }
-            return "name=$name model=cap_cmim w=$value(w) l=$value(l) m=1 spiceprefix=X"
-        }
-        cpara {
-            return "name=$name model=cparasitic $sizes spiceprefix=X"
+        default {
+            error "schematics: no symbol for kind $kind of $name"
         }
     }
 }
@@ -201,7 +134,7 @@ proc write_symbol {cell folder} {
     close $out
 }
 
-# Write every cell
+# Write every typed-out cell
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "xschem"}]
 file mkdir $folder
 foreach cell $cells {

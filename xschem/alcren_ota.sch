@@ -4,64 +4,105 @@ K {}
 V {}
 S {}
 E {}
-T {alcren_ota, typed out by scripts/schematics.tcl} 0 -260 0 0 0.5 0.5 {}
-C {devices/iopin.sym} 0 -200 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 -180 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} 0 -160 0 0 {name=p3 lab=INP}
-C {devices/iopin.sym} 0 -140 0 0 {name=p4 lab=INN}
-C {devices/iopin.sym} 0 -120 0 0 {name=p5 lab=BIAS}
-C {devices/iopin.sym} 0 -100 0 0 {name=p6 lab=OUT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MPT w=12u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=BIAS}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l10 sig_type=std_logic lab=VDD}
-T {tail, three MP1 units so the OTA outruns the Miller current at start-up} 260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 650 0 0 0 {name=MPA w=20u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 670 30 0 0 {name=l11 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 630 0 0 0 {name=l12 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 670 -30 0 0 {name=l13 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 670 0 0 0 {name=l14 sig_type=std_logic lab=CS}
-T {weak inversion, own well at CS} 710 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=MPB w=20u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l15 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l16 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1120 -30 0 0 {name=l17 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l18 sig_type=std_logic lab=CS}
-T {same as MPA} 1160 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 0 0 0 {name=MNA w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1570 -30 0 0 {name=l19 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1530 0 0 0 {name=l20 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 1570 30 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1570 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {mirror load} 1610 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 0 {name=MNB w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l23 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 180 160 0 0 {name=l24 sig_type=std_logic lab=XA}
-C {devices/lab_pin.sym} 220 190 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 160 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {same as MNA} 260 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 650 160 0 0 {name=MDUM1 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 670 190 0 0 {name=l27 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 630 160 0 0 {name=l28 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 670 130 0 0 {name=l29 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 670 160 0 0 {name=l30 sig_type=std_logic lab=CS}
-T {end dummies of the pair, tied off} 710 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 160 0 0 {name=MDUM2 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 190 0 0 {name=l31 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 1080 160 0 0 {name=l32 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 1120 130 0 0 {name=l33 sig_type=std_logic lab=CS}
-C {devices/lab_pin.sym} 1120 160 0 0 {name=l34 sig_type=std_logic lab=CS}
-C {sg13g2_pr/cap_cmim.sym} 1550 160 0 0 {name=CC1 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1550 130 0 0 {name=l35 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1550 190 0 0 {name=l36 sig_type=std_logic lab=INN}
-T {Miller, 2 pF in four units, chosen by the stability bench} 1610 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=CC2 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 290 0 0 {name=l37 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 200 350 0 0 {name=l38 sig_type=std_logic lab=INN}
-C {sg13g2_pr/cap_cmim.sym} 650 320 0 0 {name=CC3 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 650 290 0 0 {name=l39 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 650 350 0 0 {name=l40 sig_type=std_logic lab=INN}
-C {sg13g2_pr/cap_cmim.sym} 1100 320 0 0 {name=CC4 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 290 0 0 {name=l41 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1100 350 0 0 {name=l42 sig_type=std_logic lab=INN}
+T {alcren_ota, hand-written} 40 -500 0 0 0.5 0.5 {}
+T {tail, three MP1 units so the OTA
+outruns the Miller current at start-up} 730 -355 0 0 0.2 0.2 {}
+T {weak inversion,
+own well at CS} 430 -220 0 0 0.2 0.2 {}
+T {same as MPA} 935 -145 0 0 0.2 0.2 {}
+T {end dummies of the pair, tied off} 40 -300 0 0 0.2 0.2 {}
+T {mirror load} 420 100 0 0 0.2 0.2 {}
+T {same as MNA} 1020 100 0 0 0.2 0.2 {}
+T {Miller, 2 pF in four units,
+chosen by the stability bench} 440 10 0 0 0.2 0.2 {}
+N 40 -400 620 -400 {lab=VDD}
+N 620 -400 700 -400 {lab=VDD}
+N 620 -400 620 -360 {lab=VDD}
+N 620 -330 700 -330 {lab=VDD}
+N 700 -330 700 -400 {lab=VDD}
+N 40 -330 580 -330 {lab=BIAS}
+N 620 -300 620 -260 {lab=CS}
+N 120 -260 160 -260 {lab=CS}
+N 160 -260 220 -260 {lab=CS}
+N 220 -260 320 -260 {lab=CS}
+N 320 -260 400 -260 {lab=CS}
+N 400 -260 620 -260 {lab=CS}
+N 620 -260 760 -260 {lab=CS}
+N 760 -260 920 -260 {lab=CS}
+N 920 -260 1000 -260 {lab=CS}
+N 1000 -260 1080 -260 {lab=CS}
+N 1080 -260 1120 -260 {lab=CS}
+N 1120 -260 1180 -260 {lab=CS}
+N 120 -200 120 -260 {lab=CS}
+N 160 -230 160 -260 {lab=CS}
+N 160 -200 220 -200 {lab=CS}
+N 220 -200 220 -260 {lab=CS}
+N 160 -170 160 -150 {lab=CS}
+N 160 -150 220 -150 {lab=CS}
+N 220 -150 220 -200 {lab=CS}
+N 320 -260 320 -230 {lab=CS}
+N 320 -200 400 -200 {lab=CS}
+N 400 -200 400 -260 {lab=CS}
+N 920 -260 920 -230 {lab=CS}
+N 920 -200 1000 -200 {lab=CS}
+N 1000 -200 1000 -260 {lab=CS}
+N 1080 -200 1080 -260 {lab=CS}
+N 1120 -230 1120 -260 {lab=CS}
+N 1120 -200 1180 -200 {lab=CS}
+N 1180 -200 1180 -260 {lab=CS}
+N 1120 -170 1120 -150 {lab=CS}
+N 1120 -150 1180 -150 {lab=CS}
+N 1180 -150 1180 -200 {lab=CS}
+N 40 -110 260 -110 {lab=INP}
+N 260 -110 260 -200 {lab=INP}
+N 260 -200 280 -200 {lab=INP}
+N 40 -70 440 -70 {lab=INN}
+N 440 -70 550 -70 {lab=INN}
+N 550 -70 660 -70 {lab=INN}
+N 660 -70 770 -70 {lab=INN}
+N 770 -70 840 -70 {lab=INN}
+N 440 -10 550 -10 {lab=OUT}
+N 550 -10 660 -10 {lab=OUT}
+N 660 -10 770 -10 {lab=OUT}
+N 770 -10 920 -10 {lab=OUT}
+N 840 -70 840 -200 {lab=INN}
+N 840 -200 880 -200 {lab=INN}
+N 920 -170 920 -10 {lab=OUT}
+N 920 -10 920 50 {lab=OUT}
+N 920 -10 1260 -10 {lab=OUT}
+N 320 -170 320 20 {lab=XA}
+N 320 20 320 50 {lab=XA}
+N 320 20 400 20 {lab=XA}
+N 400 20 400 80 {lab=XA}
+N 360 80 400 80 {lab=XA}
+N 400 80 640 80 {lab=XA}
+N 640 80 880 80 {lab=XA}
+N 320 80 240 80 {lab=VSS}
+N 240 80 240 180 {lab=VSS}
+N 320 110 320 180 {lab=VSS}
+N 920 80 1000 80 {lab=VSS}
+N 1000 80 1000 180 {lab=VSS}
+N 920 110 920 180 {lab=VSS}
+N 40 180 240 180 {lab=VSS}
+N 240 180 320 180 {lab=VSS}
+N 320 180 920 180 {lab=VSS}
+N 920 180 1000 180 {lab=VSS}
+C {devices/iopin.sym} 40 -400 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 40 180 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} 40 -110 0 1 {name=p3 lab=INP}
+C {devices/iopin.sym} 40 -70 0 1 {name=p4 lab=INN}
+C {devices/iopin.sym} 40 -330 0 1 {name=p5 lab=BIAS}
+C {devices/iopin.sym} 1260 -10 0 0 {name=p6 lab=OUT}
+C {devices/lab_wire.sym} 760 -260 0 0 {name=l1 sig_type=std_logic lab=CS}
+C {devices/lab_wire.sym} 640 80 0 0 {name=l2 sig_type=std_logic lab=XA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -330 0 0 {name=MPT w=12u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=MPA w=20u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=MPB w=20u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 80 0 1 {name=MNA w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 80 0 0 {name=MNB w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 -200 0 0 {name=MDUM1 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=MDUM2 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -40 2 1 {name=CC1 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 -40 2 1 {name=CC2 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -40 2 1 {name=CC3 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 770 -40 2 1 {name=CC4 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
