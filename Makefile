@@ -10,7 +10,7 @@ CORNER ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layouts schematics run test signoff faults plots layout-plot crossings drift-mismatch nodes clean
+.PHONY: all netlists layouts schematics run test model-test signoff faults plots layout-plot crossings drift-mismatch nodes clean
 
 all: netlists layouts
 
@@ -42,7 +42,7 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set netlist_dir $(CURDIR)/build/netlist; set undo_type memory' $<
 	@test -s $@
 
-# Retype the leaf schematics from their device tables
+# Retype the output branch schematic and symbol from its device table
 schematics:
 	tclsh scripts/schematics.tcl xschem
 
@@ -52,12 +52,33 @@ run: all
 
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) model-test
+	$(MAKE) rules
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Check the top for LU.b and the wide-metal spacing rules in Magic
+# Both scripts run, each logging to build/gds/rule_NAME.log, and the target
+# fails if either found a violation or could not measure.
+.PHONY: rules
+rules: build/gds/alcren.gds
+	@failed=0; \
+	for rule in latchup wide_metal; do \
+	    RULES_GDS=$< RULES_CELL=alcren magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        layout/rule_$$rule.tcl < /dev/null > build/gds/rule_$$rule.log 2>&1 || failed=1; \
+	    grep "^$$rule: " build/gds/rule_$$rule.log || tail -20 build/gds/rule_$$rule.log; \
+	done; \
+	exit $$failed
+
+# Check the real-number model against its known answers in Icarus
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/alcren_tb.vvp model/alcren.sv model/alcren_tb.sv
+	vvp -n build/model/alcren_tb.vvp
 
 # Run one bench at one corner
 bench-%: all
@@ -77,9 +98,10 @@ nodes: all
 	    signoff sim tables/alcren_tables.toml nodes --corner $$corner || exit 1; \
 	done
 
-# Draw the PNGs in doc/plots from their benches (needs gnuplot)
+# Draw the PNGs in doc/plots from their benches, the codes bench from the
+# plot configuration (needs gnuplot; not CI)
 plots: all
-	tclsh scripts/plots.tcl $(CONFIG)
+	tclsh scripts/plots.tcl $(CONFIG) tables/alcren_plots.toml
 
 # Draw doc/plots/layout_top.png from the top's GDS (needs KLayout's Python module)
 layout-plot: build/gds/alcren.gds

@@ -9,6 +9,8 @@ declare -A package=(
     [ngspice]=ngspice
     [xschem]=xschem
     [patch]=patch
+    [iverilog]=iverilog
+    [vvp]=iverilog
 )
 missing=()
 for command in "${!package[@]}"; do
@@ -27,7 +29,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -q
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
 else
-    echo "install: make, tclsh, tcltest, ngspice, xschem and patch are present"
+    echo "install: make, tclsh, tcltest, ngspice, xschem, patch and iverilog are present"
 fi
 
 # The process kit and the sign-off tool come with the machine

@@ -193,8 +193,18 @@ proc settle::measure {waveform} {
         set settle [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
     }
 
+    # find the highest VREF, the overshoot a load sees at power-up
+    set peak [lindex $vref 0]
+    set peak_time [lindex $time 0]
+    foreach t $time value $vref {
+        if {$value > $peak} {
+            set peak $value
+            set peak_time $t
+        }
+    }
+
     return [dict create settle $settle final $final \
-        idd $current ripple $ripple side $side]
+        idd $current ripple $ripple side $side peak $peak peak_time $peak_time]
 }
 
 proc settle::main {arguments} {
@@ -213,6 +223,8 @@ proc settle::main {arguments} {
         [dict get $result final] [expr {[dict get $result idd] * 1e6}] \
         [expr {[dict get $result ripple] * 1e3}]]
     puts "last exit from the band: [dict get $result side]"
+    puts [format "peak VREF %.4f V at %.2f us" [dict get $result peak] \
+        [expr {[dict get $result peak_time] * 1e6}]]
     puts [format "settle_us = %.3f" [expr {[dict get $result settle] * 1e6}]]
     return 0
 }

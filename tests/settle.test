@@ -95,6 +95,21 @@ test settle-2.4 {large rise, then a small dip that exits below} -body {
     list [expr {[dict get $result settle] * 1e6}] [dict get $result side]
 } -match exit -result {68.750 below}
 
+test settle-2.5 {peak of an overshoot} -body {
+    set result [settle_case overshoot]
+    format "%.4f %.2f" [dict get $result peak] [expr {[dict get $result peak_time] * 1e6}]
+} -result {1.0800 15.00}
+
+test settle-2.6 {peak after a larger dip is the late rise} -body {
+    set result [settle_case late_above]
+    format "%.4f %.2f" [dict get $result peak] [expr {[dict get $result peak_time] * 1e6}]
+} -result {1.0160 50.00}
+
+test settle-2.7 {peak before a later dip is the early rise} -body {
+    set result [settle_case late_below]
+    format "%.4f %.2f" [dict get $result peak] [expr {[dict get $result peak_time] * 1e6}]
+} -result {1.0600 15.00}
+
 # Final states that are not live
 puts "settle: dead final states"
 
@@ -180,8 +195,8 @@ puts "settle: command line"
 test settle-5.1 {script prints the figure in us} -body {
     lassign [settle_run [list [file join $cases exponential.txt]]] status output
     regexp -line {^settle_us = (\S+)$} $output -> figure
-    list $status [expr {abs($figure - 41.8414) <= 0.01}]
-} -result {0 1}
+    list $status [expr {abs($figure - 41.8414) <= 0.01}] [regexp -line {^peak VREF 1\.0000 V at 195\.00 us$} $output]
+} -result {0 1 1}
 
 test settle-5.2 {script reads powerup.txt from SIGNOFF_DIR} -setup {
     set folder [makeDirectory settle_run]
