@@ -49,6 +49,7 @@ foreach bit 16 8 4 2 1
   end
   reset
   alter vdd dc=3.3
+  alter vbuf dc=3.3
   option temp=27
   * power up from 0 V and hint the operating point with the end
   save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
@@ -87,6 +88,7 @@ foreach bit 16 8 4 2 1
   alterparam hint_sr = $&hint
   reset
   alter vdd dc=3.3
+  alter vbuf dc=3.3
   option temp=27
   op
   if v(vref) >= 1.0
@@ -104,6 +106,7 @@ foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hin
 end
 reset
 alter vdd dc=$&corner_supply
+alter vbuf dc=$&corner_supply
 option temp=27
 * power up from 0 V and hint the operating point with the end
 save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
@@ -142,6 +145,7 @@ let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
 alterparam hint_sr = $&hint
 reset
 alter vdd dc=$&corner_supply
+alter vbuf dc=$&corner_supply
 save v(vref) i(vdd) v(vdd) v(xdut.pg) v(xdut.d2)
 option reltol=1e-4 gmin=1e-14
 dc temp 27 125 1

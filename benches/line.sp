@@ -107,6 +107,7 @@ foreach code 0 16 31
     echo "guard code=$code vdd=$&guard_vdd idd=$&guard_idd vref=$&guard_vref pg=$&guard_pg d2=$&guard_d2"
     let point = point + 1
   end
+  wrdata line_code$code v(vref)
 
   * take the peak-to-peak of VREF over the sweep, not just the ends
   let swing_mv = (vecmax(v(vref)) - vecmin(v(vref))) * 1e3

@@ -75,6 +75,7 @@ echo "guard code=16 vdd=$&supply idd=$&guard_idd vref=$&v(vref) pg=$&v(xdut.pg) 
 * rejection at 10 kHz
 ac dec 10 1 1meg
 let rejection = -db(v(vref) / v(vdd))
+wrdata psrr.txt rejection
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_1hz_db find rejection at=1
 .endc

@@ -8,8 +8,8 @@ design and the run that covers it. Findings DR1 to DR9 come from the first
 review of the plan, R2-1 to R2-3 from a second one, and R3-1 to R3-4 from a
 review of the drawing stage. Unless a result says otherwise, it comes from
 ``signoff run signoff/alcren.toml`` in the working tree on 2026-12-25
-(13:33 UTC, SIGNOFF OPEN with only the model row open), which simulates
-the top extracted by Magic from its drawn layout.
+(15:50 to 15:59 UTC, SIGNOFF PASS), which simulates the top extracted by
+Magic from its drawn layout.
 
 .. list-table::
    :header-rows: 1
@@ -74,9 +74,18 @@ the top extracted by Magic from its drawn layout.
    * - DR5
      - Crossed trim bits do not show at code 16.
      - Medium
-     - The model row is to compare codes 16 and 21.
-     - not built yet: the model and the crossed-bit fault are pending
-     - Not covered yet.
+     - The model bench compares the model with the extracted top at codes
+       16 and 21 over -40 to 125 C. The model's code-to-VREF mapping comes
+       from the output leaf (MD, the string) and the trim leaf, each
+       simulated on its own, never from the top. The planted fault
+       crosses TRIM0 and TRIM1 in spice/alcren.spice and in the top's
+       layout script alike.
+     - model bench at the four corners; faults check (crossed_trim_bits,
+       fails the model row)
+     - Clean: the model is within 0.12 to 0.45 mV of the extracted top.
+       With the bits crossed, code 21 reads one step low and the model
+       row fails at every corner, 5.99 to 6.44 mV, against the 3.7 to
+       6.2 mV of the hand estimate.
    * - DR6
      - Switch resistance judged at the easiest resistor corner and the
        wrong tap voltage.
@@ -176,11 +185,14 @@ the top extracted by Magic from its drawn layout.
      - The swapped-OTA fault is one patch of spice/alcren.spice and
        layout/alcren.tcl, and its build remakes the layout and the
        netlists, so LVS matches and the extracted simulation fails
-       function_tt. The crossed-trim fault is not built yet (it comes
-       with the model).
+       function_tt. The crossed-trim fault is built the same way: one
+       patch crosses TRIM0 and TRIM1 at xtrim in spice/alcren.spice and
+       swaps the TRIM0 and TRIM1 port labels on the top's Metal2 lines,
+       so LVS matches and the extracted top reads code 21 one step low.
      - faults check of ``signoff run signoff/alcren.toml``
-     - swapped_ota_inputs caught by function_tt on the extracted top. The
-       crossed bits are on the pending list.
+     - swapped_ota_inputs caught by function_tt (3.02 V at tt) and
+       crossed_trim_bits caught by the model row (5.99 to 6.44 mV at the
+       four corners), both on the extracted top.
    * - R3-3
      - The guard's fixed VREF window rejects live parts at the new corner.
      - High
@@ -207,13 +219,15 @@ What the run folders of the extracted sign-off hold
 ---------------------------------------------------
 
 The run folders of ``signoff run signoff/alcren.toml`` in the working tree
-on 2026-12-25 (13:33 UTC) were read as follows; this is the run that the
-results above name, not a run of ``.ci/run``.
+on 2026-12-25 (15:50 to 15:59 UTC) were read as follows; this is the run
+that the results above name, not a run of ``.ci/run``.
 
-* A script counted the devices of each of the 90 cells.spice files, and
-  compared the files with their first comment line left out: all 90 are
-  the same netlist, the top as Magic extracted it (its first line after
-  the bench's reads "alcren, extracted by Magic").
+* A script compared the 94 cells.spice files with their first comment
+  line left out. 90 are one netlist, the top as Magic extracted it (its
+  first line after the bench's reads "alcren, extracted by Magic"). The
+  other four, those of the model bench, hold the five leaves, each
+  extracted on its own, and then the same top, whose subcircuit text is
+  identical to that of the 90.
 * In it the top holds 216 sg13_hv_nmos and 20 sg13_hv_pmos (the fingers
   of the leaves' devices, dummies included), 92 rppd, the four cap_cmim
   units of the Miller capacitor from ng to d2, 957 wire capacitors, and
@@ -227,6 +241,11 @@ results above name, not a run of ``.ci/run``.
   copy that scripts/probe_top.tcl wrote from the same netlist, and its
   log names the cut: the pmos X128 and X240, the nmos X327 and the four
   capacitors on NGO.
+* The model bench's log at tt names its five block decks (core.spice,
+  string.spice, mirror.spice, diode.spice, switches.spice, in which the
+  leaves are instantiated by name), the top's search deck (search.spice), the
+  fits' largest residuals and the Icarus sweep (sweep.sv), and reads
+  0.121 mV at code 21 and 125 C.
 * The logs were searched, not read in full, for transient operating
   points: none was found.
 

@@ -14,7 +14,7 @@ A simulation names the bench and the corner; you can repeat it with
 ``signoff sim signoff/alcren.toml BENCH --corner CORNER``, which simulates
 the top extracted from its layout. Unless a figure says otherwise, it
 comes from ``signoff run signoff/alcren.toml`` in the working tree on
-2026-12-25 (13:33 UTC) or from ``signoff sim`` of the same tree that day.
+2026-12-25 (15:50 to 15:59 UTC) or from ``signoff sim`` of the same tree that day.
 
 Core and trim step
 ------------------
@@ -307,3 +307,44 @@ matching rows.
 Every figure meets its row. Line, PSRR, noise, drift and the trim search
 were not run at the crossings.
 
+
+Model parameters
+----------------
+
+The model bench fits the real-number model's parameters at each corner
+from simulations of the extracted leaves on their own. At tt they confirm
+the hand figures above (``signoff run signoff/alcren.toml``, model bench
+at tt, parameters.txt in its run folder).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity at 27 C and 3.3 V
+     - Fitted
+     - Hand
+   * - Gate-source difference of the core pair
+     - 56.14 mV, +0.188 mV/C
+     - 55 to 57 mV
+   * - One rppd unit
+     - 3153 Ohm, +0.015 %/C
+     - RS of 38 kOhm, 3.2 kOhm a unit
+   * - Core current
+     - 56.14 mV / 37.84 kOhm = 1.484 uA
+     - 1.5 uA
+   * - MP3 over MP1
+     - +0.165 % for each volt of extra drain voltage, +0.19 % at 3.3 V
+     -
+   * - MD's source-gate voltage
+     - 716.0 mV, -0.89 mV/C, 70.1 mV for each factor e of current
+     -
+   * - On-resistance of the switch at S4
+     - 90.6 Ohm, 2.9 % of a unit
+     - under 10 % (switch bench)
+   * - Supply dependence of the pair difference
+     - -0.25 % a volt
+     -
+
+MP3's extra drain voltage raises VREF by about 0.7 mV at tt and 3.3 V, so
+the model carries it. Without that term the model would read about
+1.2 mV low at 27 C (hand, from the tt parameters). With it, the model is within 0.12 mV of the extracted top at tt and
+0.45 mV at worst (ff_hot, -32 C).

@@ -310,3 +310,16 @@ in its layout script.
   real S4 (at most 0.873 V), and read 341 Ohm at ss MOS, bcs passives and
   125 C. The bench now rebuilds the string below S5, so S4 sits at its real
   voltage.
+
+Model block sweep started cold
+------------------------------
+
+The model bench first swept the core, OTA and start-up block from -40 to
+125 C in one DC analysis with no node sets. At tt the first point at
+-40 C failed gmin and source stepping and fell back to a transient
+operating point, which the bench rejects.
+
+Fix: the block is powered up from rest in a transient at 25 C, the end of
+that transient sets its nodes, and the sweep runs out from 25 C to each
+end. Every point of the core table then passes the block's own guard (a
+pair difference of 5 to 300 mV, D2 within 10 mV of PG, 1 to 40 uA).

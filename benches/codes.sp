@@ -1,0 +1,102 @@
+Alcren VREF against trim code
+
+.include spice/alcren.spice
+.include benches/vref_load.spice
+
+.param code=16
+* The hints are the end of a power-up transient at the same corner, code
+* and supply, so that no corner depends on values tuned to another.
+* Gear integration: the trapezoidal rule leaves the kit's MOS internal
+* nodes ringing from step to step, and an operating point from such
+* hints can fail.
+.option method=gear
+.param hint_ng=0 hint_pg=0 hint_d2=0 hint_vref=0 hint_s0=0 hint_tail=0 hint_bias=0
+.param hint_s1=0 hint_s2=0 hint_s3=0 hint_s4=0 hint_s5=0
+.param hint_kg=0 hint_cs=0 hint_xa=0 hint_sr=0
+.nodeset v(xdut.ng)={hint_ng} v(xdut.pg)={hint_pg} v(xdut.d2)={hint_d2}
+.nodeset v(vref)={hint_vref} v(xdut.s0)={hint_s0}
+.nodeset v(xload.tail)={hint_tail} v(xload.bias)={hint_bias}
+.nodeset v(xdut.s1)={hint_s1} v(xdut.s2)={hint_s2} v(xdut.s3)={hint_s3} v(xdut.s4)={hint_s4} v(xdut.s5)={hint_s5}
+.nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
+
+* supply, and trim pins that follow it
+vdd VDD 0 {vdd}
+vbuf VBUF 0 {vdd}
+etrim0 T0 0 VDD 0 {floor(code/1)%2}
+etrim1 T1 0 VDD 0 {floor(code/2)%2}
+etrim2 T2 0 VDD 0 {floor(code/4)%2}
+etrim3 T3 0 VDD 0 {floor(code/8)%2}
+etrim4 T4 0 VDD 0 {floor(code/16)%2}
+xdut VDD 0 VREF T0 T1 T2 T3 T4 alcren
+xload VREF 0 VBUF alcren_vref_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Every code runs at the run's own supply and temperature: give them with
+* --at temp=27 --at vdd=3.3, because signoff voids a deck that sets its own.
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code
+  * start each power-up from rest: hints left from the last point
+  * would seed the transient's first time point
+  foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
+    alterparam $zeroed = 0
+  end
+  reset
+  * power up from 0 V and hint the operating point with the end
+  save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
+  tran 0.1u 100u 0 0.2u uic
+  let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
+  alterparam hint_ng = $&hint
+  let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
+  alterparam hint_pg = $&hint
+  let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
+  alterparam hint_d2 = $&hint
+  let hint = v(vref)[length(v(vref)) - 1]
+  alterparam hint_vref = $&hint
+  let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
+  alterparam hint_s0 = $&hint
+  let hint = v(xload.tail)[length(v(xload.tail)) - 1]
+  alterparam hint_tail = $&hint
+  let hint = v(xload.bias)[length(v(xload.bias)) - 1]
+  alterparam hint_bias = $&hint
+  let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
+  alterparam hint_s1 = $&hint
+  let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
+  alterparam hint_s2 = $&hint
+  let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
+  alterparam hint_s3 = $&hint
+  let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
+  alterparam hint_s4 = $&hint
+  let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
+  alterparam hint_s5 = $&hint
+  let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
+  alterparam hint_kg = $&hint
+  let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
+  alterparam hint_cs = $&hint
+  let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
+  alterparam hint_xa = $&hint
+  let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
+  alterparam hint_sr = $&hint
+  reset
+  save v(vref) i(vdd) v(vdd) v(xdut.pg) v(xdut.d2)
+  op
+
+  * guard the point, judged by the post script
+  let guard_code = $code
+  let guard_vdd = v(vdd)
+  let guard_idd = -i(vdd)
+  let guard_vref = v(vref)
+  let guard_pg = v(xdut.pg)
+  let guard_d2 = v(xdut.d2)
+  echo "guard code=$code vdd=$&guard_vdd idd=$&guard_idd vref=$&guard_vref pg=$&guard_pg d2=$&guard_d2"
+
+  * append the point to the data file
+  wrdata codes.txt guard_code guard_vref guard_idd
+  set appendwrite
+  unset wr_vecnames
+end
+.endc
+.end

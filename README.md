@@ -59,17 +59,19 @@ inside the substrate guard ring tied to VSS.
 
 TRIM must be 16 (10000) from power-up until the trimmed code is loaded,
 so the trim register that drives it must reset to 16. At code 0 VREF is
-about 70 mV high, which would move the brown-out trip point up by 7 %.
+about 75 mV high, which would move the brown-out trip point up by 7 %.
+VREF is high impedance (about 240 kOhm): load it only with MOS gates and
+up to 2 pF. The datasheet (doc/datasheet.rst) gives the integration notes.
 
 ## Results
 
 The figures come from `signoff run signoff/alcren.toml` in the working
-tree on 2026-12-25 (13:33 UTC, SIGNOFF OPEN with only the model row open),
-which simulates the top as Magic extracted it from build/gds/alcren.gds,
+tree on 2026-12-25 (15:50 to 15:59 UTC, SIGNOFF PASS), which simulates
+the top as Magic extracted it from build/gds/alcren.gds,
 with the wiring capacitance between and inside the leaves. The column
 Netlist says which netlist gave each figure; each names the bench and the
-condition of its worst value. Rows on the list of open items are marked
-open.
+condition of its worst value. The list of open items is empty, and every
+row is met.
 
 | Row | Limit | Worst figure | Where (bench, corner) | Netlist | Status |
 |---|---|---|---|---|---|
@@ -88,30 +90,34 @@ open.
 | Line, 2.4 to 3.6 V | at most 20 mV | 1.39 mV | line, ss_hot_bcs | extracted | met |
 | PSRR at 10 kHz | at least 20 dB | 24.4 dB | psrr, ss_cold | extracted | met |
 | Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.85 uV/rtHz | noise, ss_hot_bcs | extracted | met |
-| Model against transistors | at most 3 mV | none | no model yet | none | open |
+| Model against transistors | at most 3 mV | 0.45 mV | model, ff_hot (least 0.12 mV, tt) | model against extracted | met |
 
 Each leaf has its own configuration, signoff/alcren_LEAF.toml, with DRC,
 LVS against its xschem netlist and one row simulated on that leaf alone,
 and signoff/alcren_top.toml runs DRC and LVS of the top against
 spice/alcren.spice with the leaf netlists, and VREF at code 16 after a
 supply ramp at the four corners (0.9516 to 1.0561 V). All six passed
-(SIGNOFF PASS) on 2026-12-25.
+(SIGNOFF PASS) on 2026-12-25. `make rules` measures LU.b and the
+wide-metal spacing rules on the top with the project's own Magic scripts
+(layout/rule_latchup.tcl, layout/rule_wide_metal.tcl): zero violations
+(the farthest N+ point lies 11.31 um from its nearest substrate tie, against
+20 um), run from the working tree on 2026-12-25 at 16:01 UTC.
 
 ## Curves
 
 ![VREF against temperature](doc/plots/vref_temperature.png)
 
-VREF from -40 to 125 C at the code nearest 1.000 V at 27 C and 3.3 V, at
-each corner's supply, on the schematic with estimated wire loads (curves
-bench at tt, ss_cold and ff_hot, from `make plots` before the layout was
-drawn; not yet redrawn from the extracted top).
+VREF from -40 to 125 C at each corner's supply, each corner trimmed at
+27 C and 3.3 V by the curves bench's own search (the last code at or
+above 1.000 V), with 30 mismatch samples at tt in grey, on the extracted
+top (`make plots`, run on 2026-12-25 from 15:34 to 15:49 UTC).
 
 ![Power-up](doc/plots/powerup_tt.png)
 
 VREF while VDD ramps from 0 in 10 us, code 16, at tt and the four
-temperature and supply ends of the powerup bench, on the schematic with
-estimated wire loads and the first cut's six-transistor OTA (powerup bench
-at tt, from `make plots` before the layout was drawn; not yet redrawn).
+temperature and supply ends of the powerup bench, on the extracted top
+(same `make plots` run). The datasheet holds the other plots: VREF against
+supply and against trim code, and PSRR against frequency.
 
 ## Getting started
 
@@ -130,15 +136,19 @@ make test
 ```
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner.
-`make schematics` types the leaf schematics out again from their device
-tables in scripts/schematics.tcl. `make crossings` runs each block's shortest bench once at the crossings of
+`make model-test` runs the real-number model's testbench in Icarus, and
+`make rules` measures LU.b and the wide-metal spacing on the top's layout
+in Magic; `make test` runs both. `make schematics` types the output
+branch's schematic out again from its device table in
+scripts/schematics.tcl; the other four leaf schematics are hand-written.
+`make crossings` runs each block's shortest bench once at the crossings of
 the ranges (slow MOS with fast passives, fast MOS with slow ones, hot and
 cold at 2.4 V); its configuration, crossings/alcren_crossings.toml, holds
 its own copies of four rows' limits, is not a sign-off and is not part of
 CI. The error budget records its figures. `make drift-mismatch` runs the
 drift bench on 30 mismatch samples at tt and 3.3 V, each trimmed first; the
-datasheet and the error budget record its figures. `make plots` runs the curves and powerup
-benches and draws the PNGs in doc/plots/ with gnuplot (Debian package
+datasheet and the error budget record its figures. `make plots` runs the
+curves, line, psrr, powerup and codes benches and draws the PNGs in doc/plots/ with gnuplot (Debian package
 gnuplot-nox, which the test command does not need); scripts/plots.tcl is
 their generator. `make layout-plot` draws doc/plots/layout_top.png from the
 top's GDS with KLayout's Python module (scripts/layout_plot.tcl). `make
@@ -160,13 +170,14 @@ items in signoff/pending, which `make test` prints at the end.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (typed out by scripts/schematics.tcl) |
+| xschem/ | leaf schematics and symbols (the output branch typed out by scripts/schematics.tcl, the others hand-written) |
 | spice/ | alcren.spice, the top level |
-| layout/ | Magic Tcl scripts that draw each leaf and the top into build/gds/ |
+| model/ | alcren.sv, the real-number model, and its Icarus testbench |
+| layout/ | Magic Tcl scripts that draw each leaf and the top into build/gds/, and the LU.b and wide-metal rule scripts |
 | benches/ | ngspice testbenches and the VREF load |
-| scripts/ | trim search, drift, settling and loop-gain measures, schematic and plot generators, install script |
+| scripts/ | trim search, drift, settling and loop-gain measures, the model bench and its fits, schematic and plot generators, install script |
 | tests/ | Tcl tests, their cases and the planted faults |
 | signoff/ | sign-off configurations (the extracted top against the copied limits, the drawn top, each drawn leaf), the copied limits and the open items |
 | crossings/ | configuration of the crossings run (not a sign-off) |
-| tables/ | configuration of the node table on the leaf schematics (`make nodes`, not a sign-off) |
+| tables/ | configurations of the node table on the leaf schematics (`make nodes`) and of the plot-only codes bench (`make plots`), neither a sign-off |
 | doc/ | error budget, design review, failure notes, datasheet and plots (generated by scripts/plots.tcl) |
