@@ -154,7 +154,7 @@ test core-current "a core drawing far over its budget fails" -body {
 puts "model.test: model output and comparison"
 
 test model-read "the model's sweep is read point by point" -body {
-    set channel [open [file join $cases sweep_good.log] r]
+    set channel [open [file join $cases sweep_good.txt] r]
     set points [::alcren::model::read_model [read $channel] {16 21} {0 5 10}]
     close $channel
     list [dict size $points] [dict get $points {21 5.0}]
@@ -167,7 +167,7 @@ foreach {name message} {
     sweep_garbled {unreadable model line: 'point 16 five 1.000200000'}
 } {
     test model-$name "a bad model sweep fails ($name)" -body {
-        set channel [open [file join $cases $name.log] r]
+        set channel [open [file join $cases $name.txt] r]
         set text [read $channel]
         close $channel
         failure {::alcren::model::read_model $text {16 21} {0 5 10}}
