@@ -323,3 +323,14 @@ Fix: the block is powered up from rest in a transient at 25 C, the end of
 that transient sets its nodes, and the sweep runs out from 25 C to each
 end. Every point of the core table then passes the block's own guard (a
 pair difference of 5 to 300 mV, D2 within 10 mV of PG, 1 to 40 uA).
+
+Bench slips met while drawing the plots
+---------------------------------------
+
+* The first codes deck set its own temperature, and signoff voided its
+  runs at ss_cold, ff_hot and ss_hot_bcs. The deck now takes 27 C and
+  3.3 V from the run (``--at temp=27 --at vdd=3.3``), which scripts/plots.tcl
+  passes.
+* The curves deck searched its code at 3.3 V with the load's supply (VBUF)
+  left at the corner's supply, 2.4 V at ss_cold and ss_hot_bcs. It now
+  moves VBUF with VDD. The codes it picked did not change.

@@ -1,5 +1,28 @@
 // Alcren model testbench
 
+// Round parameters with answers known by hand: the pair gives 60 mV over
+// twelve 5 kOhm units, so 1 uA and 5 mV a step, on 0.7 V of MD, with
+// switches of 1 mOhm. Each instance of the testbench changes one term.
+module alcren_round #(
+    parameter real DVGS1 = 0.0,
+    parameter real LINE = 0.0,
+    parameter real LAMBDA0 = 0.0,
+    parameter real VSG1 = 0.0,
+    parameter real GA0 = 1.0e3
+) (
+    input real vdd,
+    input real temperature,
+    input logic [4:0] trim,
+    output real vref
+);
+    alcren #(.DVGS0(0.06), .DVGS1(DVGS1), .DVGS2(0.0), .DVGS3(0.0), .LINE(LINE),
+             .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0), .RU0(5000.0), .RU1(0.0), .RU2(0.0),
+             .LAMBDA0(LAMBDA0), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(VSG1), .VSG2(0.0), .VSG3(0.0),
+             .SLOPE0(0.035), .SLOPE1(0.0), .GA0(GA0), .GA1(0.0), .GA2(0.0),
+             .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
+        model (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(vref));
+endmodule
+
 module alcren_tb;
     real vdd, temperature;
     logic [4:0] trim;
@@ -7,53 +30,26 @@ module alcren_tb;
     int failures = 0;
     int checks = 0;
 
-    // Round parameters with answers known by hand: the pair gives 60 mV
-    // over twelve 5 kOhm units, so 1 uA and 5 mV a step, on 0.7 V of MD
-    alcren #(.DVGS0(0.06), .DVGS1(0.0), .DVGS2(0.0), .DVGS3(0.0), .LINE(0.0),
-             .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0), .RU0(5000.0), .RU1(0.0), .RU2(0.0),
-             .LAMBDA0(0.0), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(0.0), .VSG2(0.0), .VSG3(0.0),
-             .SLOPE0(0.035), .SLOPE1(0.0), .GA0(1.0e3), .GA1(0.0), .GA2(0.0),
-             .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
-        ideal (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(ideal_vref));
+    alcren_round ideal (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(ideal_vref));
 
     // PTAT pair difference, flat MD: VREF rises with temperature
-    alcren #(.DVGS0(0.06), .DVGS1(0.06 / 300.15), .DVGS2(0.0), .DVGS3(0.0), .LINE(0.0),
-             .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0), .RU0(5000.0), .RU1(0.0), .RU2(0.0),
-             .LAMBDA0(0.0), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(0.0), .VSG2(0.0), .VSG3(0.0),
-             .SLOPE0(0.035), .SLOPE1(0.0), .GA0(1.0e3), .GA1(0.0), .GA2(0.0),
-             .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
+    alcren_round #(.DVGS1(0.06 / 300.15))
         ptat (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(ptat_vref));
 
     // Flat current, MD falling 2 mV/C: VREF falls with temperature
-    alcren #(.DVGS0(0.06), .DVGS1(0.0), .DVGS2(0.0), .DVGS3(0.0), .LINE(0.0),
-             .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0), .RU0(5000.0), .RU1(0.0), .RU2(0.0),
-             .LAMBDA0(0.0), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(-2.0e-3), .VSG2(0.0), .VSG3(0.0),
-             .SLOPE0(0.035), .SLOPE1(0.0), .GA0(1.0e3), .GA1(0.0), .GA2(0.0),
-             .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
+    alcren_round #(.VSG1(-2.0e-3))
         ctat (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(ctat_vref));
 
     // 500 Ohm switches
-    alcren #(.DVGS0(0.06), .DVGS1(0.0), .DVGS2(0.0), .DVGS3(0.0), .LINE(0.0),
-             .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0), .RU0(5000.0), .RU1(0.0), .RU2(0.0),
-             .LAMBDA0(0.0), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(0.0), .VSG2(0.0), .VSG3(0.0),
-             .SLOPE0(0.035), .SLOPE1(0.0), .GA0(2.0e-3), .GA1(0.0), .GA2(0.0),
-             .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
+    alcren_round #(.GA0(2.0e-3))
         switched (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(switch_vref));
 
     // Core current up 1% a volt of supply
-    alcren #(.DVGS0(0.06), .DVGS1(0.0), .DVGS2(0.0), .DVGS3(0.0), .LINE(0.01),
-             .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0), .RU0(5000.0), .RU1(0.0), .RU2(0.0),
-             .LAMBDA0(0.0), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(0.0), .VSG2(0.0), .VSG3(0.0),
-             .SLOPE0(0.035), .SLOPE1(0.0), .GA0(1.0e3), .GA1(0.0), .GA2(0.0),
-             .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
+    alcren_round #(.LINE(0.01))
         line (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(line_vref));
 
     // MP3 1% a volt above MP1
-    alcren #(.DVGS0(0.06), .DVGS1(0.0), .DVGS2(0.0), .DVGS3(0.0), .LINE(0.0),
-             .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0), .RU0(5000.0), .RU1(0.0), .RU2(0.0),
-             .LAMBDA0(0.01), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(0.0), .VSG2(0.0), .VSG3(0.0),
-             .SLOPE0(0.035), .SLOPE1(0.0), .GA0(1.0e3), .GA1(0.0), .GA2(0.0),
-             .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
+    alcren_round #(.LAMBDA0(0.01))
         mirror (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(mirror_vref));
 
     // Check one value against its known answer

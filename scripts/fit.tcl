@@ -1,16 +1,15 @@
 # Alcren least-squares fits
 
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
+
 namespace eval ::alcren::fit {}
 
 # Check that a value is a finite number
 proc ::alcren::fit::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![guard::is_number $value] || [catch {expr {double($value)}} number] || !(abs($number) < 1e30)} {
         error "$what is not a number: '$value'"
     }
-    if {[catch {expr {abs(double($value))}} magnitude] || !($magnitude < 1e30)} {
-        error "$what is not a finite number: '$value'"
-    }
-    return [expr {double($value)}]
+    return $number
 }
 
 # Solve A x = b by Gaussian elimination with partial pivoting

@@ -55,14 +55,7 @@ proc ::alcren::model::run_deck {folder name lines} {
 
 # Deck head: models, extracted cells and options
 proc ::alcren::model::deck_head {title header netlist} {
-    foreach file [list $header $netlist] {
-        if {![file readable $file]} {
-            error "cannot read $file"
-        }
-        if {[regexp {\s} $file]} {
-            error "ngspice cannot include a path with spaces: $file"
-        }
-    }
+    ::alcren::trim::check_includes [list $header $netlist]
     return [list "* $title" ".include $header" ".include $netlist" ".option rshunt=1e12"]
 }
 

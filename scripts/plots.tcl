@@ -111,8 +111,8 @@ proc plots::per_corner {bench copies corners} {
     return $paths
 }
 
-# VREF against temperature at the code nearest 1.000 V, four corners and
-# the tt mismatch samples behind them
+# VREF against temperature at each corner's trimmed code (the last code at
+# or above 1.000 V at 27 C and 3.3 V), with the tt mismatch samples behind
 proc plots::temperature {config} {
     variable corners
     variable samples

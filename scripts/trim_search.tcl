@@ -294,14 +294,7 @@ proc ::alcren::trim::box_ppm {values reference {span 165.0}} {
 
 # Search deck
 proc ::alcren::trim::write_deck {path header netlist root} {
-    foreach file [list $header $netlist $root/spice/alcren.spice $root/benches/vref_load.spice] {
-        if {![file readable $file]} {
-            error "cannot read $file"
-        }
-        if {[regexp {\s} $file]} {
-            error "ngspice cannot include a path with spaces: $file"
-        }
-    }
+    check_includes [list $header $netlist $root/spice/alcren.spice $root/benches/vref_load.spice]
 
     # An extracted top comes in the netlist, flat, with a leaf's inner net
     # named INSTANCE_NET; a schematic one comes from spice/alcren.spice.
@@ -330,6 +323,19 @@ proc ::alcren::trim::write_deck {path header netlist root} {
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# Check files that a deck includes
+proc ::alcren::trim::check_includes {files} {
+    foreach file $files {
+        if {![file readable $file]} {
+            error "cannot read $file"
+        }
+        if {[regexp {\s} $file]} {
+            error "ngspice cannot include a path with spaces: $file"
+        }
+    }
+    return
 }
 
 # A hinted node's name in the deck: a flat top names a leaf's inner net

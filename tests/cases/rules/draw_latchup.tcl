@@ -4,10 +4,7 @@ drc off
 snap internal
 units microns
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] layout common.tcl]
 
 # Draw a 1 um tie and N+ strips level with it
 # Every distance to the tie is then along x.
