@@ -72,11 +72,12 @@ let guard_idd = -i(vdd)
 let supply = v(vdd)
 echo "guard code=16 vdd=$&supply idd=$&guard_idd vref=$&v(vref) pg=$&v(xdut.pg) d2=$&v(xdut.d2)"
 
-* rejection at 10 kHz
-ac dec 10 1 1meg
+* rejection at 10 kHz and its lowest value up to 10 MHz
+ac dec 10 1 10meg
 let rejection = -db(v(vref) / v(vdd))
 wrdata psrr.txt rejection
 meas ac psrr_10k_db find rejection at=10k
 meas ac psrr_1hz_db find rejection at=1
+meas ac psrr_min_db min rejection
 .endc
 .end

@@ -11,3 +11,4 @@ if {[catch {::alcren::trim::run_bench $root ::alcren::trim::trim} result]} {
 puts [format "vref_v = %.6f" [dict get $result vref]]
 puts [format "untrimmed_v = %.6f" [dict get $result untrimmed]]
 puts "code = [dict get $result code]"
+puts "code_margin = [::alcren::trim::code_margin [dict get $result code]]"

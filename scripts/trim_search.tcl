@@ -274,6 +274,16 @@ proc ::alcren::trim::search {evaluator {target {}}} {
         untrimmed $untrimmed points $points]
 }
 
+# Codes left between the chosen code and the nearer end of the range
+proc ::alcren::trim::code_margin {code} {
+    variable bits
+    set top [expr {(1 << $bits) - 1}]
+    if {![string is integer -strict $code] || $code < 0 || $code > $top} {
+        error "no trim code '$code'"
+    }
+    return [expr {min($code, $top - $code)}]
+}
+
 # Box-method drift
 proc ::alcren::trim::box_ppm {values reference {span 165.0}} {
     if {[llength $values] < 2} {

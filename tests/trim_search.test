@@ -282,6 +282,29 @@ test box-1.7 {zero reference fails} -body {
     ::alcren::trim::box_ppm {1.0 1.01} 0 165
 } -returnCodes error -result {the box method needs a positive reference and span}
 
+# Code margin
+puts "trim_search.test: code margin"
+
+test margin-1.1 {low code counts from 0} -body {
+    ::alcren::trim::code_margin 3
+} -result 3
+
+test margin-1.2 {high code counts from 31} -body {
+    ::alcren::trim::code_margin 29
+} -result 2
+
+test margin-1.3 {ends give no margin} -body {
+    list [::alcren::trim::code_margin 0] [::alcren::trim::code_margin 31]
+} -result {0 0}
+
+test margin-1.4 {code outside the range fails} -body {
+    ::alcren::trim::code_margin 32
+} -returnCodes error -result {no trim code '32'}
+
+test margin-1.5 {garbled code fails} -body {
+    ::alcren::trim::code_margin 1.5
+} -returnCodes error -result {no trim code '1.5'}
+
 # Operating-point guard
 puts "trim_search.test: guard"
 
