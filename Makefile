@@ -1,5 +1,9 @@
 # Alcren build
 
+# The IHP SG13G2 kit lies under PDK_ROOT, as scripts/install.sh assumes
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 CELLS := alcren_startup alcren_core alcren_ota alcren_output alcren_trim
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -17,6 +21,14 @@ all: netlists layouts
 netlists: $(NETLISTS)
 
 layouts: $(LAYOUTS)
+
+# Stop with a message before xschem or Magic when the kit is not there
+.PHONY: kit
+kit:
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { \
+	    echo "make: no IHP SG13G2 kit under PDK_ROOT ($(PDK_ROOT)); set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
+
+$(NETLISTS) $(LAYOUTS): | kit
 
 # Draw one cell in Magic from its script; the script writes build/gds/CELL.gds
 build/gds/%.gds: layout/%.tcl layout/common.tcl
@@ -47,8 +59,10 @@ schematics:
 	tclsh scripts/schematics.tcl xschem
 
 # Run the reference once at one corner and print VREF and IDD
+# The run's own configuration judges only the every-corner VREF window, as
+# the sign-off's rows limited to tt would fail at any other corner.
 run: all
-	signoff sim $(CONFIG) function --corner $(CORNER)
+	signoff sim tables/alcren_run.toml function --corner $(CORNER)
 
 test: all
 	tclsh tests/all.tcl
@@ -79,6 +93,11 @@ model-test:
 	@mkdir -p build/model
 	iverilog -g2012 -o build/model/alcren_tb.vvp model/alcren.sv model/alcren_tb.sv
 	vvp -n build/model/alcren_tb.vvp
+
+# Fit the model at the four corners into tables/alcren_model_corners.sv (not CI)
+.PHONY: model-corners
+model-corners: all
+	tclsh scripts/model_corners.tcl $(CONFIG) tables/alcren_model_corners.sv
 
 # Run one bench at one corner
 bench-%: all

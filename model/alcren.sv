@@ -1,52 +1,60 @@
 // Alcren real-number model
 
-// The defaults are round values near the typical corner. The model bench
-// overrides every one of them with its fit at the corner being judged.
+// The defaults are the model bench's fit at the typical corner, and
+// tables/alcren_model_corners.sv holds the fits of all four corners. The
+// model bench overrides every fitted parameter at the corner being judged.
 module alcren #(
     // Fit conditions: the supply of the block simulations and the VREF
     // held on MP3 while MD was characterised
     parameter real VDD_FIT = 3.3,
     parameter real VREF_HELD = 1.0,
 
+    // Supply range of regulation, the supply at which the core conducts,
+    // and the least drop from VDD to VREF below regulation
+    parameter real VDD_MIN = 2.4,
+    parameter real VDD_MAX = 3.6,
+    parameter real VDD_START = 0.8,
+    parameter real HEADROOM = 0.3,
+
     // Core: gate-source difference of MN1 and the eight MN2 units
-    parameter real DVGS0 = 0.056,
-    parameter real DVGS1 = 1.9e-4,
-    parameter real DVGS2 = 0.0,
-    parameter real DVGS3 = 0.0,
-    parameter real LINE = 0.0,
+    parameter real DVGS0 = 0.0561377,
+    parameter real DVGS1 = 0.000187645,
+    parameter real DVGS2 = 1.12614e-08,
+    parameter real DVGS3 = -8.94126e-12,
+    parameter real LINE = -0.00249348,
 
     // Core: source-gate voltage of MP1
-    parameter real VSGP0 = 1.1,
-    parameter real VSGP1 = 0.0,
-    parameter real VSGP2 = 0.0,
+    parameter real VSGP0 = 1.11878,
+    parameter real VSGP1 = 0.000521343,
+    parameter real VSGP2 = -3.49344e-07,
 
     // One rppd unit of RS and the string
-    parameter real RU0 = 3150.0,
-    parameter real RU1 = 0.0,
-    parameter real RU2 = 0.0,
+    parameter real RU0 = 3152.96,
+    parameter real RU1 = 0.457588,
+    parameter real RU2 = 0.00123279,
 
     // MP3 against MP1: relative current gain per volt of extra drain voltage
-    parameter real LAMBDA0 = 0.0,
-    parameter real LAMBDA1 = 0.0,
+    parameter real LAMBDA0 = 0.00165142,
+    parameter real LAMBDA1 = 2.85664e-07,
 
     // MD: source-gate voltage at the nominal current, and its slope in ln(I)
-    parameter real VSG0 = 0.7,
-    parameter real VSG1 = -1.6e-3,
-    parameter real VSG2 = 0.0,
-    parameter real VSG3 = 0.0,
-    parameter real SLOPE0 = 0.035,
-    parameter real SLOPE1 = 0.0,
+    parameter real VSG0 = 0.716001,
+    parameter real VSG1 = -0.00089234,
+    parameter real VSG2 = -1.23215e-06,
+    parameter real VSG3 = 1.9819e-10,
+    parameter real SLOPE0 = 0.0700955,
+    parameter real SLOPE1 = 0.0002503,
 
     // Trim switch conductance: GA + GB * VDD + GC * source voltage
-    parameter real GA0 = -5.0e-3,
-    parameter real GA1 = 0.0,
-    parameter real GA2 = 0.0,
-    parameter real GB0 = 4.0e-3,
-    parameter real GB1 = 0.0,
-    parameter real GB2 = 0.0,
-    parameter real GC0 = -4.0e-3,
-    parameter real GC1 = 0.0,
-    parameter real GC2 = 0.0
+    parameter real GA0 = 0.000907186,
+    parameter real GA1 = -1.12823e-05,
+    parameter real GA2 = 4.96398e-08,
+    parameter real GB0 = 0.00438108,
+    parameter real GB1 = -1.32991e-05,
+    parameter real GB2 = 2.20522e-08,
+    parameter real GC0 = -0.00550051,
+    parameter real GC1 = 1.72739e-05,
+    parameter real GC2 = -3.29917e-08
 ) (
     input real vdd,
     input real temperature,
@@ -105,12 +113,28 @@ module alcren #(
         return result;
     endfunction
 
+    // Below VDD_MIN, VREF is the regulated value at VDD_MIN or VDD less the
+    // headroom, whichever is lower, and 0 V until the core conducts. Note
+    // that the extracted top, powered up to a fixed supply between about
+    // 1.3 and 2.0 V, can settle above the regulated value instead.
+    function automatic real supplied(input real supply, input real celsius, input logic [4:0] code);
+        real regulated, ceiling;
+        if (supply >= VDD_MIN)
+            return evaluate(supply, celsius, code);
+        if (supply < VDD_START)
+            return 0.0;
+
+        regulated = evaluate(VDD_MIN, celsius, code);
+        ceiling = supply - HEADROOM > 0.0 ? supply - HEADROOM : 0.0;
+        return ceiling < regulated ? ceiling : regulated;
+    endfunction
+
     // Unknown or out-of-range inputs give NaN
     always @* begin
         if ($isunknown(trim) || vdd != vdd || temperature != temperature
-            || vdd < 2.4 || vdd > 3.6 || temperature < -40.0 || temperature > 125.0)
+            || vdd < 0.0 || vdd > VDD_MAX || temperature < -40.0 || temperature > 125.0)
             vref = $bitstoreal(64'h7ff8_0000_0000_0000);
         else
-            vref = evaluate(vdd, temperature, trim);
+            vref = supplied(vdd, temperature, trim);
     end
 endmodule

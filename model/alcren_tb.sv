@@ -26,11 +26,14 @@ endmodule
 module alcren_tb;
     real vdd, temperature;
     logic [4:0] trim;
-    real ideal_vref, ptat_vref, ctat_vref, switch_vref, line_vref, mirror_vref;
+    real ideal_vref, ptat_vref, ctat_vref, switch_vref, line_vref, mirror_vref, typical_vref;
     int failures = 0;
     int checks = 0;
 
     alcren_round ideal (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(ideal_vref));
+
+    // Default parameters, the typical corner's fit
+    alcren typical (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(typical_vref));
 
     // PTAT pair difference, flat MD: VREF rises with temperature
     alcren_round #(.DVGS1(0.06 / 300.15))
@@ -73,6 +76,19 @@ module alcren_tb;
         end
     endtask
 
+    // Check a point of a supply sweep: a finite value, and no lower than
+    // the last one where the sweep must rise
+    task automatic check_sweep(input string what, input real value, input real last, input bit rising);
+        checks++;
+        if (value != value || value > 10.0 || value < -10.0) begin
+            failures++;
+            $display("FAIL %s: %.9f V is not a finite VREF", what, value);
+        end else if (rising && value < last) begin
+            failures++;
+            $display("FAIL %s: %.9f V, below the %.9f V of the last point", what, value, last);
+        end
+    endtask
+
     task automatic apply(input real supply, input real celsius, input logic [4:0] code);
         vdd = supply;
         temperature = celsius;
@@ -80,7 +96,10 @@ module alcren_tb;
         #1;
     endtask
 
-    real previous, hot, cold, room, expected_current;
+    real previous, hot, cold, room, expected_current, supply;
+    real last_ideal, last_typical;
+    real sweep_temperatures[3] = '{-40.0, 27.0, 125.0};
+    logic [4:0] sweep_codes[3] = '{5'd0, 5'd16, 5'd31};
 
     initial begin
         // Codes 16 and 21
@@ -134,6 +153,51 @@ module alcren_tb;
         apply(3.3, 27.0, 5'd16);
         check_value("mirror at 3.3 V", mirror_vref, 1.003588, 2e-6);
 
+        // Default parameters against the extracted top at tt
+        $display("alcren_tb: default parameters");
+        apply(3.3, 27.0, 5'd16);
+        check_value("defaults at code 16, 27 C and 3.3 V", typical_vref, 0.9973, 1e-3);
+
+        // Supply from 0 V
+        $display("alcren_tb: supply from 0 V");
+        apply(0.0, 27.0, 5'd16);
+        check_value("supply at 0 V", ideal_vref, 0.0, 1e-9);
+        apply(0.79, 27.0, 5'd16);
+        check_value("supply at 0.79 V, core off", ideal_vref, 0.0, 1e-9);
+        apply(0.8, 27.0, 5'd16);
+        check_value("supply at 0.8 V, headroom", ideal_vref, 0.5, 1e-6);
+        apply(1.2, 27.0, 5'd16);
+        check_value("supply at 1.2 V, headroom", ideal_vref, 0.9, 1e-6);
+        apply(1.5, 27.0, 5'd16);
+        check_value("supply at 1.5 V, regulated", ideal_vref, 1.000, 1e-6);
+        apply(2.39, 27.0, 5'd16);
+        check_value("supply at 2.39 V", ideal_vref, 1.000, 1e-6);
+        check_value("core line at 2.39 V", line_vref, 0.7 + 0.035 * $ln(0.991) + 0.3 * 0.991, 1e-6);
+
+        // Finite and rising from 0 to 2.4 V, finite up to 3.6 V
+        $display("alcren_tb: supply sweeps from 0 to 3.6 V");
+        foreach (sweep_temperatures[t]) begin
+            foreach (sweep_codes[c]) begin
+                last_ideal = 0.0;
+                last_typical = 0.0;
+                for (int millivolts = 0; millivolts <= 3600; millivolts += 10) begin
+                    supply = millivolts / 1000.0;
+                    apply(supply, sweep_temperatures[t], sweep_codes[c]);
+                    check_sweep($sformatf("ideal at %.2f V, %0g C, code %0d", supply, temperature, trim),
+                        ideal_vref, last_ideal, millivolts <= 2400);
+                    check_sweep($sformatf("typical at %.2f V, %0g C, code %0d", supply, temperature, trim),
+                        typical_vref, last_typical, millivolts <= 2400);
+                    check_sweep($sformatf("PTAT at %.2f V", supply), ptat_vref, 0.0, 0);
+                    check_sweep($sformatf("MD fall at %.2f V", supply), ctat_vref, 0.0, 0);
+                    check_sweep($sformatf("500 Ohm switches at %.2f V", supply), switch_vref, 0.0, 0);
+                    check_sweep($sformatf("core line at %.2f V", supply), line_vref, 0.0, 0);
+                    check_sweep($sformatf("mirror at %.2f V", supply), mirror_vref, 0.0, 0);
+                    last_ideal = ideal_vref;
+                    last_typical = typical_vref;
+                end
+            end
+        end
+
         // Unknown and out-of-range inputs
         $display("alcren_tb: unknown and out-of-range inputs");
         for (int bit_index = 0; bit_index < 5; bit_index++) begin
@@ -145,8 +209,8 @@ module alcren_tb;
             trim[bit_index] = 1'bz;
             #1 check_unknown($sformatf("TRIM%0d at Z", bit_index), ideal_vref);
         end
-        apply(2.39, 27.0, 5'd16);
-        check_unknown("supply at 2.39 V", ideal_vref);
+        apply(-0.01, 27.0, 5'd16);
+        check_unknown("supply at -0.01 V", ideal_vref);
         apply(3.61, 27.0, 5'd16);
         check_unknown("supply at 3.61 V", ideal_vref);
         apply($bitstoreal(64'h7ff8_0000_0000_0000), 27.0, 5'd16);

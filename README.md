@@ -121,12 +121,20 @@ supply and against trim code, and PSRR against frequency.
 
 ## Getting started
 
-On a fresh machine, install what is missing and run the reference once at
-the typical corner (it prints VREF and IDD):
+PDK_ROOT is the folder that holds the IHP SG13G2 kit (ihp-sg13g2), and
+the Makefile and scripts/install.sh take /opt/pdk when it is not set. On a
+fresh machine, install what is missing and run the reference once at the
+typical corner (it prints VREF and IDD):
 
 ```
 bash scripts/install.sh && make run
 ```
+
+`make run CORNER=ss_cold` runs it at another of the four corners (tt,
+ss_cold, ff_hot, ss_hot_bcs). The target simulates the function bench from
+its own configuration, tables/alcren_run.toml, which judges only the
+every-corner window of VREF at code 16, so the target fails on a failed
+simulation or a dead reference but not on the sign-off's rows for tt alone.
 
 Run the tests (the Tcl tests, then `signoff run` on every configuration in
 signoff/, then the list of open items):
@@ -138,7 +146,12 @@ make test
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner.
 `make model-test` runs the real-number model's testbench in Icarus, and
 `make rules` measures LU.b and the wide-metal spacing on the top's layout
-in Magic; `make test` runs both. `make schematics` types the output
+in Magic; `make test` runs both. `make model-corners` fits the model at
+the four corners into tables/alcren_model_corners.sv, one module a corner
+(alcren_tt and so on), and scripts/model_corners.tcl is its generator. The
+model's own defaults are the fit at tt. It gives VREF at any supply from
+0 V: 0 V until the core conducts at 0.8 V, then at most VDD less 0.3 V,
+up to the regulated value taken at 2.4 V. `make schematics` types the output
 branch's schematic out again from its device table in
 scripts/schematics.tcl; the other four leaf schematics are hand-written.
 `make crossings` runs each block's shortest bench once at the crossings of
