@@ -334,3 +334,72 @@ Bench slips met while drawing the plots
 * The curves deck searched its code at 3.3 V with the load's supply (VBUF)
   left at the corner's supply, 2.4 V at ss_cold and ss_hot_bcs. It now
   moves VBUF with VDD. The codes it picked did not change.
+
+Supply falls pull VREF through the Miller capacitor
+---------------------------------------------------
+
+D2 sits at PG's level, so it must follow VDD. Every capacitance from D2 to
+a node that does not follow VDD draws C·dVDD/dt, and only the core's
+imbalance can supply it. The drop is about
+
+    dVREF = 0.354 V · C · (dVDD/dt) / (I1 · (1 - gm2,eff/gm1))
+
+which is 0.047 mV per fF for a fall from 3.6 to 2.4 V in 10 us. With the
+2 pF Miller capacitor, MN2's overlap and the wiring (about 2.2 pF in all)
+it predicts 101 mV, and the supply bench on the extracted top read
+106.8 mV at tt (``signoff sim signoff/alcren.toml supply --corner tt``).
+The same bench read 90.3 mV for the rise and 399 mV for the 1 us fall,
+the psrr bench 26.0 dB at 10 kHz, and the brownout bench a trip 300 mV low.
+
+The candidates below were run on the leaf netlists with hand-written decks
+outside the project (the stability bench's probe and the supply bench's
+events, on the schematic without wiring capacitance, 2026-12-25 between
+19:00 and 20:40 UTC). A bound of 20 mV asks for about 0.4 pF in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Predicted fall
+     - Result
+   * - 1. Miller capacitor of 0.25 pF with 2 pF from D2 to VDD, which draws
+       nothing while D2 follows VDD
+     - 16 mV (0.33 pF)
+     - 17.2 mV at tt, but 11 degrees of phase margin. Capacitance from D2
+       to either rail lowers the loop's gain and the Miller path's share
+       alike, so it does not help the margin.
+   * - 2. Miller capacitor of 0.5 pF with the OTA tail cut to one MP1
+       unit (1/2 um), to lower the OTA's gain and PG's capacitance
+     - 27 mV (0.58 pF)
+     - 28.7 mV and 57.5 degrees at tt, and power-up to 2.4 V stuck at
+       0.73 V with IDD 17 uA.
+   * - 3. Miller capacitor of 0.25 pF with an rppd of 50 kOhm in series
+       with the gates of the eight MN2 units
+     - 16 mV (0.33 pF)
+     - 17.4 to 19.7 mV and 61 to 71 degrees, but power-up at ff_hot and
+       ss_hot_bcs at 2.4 V and at ss_cold at 3.6 V ends in a relaxation
+       cycle (VREF 0.49 to 0.86 V, swinging 45 to 390 mV).
+
+Nulling resistors of 20 to 150 kOhm in series with a 0.35 pF Miller
+capacitor lowered the margin (36 to 1 degrees), and shunt capacitance at NG
+to VSS gave right-half-plane poles in every combination tried.
+
+Above the PG pole (about 1.1 MHz) the mirror path through PG fades, and
+MN2's direct path from NG into D2, which is positive feedback, is left. The
+Miller capacitor only masks it while its current exceeds MN2's, that is
+above gm2/Cc, so 2 pF was needed (14 uS over 7e6 rad/s). The gate RC of
+attempt 3 puts a pole on MN2's direct path near the PG pole instead, so a
+small Miller capacitor holds the loop.
+
+The cycle of attempt 3 starts while the kick is on. NG rising pushes D2
+above PG through the Miller capacitor and MN2's overlap, the OTA then pulls
+NG down, and MN2, behind its gate RC, never sinks long enough to bring D2
+back below PG. The sense device, twice MP1, released the kick too early.
+
+Fix: the Miller capacitor is one 0.25 pF unit (12.9 um), an rppd of
+50 kOhm (0.5/98 um) drives the MN2 gates from NG, and the sense device is
+one MP1 unit (4/8 um), so the kick holds NG up until D2 has fallen below
+PG. On the same decks every power-up at the four corners and both supply
+ends settled, the margin was 71 to 73 degrees, the 10 us fall dropped
+VREF by 17.4 to 22.3 mV (ss_cold the largest) and the rise lifted it by
+16.9 to 21.3 mV. The extracted figures are in the error budget.

@@ -102,8 +102,8 @@ set origin_y(alcren_ota) [expr {$origin_y(alcren_output) + [extent alcren_output
 set origin_x(alcren_core) [expr {$column_left - [extent alcren_core left]}]
 set origin_y(alcren_core) [expr {$origin_y(alcren_ota) + [extent alcren_ota top] + $gap - [extent alcren_core bottom]}]
 
-# Start-up right of the core, with the two VDD rails level
-set origin_x(alcren_startup) [expr {$origin_x(alcren_core) + [extent alcren_core right] + $gap - [extent alcren_startup left]}]
+# Start-up right of the core's array and above its RG, with the VDD rails level
+set origin_x(alcren_startup) [expr {[edge alcren_core D2 right] + $gap - [extent alcren_startup left]}]
 set origin_y(alcren_startup) 0
 set origin_y(alcren_startup) [expr {[middle alcren_core VDD y] - [middle alcren_startup VDD y]}]
 

@@ -8,8 +8,8 @@ load $cell
 units microns
 snap internal
 
-# Floor plan, bottom to top: RS row, SR track, NMOS array, NG, D2 and PG
-# tracks, PMOS row
+# Floor plan, bottom to top: RS row and RG, SR track, NMOS array, NGF, NG,
+# D2 and PG tracks, PMOS row
 set width 61.6
 set middle [expr {$width / 2}]
 set column_pitch 12.0
@@ -19,7 +19,9 @@ set pmos_pitch 9.8
 set pmos_y 60.3
 set resistor_pitch 2.0
 set resistor_y 7.87
+set frame_top [expr {$resistor_y + 7.43}]
 set track(SR) 16.45
+set track(NGF) 53.25
 set track(NG) 54.25
 set track(D2) 55.25
 set track(PG) 56.25
@@ -110,8 +112,10 @@ proc nmos_unit {name x y role} {
             rect metal1 [expr {$x - $nmos_half_x}] [expr {$y + 3.2}] [expr {$x + $nmos_half_x}] [expr {$y + $row_pitch - 3.25}]
         }
         default {
-            # gate pad with a stacked via for the NG trunk
-            set xg [expr {$x - 2 * $strip_pitch}]
+            # gate pad with a stacked via for the gate trunk
+            # MN1 takes its gate half a strip to the right, off the NGF trunk
+            # that passes it to the MN2 unit above.
+            set xg [expr {$x - ($role eq "centre" ? 1.5 : 2) * $strip_pitch}]
             rect metal1 [expr {$xg - 0.2}] [expr {$y - 2.905}] [expr {$xg + 0.2}] [expr {$y - 2.545}]
             stack $xg [expr {$y - 2.755}]
             if {$role eq "centre"} {
@@ -154,22 +158,28 @@ for {set row 0} {$row <= 5} {incr row} {
     tap p 0.2 $y [expr {$width - 0.2}] $y
 }
 tap p 0.42 0.2 0.42 $tap_top
-tap p [expr {$width - 0.42}] 0.2 [expr {$width - 0.42}] $tap_top
 
-# Vertical Metal3 trunks of the three inner columns
+# The right side stops above the RS row's band, where RG leaves the cell
+tap p [expr {$width - 0.42}] $frame_top [expr {$width - 0.42}] $tap_top
+
+# Vertical Metal3 trunks of the three inner columns, the MN2 gates on NGF
 foreach column {1 2 3} {
     set x [expr {$middle + ($column - 2) * $column_pitch}]
     set first [expr {$row0 + $row_pitch}]
     set last [expr {$row0 + 3 * $row_pitch}]
     set xg [expr {$x - 2 * $strip_pitch}]
-    rect metal3 [expr {$xg - 0.2}] [expr {$first - 2.905}] [expr {$xg + 0.2}] [expr {$track(NG) + 0.25}]
-    via2 $xg $track(NG)
+    rect metal3 [expr {$xg - 0.2}] [expr {$first - 2.905}] [expr {$xg + 0.2}] [expr {$track(NGF) + 0.25}]
+    via2 $xg $track(NGF)
     rect metal3 [expr {$x - 0.2}] [expr {$first - 3.55}] [expr {$x + 0.2}] [expr {$track(D2) + 0.25}]
     via2 $x $track(D2)
     set xs [expr {$x + 2 * $strip_pitch}]
     rect metal3 [expr {$xs - 0.2}] [expr {$track(SR) - 0.25}] [expr {$xs + 0.2}] [expr {$last + 3.25}]
     via2 $xs $track(SR)
     if {$column == 2} {
+        # MN1's gate to NG and its drain to PG
+        set xn [expr {$x - 1.5 * $strip_pitch}]
+        rect metal3 [expr {$xn - 0.2}] [expr {$row0 + 2 * $row_pitch - 2.905}] [expr {$xn + 0.2}] [expr {$track(NG) + 0.25}]
+        via2 $xn $track(NG)
         set xp [expr {$x + $strip_pitch}]
         rect metal3 [expr {$xp - 0.2}] [expr {$row0 + 2 * $row_pitch - 3.55}] [expr {$xp + 0.2}] [expr {$track(PG) + 0.25}]
         via2 $xp $track(PG)
@@ -180,6 +190,11 @@ foreach column {1 2 3} {
 foreach net {SR NG D2 PG} {
     rect metal2 0 [expr {$track($net) - 0.25}] $width [expr {$track($net) + 0.25}]
 }
+
+# NGF track from column 1 to its riser over the dummy column
+set ngf_left [expr {$middle - $column_pitch - 2 * $strip_pitch - 0.25}]
+set ngf_x [expr {$width - 4.0}]
+rect metal2 $ngf_left [expr {$track(NGF) - 0.25}] [expr {$ngf_x + 0.25}] [expr {$track(NGF) + 0.25}]
 
 # PMOS row: dummy, MP1, MP2, MP2, MP1, dummy, each 2/8 um with the drain
 # on the left strip (Metal2) and the source on the right strip (Metal1)
@@ -241,7 +256,6 @@ for {set index 1} {$index <= 12} {incr index} { lappend names RRS$index }
 lappend names RDUM2
 set resistor_top [expr {$resistor_y + 6.24}]
 set resistor_bottom [expr {$resistor_y - 6.24}]
-set frame_top [expr {$resistor_y + 7.43}]
 foreach name $names index [lsearch -all $names *] {
     set resistor_x($index) [expr {$middle + ($index - 6.5) * $resistor_pitch}]
     box [expr {$resistor_x($index) - 0.5}] [expr {$resistor_y - 6.43}] [expr {$resistor_x($index) - 0.5}] [expr {$resistor_y - 6.43}]
@@ -266,6 +280,37 @@ for {set index 1} {$index < 12} {incr index} {
 rect metal2 [expr {$resistor_x(1) - 0.3}] [expr {$resistor_top - 0.15}] [expr {$resistor_x(1) + 0.3}] [expr {$track(SR) + 0.25}]
 rect metal1 [expr {$resistor_x(12) - 0.2}] $resistor_top [expr {$resistor_x(12) + 0.2}] $frame_top
 puts "layout: RS row placed"
+
+# RG, one straight 98 um rppd right of the RS row
+# RG runs past the array into the band under the start-up, where the top
+# has room, so the cell's box reaches under the start-up. The generator
+# adds a 0.43 um contact head at each end of the body.
+set rg_left [expr {$resistor_x(13) + 1.7}]
+set rg_length 98.86
+box $rg_left $resistor_y $rg_left $resistor_y
+magic::gencell sg13g2::rppd RG w 0.5 l 98 bar 0 guard 0
+select cell RG
+rotate 90
+move to $rg_left [expr {$resistor_y - 0.25}]
+puts "layout: RG at [box values]"
+select clear
+set rg_ng [expr {$rg_left + 0.15}]
+set rg_ngf [expr {$rg_left + $rg_length - 0.15}]
+
+# NG end up to the NG track over the dummy column
+set ng_x [expr {$width - 9.6}]
+rect metal2 [expr {$rg_ng - 0.18}] [expr {$resistor_y - 0.15}] [expr {$ng_x + 0.15}] [expr {$resistor_y + 0.15}]
+via2 $ng_x $resistor_y
+rect metal3 [expr {$ng_x - 0.2}] [expr {$resistor_y - 0.2}] [expr {$ng_x + 0.2}] [expr {$track(NG) + 0.25}]
+via2 $ng_x $track(NG)
+
+# NGF end back over RG on Metal3 and up to the NGF track
+rect metal2 [expr {$rg_ngf - 0.25}] [expr {$resistor_y - 0.18}] [expr {$rg_ngf + 0.18}] [expr {$resistor_y + 0.18}]
+via2 $rg_ngf $resistor_y
+rect metal3 [expr {$ngf_x - 0.2}] [expr {$resistor_y - 0.2}] [expr {$rg_ngf + 0.2}] [expr {$resistor_y + 0.2}]
+rect metal3 [expr {$ngf_x - 0.2}] [expr {$resistor_y - 0.2}] [expr {$ngf_x + 0.2}] [expr {$track(NGF) + 0.25}]
+via2 $ngf_x $track(NGF)
+puts "layout: RG placed"
 
 # Port labels on the cell edges
 pin VDD metal1 [expr {$middle - 1}] [expr {$ntap_top - 0.3}] [expr {$middle + 1}] [expr {$ntap_top + 0.3}]

@@ -7,6 +7,10 @@ set tail_units 3
 # VSS, which may be added later without moving the ports
 set shunt_room 40.0
 
+# Hold the capacitor field at 38.9 um square, although the capacitor fills
+# only its lower left corner, because the top places the cell by its outline
+set cap_field 38.9
+
 source layout/common.tcl
 
 drc off
@@ -43,9 +47,9 @@ set pair_y 15.0
 set inn_bus {20.8 21.2}
 set inp_bus {21.7 22.1}
 set cap_bottom 1.2
-set cap_unit 18.25
-set cap_pitch [expr {$cap_unit + 1.2}]
-set cap_top [expr {$cap_bottom + 2 * $cap_pitch}]
+set cap_side 12.9
+set cap_plate [expr {$cap_side + 1.2}]
+set cap_top [expr {$cap_bottom + $cap_field}]
 set vdd_rail [list [expr {$cap_top + 0.3}] [expr {$cap_top + 1.5}]]
 set bias_bus [list [expr {[lindex $vdd_rail 0] - 0.9}] [expr {[lindex $vdd_rail 0] - 0.5}]]
 set tail_y [expr {[lindex $bias_bus 0] - 2.7}]
@@ -59,7 +63,7 @@ set tail_pitch 9.6
 set tail_x0 6.8
 set tail_right [expr {$tail_x0 + ($tail_units - 1) * $tail_pitch + 4.96}]
 set cap_x0 [expr {max($tail_right + 2.0, 28.0)}]
-set cap_right [expr {$cap_x0 + 2 * $cap_pitch}]
+set cap_right [expr {$cap_x0 + $cap_field}]
 set width [expr {$cap_right + 1.0 + $shunt_room}]
 set out_stack_x 24.0
 set inn_stack_x 20.0
@@ -88,15 +92,10 @@ for {set unit 1} {$unit <= $tail_units} {incr unit} {
     device MPT$unit sg13_hv_pmos $x $tail_y w 4 l 8 nf 1 botc 0 viagate 0
 }
 
-# Place the Miller capacitor units with their bottom plates abutting
-foreach row {0 1} {
-    foreach column {0 1} {
-        set name CC[expr {2 * $row + $column + 1}]
-        set x [expr {$cap_x0 + ($column + 0.5) * $cap_pitch}]
-        set y [expr {$cap_bottom + ($row + 0.5) * $cap_pitch}]
-        device $name cap_cmim $x $y w $cap_unit l $cap_unit
-    }
-}
+# Place the Miller capacitor in the field's lower left corner
+set cap_x [expr {$cap_x0 + $cap_plate / 2.0}]
+set cap_y [expr {$cap_bottom + $cap_plate / 2.0}]
+device CC1 cap_cmim $cap_x $cap_y w $cap_side l $cap_side
 
 puts "alcren_ota: wiring"
 
@@ -181,27 +180,20 @@ rect metal2 [expr {$strap_x - 0.2}] [lindex $pair_cs_bus 0] [expr {$strap_x + 0.
 via12 $strap_x [expr {([lindex $pair_cs_bus 0] + [lindex $pair_cs_bus 1]) / 2.0}]
 via12 $strap_x [expr {([lindex $tail_cs_bus 0] + [lindex $tail_cs_bus 1]) / 2.0}]
 
-# Bring the bottom plates on Metal5 down to INN
+# Bring the bottom plate on Metal5 over to INN
 set inn_y [expr {([lindex $inn_bus 0] + [lindex $inn_bus 1]) / 2.0}]
+set plate_top [expr {$cap_bottom + $cap_plate}]
 stack $inn_stack_x $inn_y 0.35
-rect metal5 [expr {$inn_stack_x - 0.4}] [expr {$inn_y - 0.4}] [expr {$cap_x0 + 0.1}] [expr {$inn_y + 0.4}]
+rect metal5 [expr {$inn_stack_x - 0.4}] [expr {$inn_y - 0.4}] [expr {$cap_x0 + 0.8}] [expr {$inn_y + 0.4}]
+rect metal5 $cap_x0 [expr {$plate_top - 0.4}] [expr {$cap_x0 + 0.8}] [expr {$inn_y + 0.4}]
 
-# Join the top plates on TopMetal1 and bring them down to OUT
-set contact_half [expr {$cap_unit / 2.0 - 0.2}]
-set left_contact [expr {$cap_x0 + $cap_pitch / 2.0 - $contact_half}]
-set right_contact [expr {$cap_x0 + 1.5 * $cap_pitch + $contact_half}]
-set lower_contact [expr {$cap_bottom + $cap_pitch / 2.0 - $contact_half}]
-set upper_contact [expr {$cap_bottom + 1.5 * $cap_pitch + $contact_half}]
-set middle_x [expr {$cap_x0 + $cap_pitch}]
-set middle_y [expr {$cap_bottom + $cap_pitch}]
-set gap [expr {$cap_pitch / 2.0 - $contact_half}]
-rect metal6 [expr {$middle_x - $gap}] $lower_contact [expr {$middle_x + $gap}] $upper_contact
-rect metal6 $left_contact [expr {$middle_y - $gap}] $right_contact [expr {$middle_y + $gap}]
+# Bring the top plate on TopMetal1 down to OUT
+set left_contact [expr {$cap_x - $cap_side / 2.0 + 0.2}]
 set out_y [expr {([lindex $out_bus 0] + [lindex $out_bus 1]) / 2.0}]
 stack $out_stack_x $out_y 0.5
 rect metal5 [expr {$out_stack_x - 1.2}] [expr {$out_y - 1.2}] [expr {$out_stack_x + 1.2}] [expr {$out_y + 1.2}]
 rect via5 [expr {$out_stack_x - 1.0}] [expr {$out_y - 1.0}] [expr {$out_stack_x + 1.0}] [expr {$out_y + 1.0}]
-rect metal6 [expr {$out_stack_x - 1.4}] [expr {$out_y - 1.4}] $left_contact [expr {$out_y + 1.4}]
+rect metal6 [expr {$out_stack_x - 1.4}] [expr {$out_y - 1.4}] [expr {$left_contact + 1.0}] [expr {$out_y + 1.4}]
 
 puts "alcren_ota: ports"
 

@@ -35,6 +35,9 @@ lassign $vdd_rail vdd_bottom vdd_top
 
 # Set the columns
 set sense_x 6.0
+set sense_w 4.0
+set sense_l 8.0
+set sense_strip [expr {$sense_l / 2.0 + 0.19}]
 set kick_x 19.5
 set stack_x 28.0
 set stack_end 25.19
@@ -43,7 +46,7 @@ set width [expr {$stack_x + $stack_end + 1.2}]
 # Place the sense and kick devices, the kick mirrored so its drain faces NG.
 # The narrow devices get no Metal2 on their strips, because such islands
 # would fall below the minimum area.
-device MS sg13_hv_pmos $sense_x $sense_y 0 w 8 l 8 nf 1 botc 0 viagate 0
+device MS sg13_hv_pmos $sense_x $sense_y 0 w $sense_w l $sense_l nf 1 botc 0 viagate 0
 device MK sg13_hv_pmos $kick_x $kick_y h w 0.5 l 10 nf 1 topc 0 viadrn 0
 
 # Place the pull-down stack, every other device mirrored so the chain folds
@@ -70,12 +73,12 @@ rect metal1 0 $vdd_bottom $width $vdd_top
 set left_end [expr {$stack_x - $stack_end}]
 set right_end [expr {$stack_x + $stack_end}]
 rect metal1 1.4 [lindex $kg_bus 0] [expr {$kick_x + 0.3}] [lindex $kg_bus 1]
-drop [expr {$sense_x - 4.19}] $sense_y {*}$kg_bus
+drop [expr {$sense_x - $sense_strip}] $sense_y {*}$kg_bus
 rect metal1 [expr {$kick_x - 0.3}] [lindex $kg_bus 0] [expr {$kick_x + 0.3}] [expr {$kick_y - 0.4}]
 
 # Wire the sense source and gate
-drop [expr {$sense_x + 4.19}] $sense_y $vdd_bottom $vdd_top
-rect metal1 [expr {$sense_x - 0.5}] [expr {$sense_y + 4.2}] [expr {$sense_x + 0.5}] [lindex $pg_bus 1]
+drop [expr {$sense_x + $sense_strip}] $sense_y $vdd_bottom $vdd_top
+rect metal1 [expr {$sense_x - 0.5}] [expr {$sense_y + $sense_w / 2.0 + 0.2}] [expr {$sense_x + 0.5}] [lindex $pg_bus 1]
 rect metal1 0 [lindex $pg_bus 0] [expr {$sense_x + 0.5}] [lindex $pg_bus 1]
 
 # Wire the kick source up to VDD and its drain out to NG

@@ -13,8 +13,8 @@ T {same as MPA} 935 -145 0 0 0.2 0.2 {}
 T {end dummies of the pair, tied off} 40 -300 0 0 0.2 0.2 {}
 T {mirror load} 420 100 0 0 0.2 0.2 {}
 T {same as MNA} 1020 100 0 0 0.2 0.2 {}
-T {Miller, 2 pF in four units,
-chosen by the stability bench} 440 10 0 0 0.2 0.2 {}
+T {Miller, 0.25 pF: every fF from D2
+to NG costs VREF on a supply fall} 440 10 0 0 0.2 0.2 {}
 N 40 -400 620 -400 {lab=VDD}
 N 620 -400 700 -400 {lab=VDD}
 N 620 -400 620 -360 {lab=VDD}
@@ -57,14 +57,8 @@ N 40 -110 260 -110 {lab=INP}
 N 260 -110 260 -200 {lab=INP}
 N 260 -200 280 -200 {lab=INP}
 N 40 -70 440 -70 {lab=INN}
-N 440 -70 550 -70 {lab=INN}
-N 550 -70 660 -70 {lab=INN}
-N 660 -70 770 -70 {lab=INN}
-N 770 -70 840 -70 {lab=INN}
-N 440 -10 550 -10 {lab=OUT}
-N 550 -10 660 -10 {lab=OUT}
-N 660 -10 770 -10 {lab=OUT}
-N 770 -10 920 -10 {lab=OUT}
+N 440 -70 840 -70 {lab=INN}
+N 440 -10 920 -10 {lab=OUT}
 N 840 -70 840 -200 {lab=INN}
 N 840 -200 880 -200 {lab=INN}
 N 920 -170 920 -10 {lab=OUT}
@@ -102,7 +96,4 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 340 80 0 1 {name=MNA w=4u l=4u ng=1 m=1 model=sg1
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 80 0 0 {name=MNB w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -200 0 0 {name=MDUM1 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=MDUM2 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 440 -40 2 1 {name=CC1 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 550 -40 2 1 {name=CC2 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 660 -40 2 1 {name=CC3 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 770 -40 2 1 {name=CC4 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -40 2 1 {name=CC1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}

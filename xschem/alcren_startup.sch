@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {alcren_startup, hand-written} 40 -420 0 0 0.5 0.5 {}
-T {sense, twice MP1 so it beats
-the pull-down at every corner} 440 -290 0 0 0.2 0.2 {}
+T {sense, one MP1 unit, so the kick
+holds until D2 falls below PG} 440 -290 0 0 0.2 0.2 {}
 T {kick, long L limits
 the current into NG} 870 -290 0 0 0.2 0.2 {}
 T {pull-down stack,
@@ -62,7 +62,7 @@ C {devices/lab_wire.sym} 320 -70 0 0 {name=l2 sig_type=std_logic lab=PD1}
 C {devices/lab_wire.sym} 320 30 0 0 {name=l3 sig_type=std_logic lab=PD2}
 C {devices/lab_wire.sym} 320 130 0 0 {name=l4 sig_type=std_logic lab=PD3}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 -250 0 0 {name=MK w=0.5u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 0 {name=MS w=8u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 0 {name=MS w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -120 0 0 {name=MPD1 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -20 0 0 {name=MPD2 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 80 0 0 {name=MPD3 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
