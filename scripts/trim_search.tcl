@@ -41,7 +41,14 @@ namespace eval ::alcren::trim {
         kg xdut.xstartup.kg cs xdut.xota.cs xa xdut.xota.xa sr xdut.xcore.sr
         tail xload.tail bias xload.bias
     }
-    variable hint_transient "tran 0.1u 100u 0 0.2u uic"
+    #
+    # A mismatch sample can stop the power-up with "timestep too small" a
+    # fraction of a microsecond after the uic start, so finer steps follow.
+    variable hint_transients {
+        "tran 0.1u 100u 0 0.2u uic"
+        "tran 0.05u 100u 0 0.05u uic"
+        "tran 0.02u 100u 0 0.02u uic"
+    }
 
     # Whether the deck's top is an extracted, flat one (set by write_deck)
     variable flat 0
@@ -307,13 +314,15 @@ proc ::alcren::trim::write_deck {path header netlist root} {
     check_includes [list $header $netlist $root/spice/alcren.spice $root/benches/vref_load.spice]
 
     # An extracted top comes in the netlist, flat, with a leaf's inner net
-    # named INSTANCE_NET; a schematic one comes from spice/alcren.spice.
+    # named INSTANCE_NET. A schematic top comes either in the netlist with
+    # its leaves or from spice/alcren.spice, and keeps hierarchical names.
     variable flat
-    set flat [defines_cell $netlist alcren]
+    set top [defines_cell $netlist alcren]
+    set flat [expr {$top && ![defines_cell $netlist alcren_core]}]
     set lines [list "* Alcren trim search" \
         ".include $header" \
         ".include $netlist"]
-    if {!$flat} {
+    if {!$top} {
         lappend lines ".include $root/spice/alcren.spice"
     }
     lappend lines ".include $root/benches/vref_load.spice" \
@@ -478,14 +487,13 @@ proc ::alcren::trim::reload_commands {parameters {temperature {}}} {
 
 # Commands that power the part up from 0 V and set the node hints to the
 # transient's end
-proc ::alcren::trim::hint_commands {} {
+proc ::alcren::trim::hint_commands {transient} {
     variable hint_nodes
-    variable hint_transient
     set saved {}
     foreach {name node} $hint_nodes {
         lappend saved "v([node_name $node])"
     }
-    set commands [list "save [join $saved]" $hint_transient]
+    set commands [list "save [join $saved]" $transient]
     foreach {name node} $hint_nodes {
         set node [node_name $node]
         lappend commands "let hint = v($node)\[length(v($node)) - 1\]" "alterparam hint_$name = \$&hint"
@@ -503,14 +511,26 @@ proc ::alcren::trim::hint_commands {} {
 # in a relaxation cycle rather than the live state.
 proc ::alcren::trim::apply_hints {session parameters temperature} {
     variable hint_nodes
+    variable hint_transients
     set rest {}
     foreach {name node} $hint_nodes {
         lappend rest "alterparam hint_$name=0"
     }
-    set text [send $session [concat $rest [reload_commands $parameters $temperature] [hint_commands]]]
-    check_log $text
-    check_temperature $text $temperature "the power-up transient"
-    return
+
+    # Retry a failed power-up with finer steps, from rest each time
+    set reasons {}
+    foreach transient $hint_transients {
+        set text [send $session [concat $rest [reload_commands $parameters $temperature] \
+            [list "destroy all"] [hint_commands $transient]]]
+        if {[catch {check_log $text} reason]} {
+            report "power-up with '$transient' did not finish, trying finer steps"
+            lappend reasons "$transient: $reason"
+            continue
+        }
+        check_temperature $text $temperature "the power-up transient"
+        return
+    }
+    error "no power-up transient ran through ([join $reasons {; }])"
 }
 
 # Check that an answer ran at the wanted temperature

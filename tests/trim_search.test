@@ -361,6 +361,10 @@ proc synthetic_answer {code vdd temperature vref idd} {
 proc fake_send {session commands} {
     if {[lsearch -glob $commands "tran *"] >= 0} {
         lappend ::hinted $commands
+        if {$::hint_failures > 0} {
+            incr ::hint_failures -1
+            return "doAnalyses: TRAN:  Timestep too small; time = 5.40926e-07, timestep = 2.5e-19: trouble with node \"xdut.xcore_sr\"\ntran simulation(s) aborted"
+        }
         set temperature 27
         regexp {option temp=(\S+)} [join $commands \n] -> temperature
         return [format "Doing analysis at TEMP = %f and TNOM = 27.000000" $temperature]
@@ -379,6 +383,7 @@ proc fake_send {session commands} {
     return [synthetic_answer $code $vdd $temperature $vref $::current]
 }
 
+set ::hint_failures 0
 proc with_fake_send {script} {
     set ::sent {}
     set ::hinted {}
@@ -418,6 +423,30 @@ test session-1.3 {a point fails when every attempt fails} -body {
         ::alcren::trim::code_point session 16 3.3 27
     }
 } -returnCodes error -match glob -result {no attempt converged (option reltol=1e-4 gmin=1e-14: the operating point fell back*}
+
+test session-1.31 {an aborted power-up is retried with finer steps} -body {
+    set ::answers {}
+    set ::current 5.7e-6
+    set ::hint_failures 1
+    with_fake_send {
+        set point [::alcren::trim::code_point session 16 3.3 27]
+    }
+    set ::hint_failures 0
+    list [format %.4f [dict get $point vref]] [llength $::hinted] \
+        [lsearch -inline -glob [lindex $::hinted 1] "tran *"] [lsearch -exact [lindex $::hinted 1] "destroy all"]
+} -match glob -result {0.9417 2 {tran 0.05u 100u 0 0.05u uic} *}
+
+test session-1.32 {a point fails when every power-up aborts} -body {
+    set ::answers {}
+    set ::hint_failures [llength $::alcren::trim::hint_transients]
+    try {
+        with_fake_send {
+            ::alcren::trim::code_point session 16 3.3 27
+        }
+    } finally {
+        set ::hint_failures 0
+    }
+} -returnCodes error -match glob -result {no power-up transient ran through (tran 0.1u 100u 0 0.2u uic: the analysis was aborted*}
 
 test session-1.4 {a wrong trim level fails} -body {
     set ::answers [list [synthetic_answer 16 3.3 27 0.95 5.7e-6]]
@@ -610,8 +639,8 @@ test deck-1.3 {an extracted top in the netlist replaces the schematic top and re
         [expr {".nodeset v(xdut.xstartup_kg)={hint_kg}" in $lines}] \
         [expr {".nodeset v(xdut.pg)={hint_pg}" in $lines}] \
         [expr {".nodeset v(xload.tail)={hint_tail}" in $lines}] \
-        [expr {"let hint = v(xdut.xstartup_kg)\[length(v(xdut.xstartup_kg)) - 1\]" in [::alcren::trim::hint_commands]}] \
-        [expr {"let hint = v(xdut.pg)\[length(v(xdut.pg)) - 1\]" in [::alcren::trim::hint_commands]}]
+        [expr {"let hint = v(xdut.xstartup_kg)\[length(v(xdut.xstartup_kg)) - 1\]" in [::alcren::trim::hint_commands {tran 0.1u 100u 0 0.2u uic}]}] \
+        [expr {"let hint = v(xdut.pg)\[length(v(xdut.pg)) - 1\]" in [::alcren::trim::hint_commands {tran 0.1u 100u 0 0.2u uic}]}]
 } -result {0 1 1 1 1 1}
 
 test deck-1.4 {a schematic netlist keeps the top level and the hierarchical names} -body {
@@ -626,8 +655,23 @@ test deck-1.4 {a schematic netlist keeps the top level and the hierarchical name
     close $channel
     list [llength [lsearch -all -glob $lines "*spice/alcren.spice"]] \
         [expr {".nodeset v(xdut.xstartup.kg)={hint_kg}" in $lines}] \
-        [expr {"let hint = v(xdut.xstartup.kg)\[length(v(xdut.xstartup.kg)) - 1\]" in [::alcren::trim::hint_commands]}]
+        [expr {"let hint = v(xdut.xstartup.kg)\[length(v(xdut.xstartup.kg)) - 1\]" in [::alcren::trim::hint_commands {tran 0.1u 100u 0 0.2u uic}]}]
 } -result {1 1 1}
+
+test deck-1.5 {a schematic top with its leaves keeps the hierarchical names} -body {
+    set netlist [file join $scratch top.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt alcren VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4\n.ends alcren"
+    puts $channel ".subckt alcren_core VDD VSS NG PG D2\n.ends"
+    close $channel
+    set deck [::alcren::trim::write_deck [file join $scratch search.spice] \
+        [file join $scratch header.spice] $netlist $root]
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [llength [lsearch -all -glob $lines "*spice/alcren.spice"]] \
+        [expr {".nodeset v(xdut.xstartup.kg)={hint_kg}" in $lines}]
+} -result {0 1}
 
 test deck-1.2 {missing header fails} -body {
     ::alcren::trim::write_deck [file join $scratch search.spice] [file join $scratch none.spice] \
