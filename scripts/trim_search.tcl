@@ -318,7 +318,7 @@ proc ::alcren::trim::write_deck {path header netlist root} {
     # its leaves or from spice/alcren.spice, and keeps hierarchical names.
     variable flat
     set top [defines_cell $netlist alcren]
-    set flat [expr {$top && ![defines_cell $netlist alcren_core]}]
+    set flat [expr {$top && ![places_cell $netlist alcren alcren_core]}]
     set lines [list "* Alcren trim search" \
         ".include $header" \
         ".include $netlist"]
@@ -374,6 +374,18 @@ proc ::alcren::trim::defines_cell {path cell} {
     close $channel
     set pattern [format {^\s*\.subckt\s+%s(\s|$)} $cell]
     return [regexp -nocase -line $pattern $text]
+}
+
+# Whether a subcircuit of a netlist file places an instance of another
+proc ::alcren::trim::places_cell {path cell leaf} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pattern [format {^\s*\.subckt\s+%s\s.*?^\s*\.ends} $cell]
+    if {![regexp -nocase -- "(?w)$pattern" $text body]} {
+        return 0
+    }
+    return [regexp -nocase -line [format {^\s*x\S*\s.*\s%s\s*$} $leaf] $body]
 }
 
 # ngspice session

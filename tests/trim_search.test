@@ -661,7 +661,7 @@ test deck-1.4 {a schematic netlist keeps the top level and the hierarchical name
 test deck-1.5 {a schematic top with its leaves keeps the hierarchical names} -body {
     set netlist [file join $scratch top.spice]
     set channel [open $netlist w]
-    puts $channel ".subckt alcren VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4\n.ends alcren"
+    puts $channel ".subckt alcren VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4\nxcore VDD VSS NG PG D2 alcren_core\n.ends alcren"
     puts $channel ".subckt alcren_core VDD VSS NG PG D2\n.ends"
     close $channel
     set deck [::alcren::trim::write_deck [file join $scratch search.spice] \
@@ -671,6 +671,21 @@ test deck-1.5 {a schematic top with its leaves keeps the hierarchical names} -bo
     close $channel
     list [llength [lsearch -all -glob $lines "*spice/alcren.spice"]] \
         [expr {".nodeset v(xdut.xstartup.kg)={hint_kg}" in $lines}]
+} -result {0 1}
+
+test deck-1.6 {a flat top beside leaves extracted on their own keeps flat names} -body {
+    set netlist [file join $scratch flat_and_leaves.spice]
+    set channel [open $netlist w]
+    puts $channel ".subckt alcren_core VDD VSS NG PG D2\nX1 PG NG VSS VSS sg13_hv_nmos w=40u l=1u\n.ends"
+    puts $channel ".subckt alcren VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4\nX1 xcore_pg ng VSS VSS sg13_hv_nmos w=40u l=1u\n.ends alcren"
+    close $channel
+    set deck [::alcren::trim::write_deck [file join $scratch search.spice] \
+        [file join $scratch header.spice] $netlist $root]
+    set channel [open $deck]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [llength [lsearch -all -glob $lines "*spice/alcren.spice"]] \
+        [expr {".nodeset v(xdut.xstartup_kg)={hint_kg}" in $lines}]
 } -result {0 1}
 
 test deck-1.2 {missing header fails} -body {
