@@ -24,10 +24,10 @@ proc place {name x y} {
 }
 
 # Row order of the string
-# Slots 0 and 77 are the end dummies. Each segment's units sit at the
+# Slots 0 and 65 are the end dummies. Each segment's units sit at the
 # centres of equal bins along the row, mirrored about its middle, and the
 # fixed part fills the rest.
-set units 76
+set units 64
 set middle [expr {($units + 1) / 2.0}]
 for {set slot 1} {$slot <= $units} {incr slot} { set owner($slot) F }
 foreach {segment count} {B0 1 B1 2 B2 4 B3 8 B4 16} {
@@ -50,11 +50,11 @@ set order {}
 for {set slot 1} {$slot <= $units} {incr slot} { lappend order $owner($slot) }
 puts "layout: row order $order"
 
-# Place the string as one row of 78 units
+# Place the string as one row of 66 units
 set pitch 1.48
-set row_top 12.86
+set row_top 15.26
 box 0 0 0 0
-magic::gencell sg13g2::rppd RSTRING w 1 l 12 nx [expr {$units + 2}] bar 0 guard 0
+magic::gencell sg13g2::rppd RSTRING w 1 l 14.4 nx [expr {$units + 2}] bar 0 guard 0
 place RSTRING 0 0
 proc pad_x {slot} { return [expr {$slot * $::pitch + 0.5}] }
 
@@ -81,16 +81,15 @@ foreach {group first last side} {F VREF S5 top B4 S5 S4 bottom B3 S4 S3 bottom
     }
 }
 
-# Place MD beside the row, in its own well
-# The wiring of MD and MP3 uses offsets from the centre of the generator's
-# drawing at these sizes, so it must be redrawn if a size changes.
-box 0 0 0 0
-magic::gencell sg13g2::sg13_hv_pmos MD w 20 l 2 nf 1 guard 1
-lassign [place MD [expr {($units + 2) * $pitch + 1.6}] 0.1] mx my md_x
-
 # Edges of the cell
+# The right edge is fixed well past MD, because the top runs its VDD trunk
+# and tap columns just right of this cell and they must clear the OTA and
+# the start-up above it.
 set cell_left -1.0
-set cell_right [expr {$mx + 2.47 + 0.3}]
+set cell_right 122.28
+
+# Left edge of MD, past the end dummy
+set md_x [expr {($units + 2) * $pitch + 1.6}]
 
 # Assign channel tracks
 # Tap nets run to the edge of their port, so VREF reaches the left side
@@ -138,7 +137,7 @@ foreach key [array names terminals] {
         set x [pad_x $slot]
         lappend xs $x
         if {$side eq "top"} {
-            rect metal2 [expr {$x - 0.15}] 12.5 [expr {$x + 0.15}] [expr {$y + 0.15}]
+            rect metal2 [expr {$x - 0.15}] [expr {$row_top - 0.36}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         } else {
             rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] 0.36
         }
@@ -149,12 +148,23 @@ foreach key [array names terminals] {
     set x2 [expr {[lindex $xs end] + 0.15}]
     switch -glob -- $net {
         VREF { set x1 $cell_left }
-        S0 { set x2 [expr {$mx - 1.65}] }
+        S0 { set x2 [expr {$md_x + 0.77}] }
         S[1-5] { set x2 $cell_right }
     }
     rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     set track_y($net) $y
 }
+
+# Place MD beside the row, in its own well
+# MD is drawn as two 14 um fingers, which LVS merges into the 28 um device,
+# to keep it below the supply rail. The top of its ring is level with the
+# highest top track, so the S0 track always ends on the ring. The wiring
+# of MD and MP3 uses offsets from the centre of the generator's drawing at
+# these sizes, so it must be redrawn if a size changes.
+box 0 0 0 0
+magic::gencell sg13g2::sg13_hv_pmos MD w 14 l 2.8 nf 2 guard 1
+set md_y [expr {[track_y top [expr {$tracks(top) - 1}]] + 0.15 - 16.03}]
+lassign [place MD $md_x $md_y] mx my
 
 # Tap the substrate under the bottom channel
 set vss_y [expr {[track_y bottom [expr {$tracks(bottom) - 1}]] - 1.0}]
@@ -165,20 +175,24 @@ rect metal1 $cell_left [expr {$vss_y - 0.3}] $cell_right [expr {$vss_y + 0.3}]
 # Tie both ends of each dummy to VSS
 foreach slot [list 0 [expr {$units + 1}]] {
     set x [pad_x $slot]
-    rect metal2 [expr {$x - 0.15}] [expr {$vss_y - 0.15}] [expr {$x + 0.15}] 12.84
+    rect metal2 [expr {$x - 0.15}] [expr {$vss_y - 0.15}] [expr {$x + 0.15}] [expr {$row_top - 0.02}]
     via1 $x $vss_y
 }
 
-# Tie the source of MD to its ring
-rect metal1 [expr {$mx + 1.2}] [expr {$my - 0.5}] [expr {$mx + 1.7}] [expr {$my + 0.5}]
+# Tie both sources of MD to its ring
+# The fingers are source, drain, source.
+foreach side {-1 1} {
+    rect metal1 [expr {$mx + $side * 3.7}] [expr {$my - 0.5}] [expr {$mx + $side * 3.2}] [expr {$my + 0.5}]
+}
 
-# Join the drain and gate of MD and run them down to VSS
-rect metal2 [expr {$mx - 1.29}] [expr {$my - 10.365}] [expr {$mx - 0.5}] [expr {$my - 9.8}]
-rect metal2 [expr {$mx - 1.29}] [expr {$vss_y - 0.15}] [expr {$mx - 0.89}] [expr {$my - 9.8}]
-via1 [expr {$mx - 1.09}] $vss_y
+# Join the drain and both gates of MD and run them down to VSS
+rect metal2 [expr {$mx - 2.88}] [expr {$my - 7.365}] [expr {$mx + 2.88}] [expr {$my - 7.075}]
+rect metal2 [expr {$mx - 0.3}] [expr {$my - 7.365}] [expr {$mx + 0.3}] [expr {$my - 6.9}]
+rect metal2 [expr {$mx - 0.2}] [expr {$vss_y - 0.15}] [expr {$mx + 0.2}] [expr {$my - 7.2}]
+via1 $mx $vss_y
 
 # Bring S0 out to the right side
-rect metal1 [expr {$mx + 1.65}] [expr {$my - 0.15}] $cell_right [expr {$my + 0.15}]
+rect metal1 [expr {$mx + 3.69}] [expr {$my - 0.15}] $cell_right [expr {$my + 0.15}]
 
 # Place MP3 above the top channel, as two 2/8 um fingers like MP1 and MP2
 # The fingers are drain, source, drain; the gates have contacts at both ends.

@@ -17,33 +17,36 @@ module alcren #(
     parameter real HEADROOM = 0.3,
 
     // Core: gate-source difference of MN1 and the eight MN2 units
-    parameter real DVGS0 = 0.0561377,
-    parameter real DVGS1 = 0.000187645,
-    parameter real DVGS2 = 1.12614e-08,
-    parameter real DVGS3 = -8.94126e-12,
-    parameter real LINE = -0.00249348,
+    parameter real DVGS0 = 0.0561363,
+    parameter real DVGS1 = 0.000187648,
+    parameter real DVGS2 = 1.1264e-08,
+    parameter real DVGS3 = -8.9379e-12,
+    parameter real LINE = -0.00249323,
 
     // Core: source-gate voltage of MP1
-    parameter real VSGP0 = 1.11878,
-    parameter real VSGP1 = 0.000521343,
-    parameter real VSGP2 = -3.49344e-07,
+    parameter real VSGP0 = 1.11877,
+    parameter real VSGP1 = 0.000521353,
+    parameter real VSGP2 = -3.49336e-07,
 
-    // One rppd unit of RS and the string
-    parameter real RU0 = 3152.96,
-    parameter real RU1 = 0.457588,
-    parameter real RU2 = 0.00123279,
+    // One rppd unit of RS in the core, and one of the output string
+    parameter real RS_UNIT0 = 3153.0,
+    parameter real RS_UNIT1 = 0.457668,
+    parameter real RS_UNIT2 = 0.00123592,
+    parameter real STRING_UNIT0 = 3769.56,
+    parameter real STRING_UNIT1 = 0.562409,
+    parameter real STRING_UNIT2 = 0.00147936,
 
     // MP3 against MP1: relative current gain per volt of extra drain voltage
-    parameter real LAMBDA0 = 0.00165142,
-    parameter real LAMBDA1 = 2.85664e-07,
+    parameter real LAMBDA0 = 0.00163896,
+    parameter real LAMBDA1 = 3.22373e-07,
 
     // MD: source-gate voltage at the nominal current, and its slope in ln(I)
-    parameter real VSG0 = 0.716001,
-    parameter real VSG1 = -0.00089234,
-    parameter real VSG2 = -1.23215e-06,
-    parameter real VSG3 = 1.9819e-10,
-    parameter real SLOPE0 = 0.0700955,
-    parameter real SLOPE1 = 0.0002503,
+    parameter real VSG0 = 0.71975,
+    parameter real VSG1 = -0.000897161,
+    parameter real VSG2 = -1.23002e-06,
+    parameter real VSG3 = 1.89771e-10,
+    parameter real SLOPE0 = 0.0704818,
+    parameter real SLOPE1 = 0.000252728,
 
     // Trim switch conductance: GA + GB * VDD + GC * source voltage
     parameter real GA0 = 0.000907186,
@@ -62,7 +65,7 @@ module alcren #(
     output real vref
 );
     localparam int RS_UNITS = 12;
-    localparam int FIXED_UNITS = 45;
+    localparam int FIXED_UNITS = 33;
 
     function automatic real poly(input real c0, input real c1, input real c2, input real c3,
                                  input real x);
@@ -74,19 +77,22 @@ module alcren #(
     endfunction
 
     function automatic real evaluate(input real supply, input real celsius, input logic [4:0] code);
-        real t, dvgs, vsgp, ru, lambda, i_core, i_nominal, i_out;
+        real t, dvgs, vsgp, rs, string_unit, lambda, i_core, i_nominal, i_out;
         real vsg, tap, segment, conductance, result;
         t = celsius - 27.0;
 
         // Core current: the pair's gate-source difference over RS
         dvgs = poly(DVGS0, DVGS1, DVGS2, DVGS3, t);
-        ru = poly(RU0, RU1, RU2, 0.0, t);
-        i_core = dvgs * (1.0 + LINE * (supply - VDD_FIT)) / (RS_UNITS * ru);
+        rs = RS_UNITS * poly(RS_UNIT0, RS_UNIT1, RS_UNIT2, 0.0, t);
+        i_core = dvgs * (1.0 + LINE * (supply - VDD_FIT)) / rs;
 
         // MP3 copies it, with more drain voltage than MP1
         vsgp = poly(VSGP0, VSGP1, VSGP2, 0.0, t);
         lambda = poly(LAMBDA0, LAMBDA1, 0.0, 0.0, t);
-        i_nominal = dvgs / (RS_UNITS * ru) * (1.0 + lambda * (VDD_FIT - VREF_HELD - vsgp));
+        i_nominal = dvgs / rs * (1.0 + lambda * (VDD_FIT - VREF_HELD - vsgp));
+
+        // String units carry the output current
+        string_unit = poly(STRING_UNIT0, STRING_UNIT1, STRING_UNIT2, 0.0, t);
 
         // Settle VREF and the output current together
         result = VREF_HELD;
@@ -99,7 +105,7 @@ module alcren #(
             // Walk up the segments, each bypassed by its switch when its bit is set
             tap = vsg;
             for (int bit_index = 0; bit_index < 5; bit_index++) begin
-                segment = (1 << bit_index) * ru;
+                segment = (1 << bit_index) * string_unit;
                 if (code[bit_index]) begin
                     conductance = poly(GA0, GA1, GA2, 0.0, t) + poly(GB0, GB1, GB2, 0.0, t) * supply
                         + poly(GC0, GC1, GC2, 0.0, t) * tap;
@@ -108,7 +114,7 @@ module alcren #(
                 end
                 tap = tap + i_out * segment;
             end
-            result = tap + i_out * FIXED_UNITS * ru;
+            result = tap + i_out * FIXED_UNITS * string_unit;
         end
         return result;
     endfunction

@@ -15,10 +15,11 @@ namespace eval ::alcren::model {
     variable held_vref 1.0
     variable line_step 0.1
 
-    # String: fixed units above the five segments, RS units in the core
-    variable fixed_units 45
+    # String: fixed units above the five segments of 31 units in all, and
+    # the RS units in the core, which are shorter than the string's
+    variable fixed_units 33
+    variable string_units 64
     variable rs_units 12
-    variable string_units 76
 
     # Trim switch grid: source voltages and two gate levels below the supply
     variable switch_sources {0.45 0.6 0.75 0.9 1.05}
@@ -26,7 +27,7 @@ namespace eval ::alcren::model {
     variable switch_probe 1e-3
 
     # Polynomial degree in temperature of each fitted quantity
-    variable degrees {dvgs 3 vsgp 2 ru 2 lambda 1 vsg 3 slope 1 switch 2}
+    variable degrees {dvgs 3 vsgp 2 rs_unit 2 string_unit 2 lambda 1 vsg 3 slope 1 switch 2}
 }
 
 proc ::alcren::model::report {message} {
@@ -265,10 +266,37 @@ proc ::alcren::model::check_core {row vdd} {
     return
 }
 
+# RS alone: MN2 held on and MP1 and MP2 off, with the pair's difference
+# from the core fit on D2, so RS sees its own voltage
+proc ::alcren::model::rs_unit {folder header netlist vdd dvgs} {
+    set lines [deck_head "Alcren model: RS" $header $netlist]
+    lappend lines "vdd VDD 0 $vdd" \
+        "xcore VDD 0 VDD VDD D2 alcren_core" \
+        "bdrain DRAIN 0 V = [expression $dvgs]" "vdrain DRAIN D2 0"
+    lappend lines {*}[deck_control [list {} [file join $folder rs.txt] "v(xcore.sr) i(vdrain)"]]
+    run_deck $folder rs $lines
+
+    set rows [rs_rows [file join $folder rs.txt]]
+    return [dict create rows $rows rs_unit [fit_column rs_unit $rows 1]]
+}
+
+# One RS unit a temperature from SR's voltage and the current into D2
+proc ::alcren::model::rs_rows {path} {
+    variable rs_units
+    set rows {}
+    foreach row [read_table $path {v(xcore.sr) i(vdrain)}] {
+        lassign $row temperature voltage current
+        if {$voltage <= 0 || $current <= 0} {
+            error "RS carries no current at $temperature C: SR at $voltage V, D2 takes $current A"
+        }
+        lappend rows [list $temperature [expr {$voltage / $current / $rs_units}]]
+    }
+    return $rows
+}
+
 # String alone: one unit from the difference of two held voltages, which
 # cancels the off MP3's leakage into the top
 proc ::alcren::model::string_unit {folder header netlist vdd} {
-    variable string_units
     set lines [deck_head "Alcren model: string" $header $netlist]
     lappend lines "vdd VDD 0 $vdd" \
         "xhigh VDD 0 VDD HIGH BOTTOM1 H1 H2 H3 H4 H5 alcren_output" \
@@ -277,8 +305,15 @@ proc ::alcren::model::string_unit {folder header netlist vdd} {
     lappend lines {*}[deck_control [list {} [file join $folder string.txt] "i(vhigh) i(vlow)"]]
     run_deck $folder string $lines
 
+    set rows [string_rows [file join $folder string.txt]]
+    return [dict create rows $rows string_unit [fit_column string_unit $rows 1]]
+}
+
+# One string unit a temperature from the two held tops' currents
+proc ::alcren::model::string_rows {path} {
+    variable string_units
     set rows {}
-    foreach row [read_table [file join $folder string.txt] {i(vhigh) i(vlow)}] {
+    foreach row [read_table $path {i(vhigh) i(vlow)}] {
         lassign $row temperature high low
         set difference [expr {$low - $high}]
         if {$difference <= 0} {
@@ -286,7 +321,7 @@ proc ::alcren::model::string_unit {folder header netlist vdd} {
         }
         lappend rows [list $temperature [expr {0.15 / $difference / $string_units}]]
     }
-    return [dict create rows $rows ru [fit_column ru $rows 1]]
+    return $rows
 }
 
 # MP3 against MP1: MP3's current at the held VREF over that at MP1's own
@@ -318,10 +353,10 @@ proc ::alcren::model::mirror {folder header netlist vdd vsgp} {
 }
 
 # Nominal output current at the fit's supply and the held VREF
-proc ::alcren::model::nominal_current {dvgs ru lambda vsgp vdd} {
+proc ::alcren::model::nominal_current {dvgs rs_unit lambda vsgp vdd} {
     variable rs_units
     variable held_vref
-    return "([expression $dvgs]/($rs_units*[expression $ru])*(1+[expression $lambda]*($vdd-$held_vref-[expression $vsgp])))"
+    return "([expression $dvgs]/($rs_units*[expression $rs_unit])*(1+[expression $lambda]*($vdd-$held_vref-[expression $vsgp])))"
 }
 
 # MD alone at the nominal current and 10% either side
@@ -429,11 +464,12 @@ proc ::alcren::model::switches {folder header netlist vdd} {
 }
 
 # Model parameters in the Verilog module's names
-proc ::alcren::model::parameters {vdd core string mirror diode switches} {
+proc ::alcren::model::parameters {vdd core rs string mirror diode switches} {
     variable held_vref
     set values [list VDD_FIT $vdd VREF_HELD $held_vref LINE [dict get $core line]]
     foreach {prefix source key count} [list \
-            DVGS $core dvgs 4 VSGP $core vsgp 3 RU $string ru 3 LAMBDA $mirror lambda 2 \
+            DVGS $core dvgs 4 VSGP $core vsgp 3 RS_UNIT $rs rs_unit 3 STRING_UNIT $string string_unit 3 \
+            LAMBDA $mirror lambda 2 \
             VSG $diode vsg 4 SLOPE $diode slope 2] {
         set coefficients [lindex [dict get $source $key] 0]
         if {[llength $coefficients] != $count} {
@@ -579,17 +615,19 @@ proc ::alcren::model::main {root} {
 
     # Block simulations and their fits
     set core [core $folder $header $netlist $vdd]
+    set dvgs [lindex [dict get $core dvgs] 0]
+    set rs [rs_unit $folder $header $netlist $vdd $dvgs]
     set string [string_unit $folder $header $netlist $vdd]
     set vsgp [lindex [dict get $core vsgp] 0]
     set mirror [mirror $folder $header $netlist $vdd $vsgp]
-    set current [nominal_current [lindex [dict get $core dvgs] 0] [lindex [dict get $string ru] 0] \
+    set current [nominal_current $dvgs [lindex [dict get $rs rs_unit] 0] \
         [lindex [dict get $mirror lambda] 0] $vsgp $vdd]
     set diode [diode $folder $header $netlist $vdd $current]
     set switches [switches $folder $header $netlist $vdd]
-    set values [parameters $vdd $core $string $mirror $diode $switches]
+    set values [parameters $vdd $core $rs $string $mirror $diode $switches]
     set channel [open [file join $folder parameters.txt] w]
     foreach {name value} $values {
-        puts $channel [format "%-10s %.12g" $name $value]
+        puts $channel [format "%-13s %.12g" $name $value]
     }
     close $channel
     report "parameters in [file join $folder parameters.txt]"

@@ -15,13 +15,17 @@ proc cell {name ports devices} {
     set ::devices($name) $devices
 }
 
+# The string unit is 1.2 RS units long, which gives a trim step near 5.6 mV
+# at the core current that RS sets.
+set unit_sizes {w=1u l=14.4u}
+
 # Chain of equal rppd units from net first to net last
 proc string_units {prefix count first last reason} {
     set rows {}
     set upper $first
     for {set index 1} {$index <= $count} {incr index} {
         set lower [expr {$index == $count ? $last : "${prefix}_$index"}]
-        lappend rows [list R${prefix}$index rppd {w=1u l=12u} [list $upper $lower] \
+        lappend rows [list R${prefix}$index rppd $::unit_sizes [list $upper $lower] \
             [expr {$index == 1 ? $reason : ""}]]
         set upper $lower
     }
@@ -31,16 +35,16 @@ proc string_units {prefix count first last reason} {
 # Output branch
 set output_rows [list \
     {MP3 pmos {w=4u l=8u ng=2} {VREF PG VDD VDD} {mirror of MP1, 1:1, two 2 um fingers as MP1}} \
-    {MD pmos {w=20u l=2u} {VSS VSS S0 S0} {diode, own well at S0, sets the flat point}} \
+    {MD pmos {w=28u l=2.8u} {VSS VSS S0 S0} {diode, own well at S0, sets the flat point, centred between ss and ff}} \
 ]
-foreach row [string_units F 45 VREF S5 {fixed part, 45 units}] { lappend output_rows $row }
+foreach row [string_units F 33 VREF S5 {fixed part, 33 units, centres the reach on the corners}] { lappend output_rows $row }
 foreach {segment count} {4 16 3 8 2 4 1 2 0 1} {
     set upper S[expr {$segment + 1}]
     set reason "segment $segment, $count units"
     foreach row [string_units B$segment $count $upper S$segment $reason] { lappend output_rows $row }
 }
-lappend output_rows {RDUM1 rppd {w=1u l=12u} {VSS VSS} {end dummy of the row, tied off}}
-lappend output_rows {RDUM2 rppd {w=1u l=12u} {VSS VSS} {}}
+lappend output_rows [list RDUM1 rppd $unit_sizes {VSS VSS} {end dummy of the row, tied off}]
+lappend output_rows [list RDUM2 rppd $unit_sizes {VSS VSS} {}]
 cell alcren_output {VDD VSS PG VREF S0 S1 S2 S3 S4 S5} $output_rows
 
 # Symbol and pin offsets of each kind

@@ -151,6 +151,32 @@ test core-current "a core drawing far over its budget fails" -body {
     failure {::alcren::model::check_core {27.0 0.056 2.18 2.1806 -80e-6} 3.3}
 } -match glob -result {the core draws 8e-05 A*}
 
+puts "model.test: unit resistances"
+
+test rs-unit "SR's voltage over the current into D2 gives one of the twelve RS units" -body {
+    join [::alcren::model::rs_rows [file join $cases rs.txt]]
+} -match close -result {{0.0 4000.0 5.0 4000.0 10.0 4166.667} 1e-6}
+
+test rs-dead "an RS that carries no current fails" -body {
+    failure {::alcren::model::rs_rows [file join $cases rs_dead.txt]}
+} -result {RS carries no current at 5.0 C: SR at 2e-6 V, D2 takes 0.0 A}
+
+test rs-missing "a missing RS table fails" -body {
+    failure {::alcren::model::rs_rows [file join $cases absent.txt]}
+} -match glob -result {no table *absent.txt}
+
+test string-unit "0.15 V over the current difference gives one of the 64 string units" -body {
+    join [::alcren::model::string_rows [file join $cases string.txt]]
+} -match close -result {{0.0 3750.0 5.0 3906.25 10.0 4687.5} 1e-6}
+
+test string-flat "a string that draws the same current at both tops fails" -body {
+    failure {::alcren::model::string_rows [file join $cases string_flat.txt]}
+} -result {the string draws no more current at 1.0 V than at 0.85 V at 5.0 C}
+
+test string-garbled "a garbled string current fails" -body {
+    failure {::alcren::model::string_rows [file join $cases string_garbled.txt]}
+} -match glob -result {i(vlow) in * is not a number: '-1.80000o0000e-06'}
+
 puts "model.test: model output and comparison"
 
 test model-read "the model's sweep is read point by point" -body {
