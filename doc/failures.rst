@@ -403,3 +403,50 @@ PG. On the same decks every power-up at the four corners and both supply
 ends settled, the margin was 71 to 73 degrees, the 10 us fall dropped
 VREF by 17.4 to 22.3 mV (ss_cold the largest) and the rise lifted it by
 16.9 to 21.3 mV. The extracted figures are in the error budget.
+
+Trim reach and drift used up at the extreme corners
+---------------------------------------------------
+
+With a step of 4.7 mV and 45 fixed units, the nominal parts needed codes 6
+(ff_hot) to 29 (ss_hot_bcs), and mismatch samples at ss_hot_bcs needed 26
+to 31, so a part 21 mV high could not reach 1.010 V. At ff_hot and 3.6 V
+the flat point sat at 0.94 V, and 2 of 12 samples, each trimmed at 27 C,
+drifted 262 ppm/C against 250. The candidates below ran with ``signoff
+sim --schematic`` (trim and drift benches, 30 samples at ff_hot and at
+ss_hot_bcs) on the leaf schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Prediction
+     - Result
+   * - Core pair of 60/1.5 um units, RS of 10 units (step 5.7 mV, 20 %
+       more current), 30 fixed units
+     - codes 6 to 25, drift sigma near 15 ppm/C
+     - codes 6, 14, 22 and 25 at the four corners, drift 161.7 to
+       230.1 ppm/C, but the function bench latched at ss_hot_bcs (VREF
+       1.962 V, IDD 77.6 uA) with PG at 0 V and NG at 1.27 V
+   * - MD of 40/2, 10/2, 20/4 and 40/4 um (flatpoint bench)
+     - weaker inversion raises the flat point
+     - every corner moved together, so the 110 mV between ss and ff
+       stayed
+   * - RS back to 12 units, string unit of 1/14.4 um (1.2 RS units, a step
+       of 5.6 mV), 33 fixed units, MD at 28/2.8 um, with the 60/1.5 um
+       pair
+     - flat points balanced between ss and ff
+     - codes 5 to 9 at ff_hot and 24 to 27 at ss_hot_bcs, 0.9972 to
+       1.0028 V after trim, drift 137.7 to 216.6 ppm/C
+   * - The same string and MD with the 40/1 um pair kept
+     - pair offset adds about 5 ppm/C of sigma
+     - codes 4 to 8 from each end, 0.99763 to 1.0027 V, drift 149.5 to
+       236.3 ppm/C
+
+The larger pair added 40 fF of overlap from D2 to the MN2 gates and
+2.25 times the gate area on NG, which cost 3.5 mV on a supply fall and 10
+degrees of phase margin with the 0.25 pF Miller capacitor.
+
+Fix: the string unit is 1/14.4 um with 33 fixed units, and MD is 28/2.8 um
+in two fingers. The core pair stays at 40/1 um units. The 20 % higher
+core current is left out, because it widened the latched state of PG at
+0 V (see the slow-ramp note).

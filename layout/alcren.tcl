@@ -173,11 +173,16 @@ proc core_track {net} {
 
 puts "layout: PG, D2 and NG"
 trunk PG [middle alcren_output PG y] [middle alcren_core PG y]
-trunk D2 [middle alcren_ota INN y] [middle alcren_core D2 y]
+trunk D2 [middle alcren_ota INN y] [middle alcren_core PG y]
 trunk NG [middle alcren_ota OUT y] [middle alcren_core NG y]
-foreach net {PG D2 NG} {
+foreach net {PG NG} {
     core_track $net
 }
+
+# D2 into the core on Metal4, over PG
+set y [middle alcren_core PG y]
+via 3 $trunk(D2) $y
+rect metal4 [expr {$trunk(D2) - 0.2}] [expr {$y - 0.25}] [expr {$origin_x(alcren_core) + 1.0}] [expr {$y + 0.25}]
 
 # PG to the gate of the output mirror
 set y [middle alcren_output PG y]

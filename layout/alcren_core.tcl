@@ -8,8 +8,10 @@ load $cell
 units microns
 snap internal
 
-# Floor plan, bottom to top: RS row and RG, SR track, NMOS array, NGF, NG,
-# D2 and PG tracks, PMOS row
+# Floor plan, bottom to top: RS row with RG1 and RG2, SR track, NMOS array,
+# NGF, NG, D2 and PG tracks, PMOS row
+# D2 runs on Metal4 over the PG track rather than on its own Metal2 track,
+# so it keeps clear of NG. Only the stub under its port is on Metal2.
 set width 61.6
 set middle [expr {$width / 2}]
 set column_pitch 12.0
@@ -42,6 +44,13 @@ proc via2 {x y} {
     pad metal2 $x $y 0.15
     pad metal3 $x $y 0.15
     pad via2 $x $y 0.1
+}
+
+# Via3 with its own landing pads
+proc via3 {x y} {
+    pad metal3 $x $y 0.15
+    pad metal4 $x $y 0.15
+    pad via3 $x $y 0.1
 }
 
 # Via1 and via2 stacked, the Metal2 widened to its minimum area
@@ -170,8 +179,8 @@ foreach column {1 2 3} {
     set xg [expr {$x - 2 * $strip_pitch}]
     rect metal3 [expr {$xg - 0.2}] [expr {$first - 2.905}] [expr {$xg + 0.2}] [expr {$track(NGF) + 0.25}]
     via2 $xg $track(NGF)
-    rect metal3 [expr {$x - 0.2}] [expr {$first - 3.55}] [expr {$x + 0.2}] [expr {$track(D2) + 0.25}]
-    via2 $x $track(D2)
+    rect metal3 [expr {$x - 0.2}] [expr {$first - 3.55}] [expr {$x + 0.2}] [expr {$track(PG) + 0.25}]
+    via3 $x $track(PG)
     set xs [expr {$x + 2 * $strip_pitch}]
     rect metal3 [expr {$xs - 0.2}] [expr {$track(SR) - 0.25}] [expr {$xs + 0.2}] [expr {$last + 3.25}]
     via2 $xs $track(SR)
@@ -187,9 +196,17 @@ foreach column {1 2 3} {
 }
 
 # Horizontal Metal2 tracks between the blocks
-foreach net {SR NG D2 PG} {
+foreach net {SR NG PG} {
     rect metal2 0 [expr {$track($net) - 0.25}] $width [expr {$track($net) + 0.25}]
 }
+
+# D2 on Metal4 over PG, and down to its port stub at the right edge
+rect metal4 0 [expr {$track(PG) - 0.25}] $width [expr {$track(PG) + 0.25}]
+set d2_x [expr {$width - 0.5}]
+rect metal2 [expr {$width - 1}] [expr {$track(D2) - 0.25}] $width [expr {$track(D2) + 0.25}]
+via2 $d2_x $track(D2)
+rect metal3 [expr {$d2_x - 0.2}] [expr {$track(D2) - 0.2}] [expr {$d2_x + 0.2}] [expr {$track(PG) + 0.2}]
+via3 $d2_x $track(PG)
 
 # NGF track from column 1 to its riser over the dummy column
 set ngf_left [expr {$middle - $column_pitch - 2 * $strip_pitch - 0.25}]
@@ -228,15 +245,15 @@ foreach name $names index {0 1 2 3 4 5} {
             rect metal2 [expr {$x - 0.15}] [expr {$track(PG) - 0.2}] [expr {$x + 0.15}] [expr {$pmos_y - 1.3}]
         }
         MP2* {
-            # gate down to the PG track, drain through Metal3 to the D2 track
+            # gate down to the PG track, drain through Metal3 to D2 on Metal4
             rect metal1 [expr {$x - 0.2}] [expr {$pmos_y - 1.455}] [expr {$x + 0.2}] [expr {$pmos_y - 1.045}]
             via1 $x [expr {$pmos_y - 1.3}]
             rect metal2 [expr {$x - 0.15}] [expr {$track(PG) - 0.2}] [expr {$x + 0.15}] [expr {$pmos_y - 1.3}]
             set drop [expr {$track(PG) + 0.75}]
             rect metal2 [expr {$xd - 0.15}] [expr {$drop - 0.15}] [expr {$xd + 0.15}] [expr {$pmos_y - 0.8}]
             via2 $xd $drop
-            rect metal3 [expr {$xd - 0.2}] [expr {$track(D2) - 0.2}] [expr {$xd + 0.2}] $drop
-            via2 $xd $track(D2)
+            rect metal3 [expr {$xd - 0.2}] [expr {$track(PG) - 0.2}] [expr {$xd + 0.2}] $drop
+            via3 $xd $track(PG)
         }
     }
 }
@@ -281,34 +298,41 @@ rect metal2 [expr {$resistor_x(1) - 0.3}] [expr {$resistor_top - 0.15}] [expr {$
 rect metal1 [expr {$resistor_x(12) - 0.2}] $resistor_top [expr {$resistor_x(12) + 0.2}] $frame_top
 puts "layout: RS row placed"
 
-# RG, one straight 98 um rppd right of the RS row
-# RG runs past the array into the band under the start-up, where the top
-# has room, so the cell's box reaches under the start-up. The generator
-# adds a 0.43 um contact head at each end of the body.
+# RG1 and RG2, two 73.5 um rppd right of the RS row, folded
+# RG1 runs out from NG on the lower line and RG2 back to NGF on the upper
+# one, joined at the far end (NGM). Both run into the band under the
+# start-up, where the top has room, so the cell's box reaches under the
+# start-up. The generator adds a 0.43 um contact head at each end.
 set rg_left [expr {$resistor_x(13) + 1.7}]
-set rg_length 98.86
-box $rg_left $resistor_y $rg_left $resistor_y
-magic::gencell sg13g2::rppd RG w 0.5 l 98 bar 0 guard 0
-select cell RG
-rotate 90
-move to $rg_left [expr {$resistor_y - 0.25}]
-puts "layout: RG at [box values]"
-select clear
-set rg_ng [expr {$rg_left + 0.15}]
-set rg_ngf [expr {$rg_left + $rg_length - 0.15}]
+set rg_length 74.36
+set rg_y(RG1) [expr {$resistor_y - 0.75}]
+set rg_y(RG2) [expr {$resistor_y + 0.75}]
+foreach name {RG1 RG2} {
+    box $rg_left $rg_y($name) $rg_left $rg_y($name)
+    magic::gencell sg13g2::rppd $name w 0.5 l 73.5 bar 0 guard 0
+    select cell $name
+    rotate 90
+    move to $rg_left [expr {$rg_y($name) - 0.25}]
+    puts "layout: $name at [box values]"
+    select clear
+}
+set rg_near [expr {$rg_left + 0.15}]
+set rg_far [expr {$rg_left + $rg_length - 0.15}]
+
+# Join the far ends on Metal2, which also gives each head's pad its area
+rect metal2 [expr {$rg_far - 0.25}] [expr {$rg_y(RG1) - 0.18}] [expr {$rg_far + 0.18}] [expr {$rg_y(RG2) + 0.18}]
 
 # NG end up to the NG track over the dummy column
 set ng_x [expr {$width - 9.6}]
-rect metal2 [expr {$rg_ng - 0.18}] [expr {$resistor_y - 0.15}] [expr {$ng_x + 0.15}] [expr {$resistor_y + 0.15}]
-via2 $ng_x $resistor_y
-rect metal3 [expr {$ng_x - 0.2}] [expr {$resistor_y - 0.2}] [expr {$ng_x + 0.2}] [expr {$track(NG) + 0.25}]
+rect metal2 [expr {$rg_near - 0.18}] [expr {$rg_y(RG1) - 0.15}] [expr {$ng_x + 0.15}] [expr {$rg_y(RG1) + 0.15}]
+via2 $ng_x $rg_y(RG1)
+rect metal3 [expr {$ng_x - 0.2}] [expr {$rg_y(RG1) - 0.2}] [expr {$ng_x + 0.2}] [expr {$track(NG) + 0.25}]
 via2 $ng_x $track(NG)
 
-# NGF end back over RG on Metal3 and up to the NGF track
-rect metal2 [expr {$rg_ngf - 0.25}] [expr {$resistor_y - 0.18}] [expr {$rg_ngf + 0.18}] [expr {$resistor_y + 0.18}]
-via2 $rg_ngf $resistor_y
-rect metal3 [expr {$ngf_x - 0.2}] [expr {$resistor_y - 0.2}] [expr {$rg_ngf + 0.2}] [expr {$resistor_y + 0.2}]
-rect metal3 [expr {$ngf_x - 0.2}] [expr {$resistor_y - 0.2}] [expr {$ngf_x + 0.2}] [expr {$track(NGF) + 0.25}]
+# NGF end up to the NGF track
+rect metal2 [expr {$rg_near - 0.18}] [expr {$rg_y(RG2) - 0.15}] [expr {$ngf_x + 0.15}] [expr {$rg_y(RG2) + 0.15}]
+via2 $ngf_x $rg_y(RG2)
+rect metal3 [expr {$ngf_x - 0.2}] [expr {$rg_y(RG2) - 0.2}] [expr {$ngf_x + 0.2}] [expr {$track(NGF) + 0.25}]
 via2 $ngf_x $track(NGF)
 puts "layout: RG placed"
 

@@ -12,9 +12,9 @@ T {PMOS end dummies, tied off} 760 -280 0 0 0.2 0.2 {}
 T {unit, 40 um2, IC near 0.3,
 eight 5 um fingers} 295 -125 0 0 0.2 0.2 {}
 T {eight units, never m=} 640 -125 0 0 0.2 0.2 {}
-T {gate RC, 50 kOhm with MN2's gates:
-slows MN2's direct path to D2 below
-the PG pole, so 0.25 pF of Miller holds} 330 130 0 0 0.2 0.2 {}
+T {gate RC, 75 kOhm in two halves with
+MN2's gates: slows MN2's direct path to D2
+below the PG pole, so 0.15 pF of Miller holds} 330 130 0 0 0.2 0.2 {}
 T {RS, twelve string units} 1060 160 0 0 0.2 0.2 {}
 T {RS end dummies, tied off} 1820 160 0 0 0.2 0.2 {}
 T {dummy ring, tied off} 1900 -125 0 0 0.2 0.2 {}
@@ -67,7 +67,8 @@ N 40 0 200 0 {lab=NG}
 N 200 0 240 0 {lab=NG}
 N 200 0 200 110 {lab=NG}
 N 200 110 380 110 {lab=NG}
-N 440 110 620 110 {lab=NGF}
+N 440 110 470 110 {lab=NGM}
+N 530 110 620 110 {lab=NGF}
 N 620 110 780 110 {lab=NGF}
 N 780 110 940 110 {lab=NGF}
 N 940 110 1100 110 {lab=NGF}
@@ -181,8 +182,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=MN2_5 w=40u l=1u ng=8 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MN2_6 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MN2_7 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 0 0 0 {name=MN2_8 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 410 110 1 0 {name=RG w=0.5u l=98u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_wire.sym} 530 110 0 0 {name=lngf sig_type=std_logic lab=NGF}
+C {sg13g2_pr/rppd.sym} 410 110 1 0 {name=RG1 w=0.5u l=73.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 110 1 0 {name=RG2 w=0.5u l=73.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_wire.sym} 455 110 0 0 {name=lngm sig_type=std_logic lab=NGM}
+C {devices/lab_wire.sym} 575 110 0 0 {name=lngf sig_type=std_logic lab=NGF}
 C {sg13g2_pr/rppd.sym} 1750 220 1 0 {name=RRS1 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1650 220 1 0 {name=RRS2 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1550 220 1 0 {name=RRS3 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
