@@ -67,3 +67,27 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 300 -120 0 0 {name=MPD1 w=0.3u l=50u ng=1 m=1 mod
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -20 0 0 {name=MPD2 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 80 0 0 {name=MPD3 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 180 0 0 {name=MPD4 w=0.3u l=50u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {floor on PG: MDP mirrors a quarter of MP1
+against MDN while PG is live; once PG falls
+below about VTN, MRD and MR (8:1) pull NG
+down, so the OTA stays inside its input range} 1080 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -250 0 0 {name=MDP w=0.5u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -250 0 1 {name=l10 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1120 -220 0 0 {name=l11 sig_type=std_logic lab=FLOOR}
+C {devices/lab_pin.sym} 1120 -280 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -250 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -120 0 0 {name=MDN w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -120 0 1 {name=l14 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1120 -150 0 0 {name=l15 sig_type=std_logic lab=FLOOR}
+C {devices/lab_pin.sym} 1120 -90 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -120 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -20 0 0 {name=MRD w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -20 0 1 {name=l18 sig_type=std_logic lab=FLOOR}
+C {devices/lab_pin.sym} 1280 -50 0 0 {name=l19 sig_type=std_logic lab=FLOOR}
+C {devices/lab_pin.sym} 1280 10 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 -20 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -20 0 0 {name=MR w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -20 0 1 {name=l22 sig_type=std_logic lab=FLOOR}
+C {devices/lab_pin.sym} 1440 -50 0 0 {name=l23 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1440 10 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 -20 0 0 {name=l25 sig_type=std_logic lab=VSS}
