@@ -28,76 +28,11 @@ namespace eval events {
     }
 }
 
-# Read the named columns of a wrdata file with a header line
-#
-# The first name is the time axis. The result maps each name to its list.
-proc events::read_waveform {path names} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    # locate the columns by name
-    set row 0
-    set header {}
-    foreach line $lines {
-        incr row
-        if {[string trim $line] ne ""} {
-            set header [regexp -all -inline {\S+} [string tolower $line]]
-            break
-        }
-    }
-    set positions {}
-    foreach name $names {
-        set position [lsearch -exact $header $name]
-        if {$position < 0} {
-            error "$path: no column $name in the header"
-        }
-        lappend positions $position
-    }
-    set width [llength $header]
-
-    # parse every data line
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set previous {}
-    foreach line [lrange $lines $row end] {
-        incr row
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            error "$path line $row: expected $width fields, found [llength $fields]"
-        }
-        foreach field $fields {
-            if {![guard::is_number $field]} {
-                error "$path line $row: '$field' is not a number"
-            }
-        }
-        set t [expr {double([lindex $fields [lindex $positions 0]])}]
-        if {$previous ne "" && $t < $previous} {
-            error "$path line $row: time runs backwards"
-        }
-        set previous $t
-        foreach name $names position $positions {
-            dict lappend columns $name [expr {double([lindex $fields $position])}]
-        }
-    }
-    if {[llength [dict get $columns [lindex $names 0]]] < 2} {
-        error "$path: fewer than two samples"
-    }
-    return $columns
-}
 
 # Read one supply run into time, VDD, VREF, IDD and the D2 to PG offset
 proc events::load {path} {
     variable columns
-    set data [read_waveform $path $columns]
+    set data [settle::read_columns $path $columns]
     return [dict create \
         time [dict get $data time] \
         vdd [dict get $data v(vdd)] \

@@ -14,10 +14,10 @@ namespace eval settle {
     variable columns {time v(vref) i(vdd)}
 }
 
-# Read a wrdata file with a header line into time, VREF and IDD lists
-proc settle::read_waveform {path} {
-    variable columns
-
+# Read the named columns of a wrdata file with a header line
+#
+# The first name is the time axis. The result maps each name to its list.
+proc settle::read_columns {path names} {
     if {![file readable $path]} {
         error "cannot read $path"
     }
@@ -36,7 +36,7 @@ proc settle::read_waveform {path} {
         }
     }
     set positions {}
-    foreach name $columns {
+    foreach name $names {
         set position [lsearch -exact $header $name]
         if {$position < 0} {
             error "$path: no column $name in the header"
@@ -46,9 +46,11 @@ proc settle::read_waveform {path} {
     set width [llength $header]
 
     # parse every data line
-    set time {}
-    set vref {}
-    set idd {}
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set previous {}
     foreach line [lrange $lines $row end] {
         incr row
         if {[string trim $line] eq ""} {
@@ -63,18 +65,27 @@ proc settle::read_waveform {path} {
                 error "$path line $row: '$field' is not a number"
             }
         }
-        lassign [lmap position $positions {lindex $fields $position}] t v i
-        if {[llength $time] > 0 && $t < [lindex $time end]} {
+        set t [expr {double([lindex $fields [lindex $positions 0]])}]
+        if {$previous ne "" && $t < $previous} {
             error "$path line $row: time runs backwards"
         }
-        lappend time [expr {double($t)}]
-        lappend vref [expr {double($v)}]
-        lappend idd [expr {-double($i)}]
+        set previous $t
+        foreach name $names position $positions {
+            dict lappend columns $name [expr {double([lindex $fields $position])}]
+        }
     }
-    if {[llength $time] < 2} {
+    if {[llength [dict get $columns [lindex $names 0]]] < 2} {
         error "$path: fewer than two samples"
     }
-    return [dict create time $time vref $vref idd $idd]
+    return $columns
+}
+
+# Read a wrdata file with a header line into time, VREF and IDD lists
+proc settle::read_waveform {path} {
+    variable columns
+    set data [read_columns $path $columns]
+    return [dict create time [dict get $data time] vref [dict get $data v(vref)] \
+        idd [lmap value [dict get $data i(vdd)] {expr {-$value}}]]
 }
 
 # Value of a sampled waveform at time t, by linear interpolation

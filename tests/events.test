@@ -311,7 +311,7 @@ test events-7.8 {file without the D2 column fails} -body {
 } -match glob -result {*no column v(xdut.d2) in the header}
 
 test events-7.9 {reader returns only the columns asked for} -body {
-    dict keys [events::read_waveform [case_path fall_dip] {time v(vref)}]
+    dict keys [settle::read_columns [case_path fall_dip] {time v(vref)}]
 } -result {time v(vref)}
 
 # Command line
