@@ -329,26 +329,32 @@ proc probe_top::derive_flat {text {summaryName ""}} {
     if {[llength $tails] != 1} {
         error "found output devices on [llength $tails] tail nets ([join $tails {, }]), expected one OTA"
     }
+    set tail [lindex $tails 0]
+
+    # Keep the nmos whose gate an input device joins to the tail. Another
+    # nmos that pulls NG down, such as a start-up clamp, is not the OTA's.
+    set joined {}
+    foreach channel $pmosChannels {
+        lassign $channel drain source
+        if {[string equal -nocase $source $tail]} {
+            lappend joined $drain
+        } elseif {[string equal -nocase $drain $tail]} {
+            lappend joined $source
+        }
+    }
+    set candidates [lsort -unique -nocase [lmap move $nmosMoves {lindex $move 3}]]
+    set nmosMoves [lmap move $nmosMoves {
+        if {[lsearch -exact -nocase $joined [lindex $move 3]] < 0} continue
+        set move
+    }]
     set mirrors [lsort -unique -nocase [lmap move $nmosMoves {lindex $move 3}]]
+    if {[llength $mirrors] == 0} {
+        error "no $pmos joins tail net $tail to mirror net [join $candidates { or }], so the output devices are not of one OTA"
+    }
     if {[llength $mirrors] != 1} {
         error "found output devices on [llength $mirrors] mirror nets ([join $mirrors {, }]), expected one OTA"
     }
-    set tail [lindex $tails 0]
     set mirror [lindex $mirrors 0]
-
-    # Check that an input device joins the tail to the mirror, so both halves are of one OTA
-    set joined 0
-    foreach channel $pmosChannels {
-        lassign $channel drain source
-        if {([string equal -nocase $drain $tail] && [string equal -nocase $source $mirror]) ||
-                ([string equal -nocase $drain $mirror] && [string equal -nocase $source $tail])} {
-            set joined 1
-            break
-        }
-    }
-    if {!$joined} {
-        error "no $pmos joins tail net $tail to mirror net $mirror, so the output devices are not of one OTA"
-    }
 
     # Keep something besides the OTA on NG
     set moves [concat $pmosMoves $nmosMoves $capacitorMoves]

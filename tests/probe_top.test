@@ -253,6 +253,14 @@ test probe-4.8 {a capacitor from NG to another net stays} -body {
     list [flat_line $text X28] [dict get $moved capacitor]
 } -result {{X28 NG VSS cap_cmim l=10u w=10u} {X16 X17 X22}}
 
+test probe-4.9 {an nmos that pulls NG down from outside the OTA stays} -body {
+    set text [probe_top::derive_flat [flat_with {
+        {X28 NG xstartup_floor VSS VSS sg13_hv_nmos w=8u l=2u}
+        {X29 xstartup_floor PG VDD VDD sg13_hv_pmos w=0.5u l=4u}
+    }] moved]
+    list [flat_line $text X28] [dict get $moved nmos] [dict get $moved mirror]
+} -result {{X28 NG xstartup_floor VSS VSS sg13_hv_nmos w=8u l=2u} {X14 X21} xota_xa}
+
 # Flat tops that must fail
 test probe-5.1 {flat top without the OTA fails} -body {
     flat_error [case_text flat_no_ota.spice]
@@ -265,6 +273,7 @@ test probe-5.2 {flat top with two OTAs fails} -body {
 test probe-5.3 {a second mirror net fails} -body {
     flat_error [flat_with {
         {X28 NG xotb_xa VSS VSS sg13_hv_nmos w=2u l=4u}
+        {X29 xotb_xa PG xota_cs xota_cs sg13_hv_pmos w=2u l=1u}
     }]
 } -result {found output devices on 2 mirror nets (xota_xa, xotb_xa), expected one OTA}
 
