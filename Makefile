@@ -14,7 +14,7 @@ CORNER ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layouts schematics run test model-test signoff faults plots layout-plot crossings drift-mismatch nodes clean
+.PHONY: all netlists layouts schematics run test model-test signoff faults plots layout-plot crossings drift-mismatch trim-300 nodes clean
 
 all: netlists layouts
 
@@ -110,6 +110,10 @@ crossings: all
 # Drift of 30 mismatch samples at tt and 3.3 V, each trimmed first (not CI)
 drift-mismatch: all
 	signoff sim $(CONFIG) drift --corner tt --samples 30 --at vdd=3.3
+
+# Trim search on 300 mismatch samples at tt, 27 C and 3.3 V (not CI)
+trim-300: all
+	signoff sim $(CONFIG) trim --corner tt --samples 300 --at temp=27 --at vdd=3.3
 
 # Node table of the loop on the schematic at the four corners (not CI)
 nodes: all

@@ -9,7 +9,7 @@ Alcren output branch at code 0
 vdd SUP 0 {vdd}
 rsup SUP VDD 10
 
-* Core current, the PTAT drop across an RS of twelve units. The 0.19 mV/K
+* Core current, the PTAT drop across an RS of ten units. The 0.19 mV/K
 * slope is 1 to 2% above the core's drop at every corner.
 bptat PTAT 0 v = 0.19m * (temper + 273.15)
 vsense PTAT R0 0
@@ -22,9 +22,7 @@ xrs6 R5 R6 0 rppd w=1u l=12u m=1 b=0
 xrs7 R6 R7 0 rppd w=1u l=12u m=1 b=0
 xrs8 R7 R8 0 rppd w=1u l=12u m=1 b=0
 xrs9 R8 R9 0 rppd w=1u l=12u m=1 b=0
-xrs10 R9 R10 0 rppd w=1u l=12u m=1 b=0
-xrs11 R10 R11 0 rppd w=1u l=12u m=1 b=0
-xrs12 R11 0 0 rppd w=1u l=12u m=1 b=0
+xrs10 R9 0 0 rppd w=1u l=12u m=1 b=0
 
 * PG from a diode-connected copy of MP1 that sinks the core current
 xmp1 PG PG VDD VDD sg13_hv_pmos w=4u l=8u ng=1 m=1

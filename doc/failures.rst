@@ -450,3 +450,51 @@ Fix: the string unit is 1/14.4 um with 33 fixed units, and MD is 28/2.8 um
 in two fingers. The core pair stays at 40/1 um units. The 20 % higher
 core current is left out, because it widened the latched state of PG at
 0 V (see the slow-ramp note).
+
+Latched PG on a slow supply ramp
+--------------------------------
+
+On a rising ramp of 1 V/ms the vddmin bench read 2.345 V at ss_hot_bcs and
+125 C, against 2.2 V. Below about 1.6 V there is no working operating
+point, so the OTA's output runs high, MN1 pulls PG to 0 V and the core
+latches with every PMOS fully on: VREF followed VDD less about 0.35 V and
+IDD was five times its value. With PG at 0 V the OTA's inputs lie below
+its common-mode range (both pair devices in triode), so it holds NG high
+and the latch lasted up to 2.33 V. Ramps down from a settled 2.4 V held the
+live state to about 1.6 V, so the upper end was hysteresis, not a lack of
+headroom.
+
+These were run on the leaf netlists with hand-written decks outside the
+project (1 V/ms ramps at the four corners, -40 and 125 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result (vdd_min at 125 C)
+   * - An inverter on PG driving an NMOS on NG
+     - latch gone, but the detector and the kick took turns: 2.04 to
+       2.25 V
+   * - A PMOS clamp from NG to VSS with its gate on PG, 1/1 to 10/1 um
+     - 1.99 to 2.25 V, the largest falling into a cycle with the kick
+   * - A floor on PG with a current ratio of 4, 16 or 24
+     - 2.10 to 2.28 V, too weak at 4 and oscillating at 16 and 24
+   * - OTA tails of 4/8 and 8/8 um
+     - the latch ended at 1.7 and 2.1 V, then the core fell into a
+       low-current state that had not settled by the end of the run
+
+Fix: a floor on PG in the start-up. MDP (0.5/4 um) mirrors about a quarter
+of MP1's current into FLOOR against MDN (1/1 um, gate on PG), which takes
+all of it while PG is above about one NMOS threshold. When PG falls below
+that, the excess flows into the diode MRD (1/2 um), and MR (8/2 um, eight
+times MRD) pulls NG down in proportion, so PG never reaches the rail and
+the OTA stays inside its input range. The ratio must lie between about 6
+and 12. In the live state FLOOR sits at 2 to 12 mV and the floor costs
+about 0.4 uA. The vddmin bench on the extracted top then read 1.472 and
+1.791 V at ss_hot_bcs (``signoff sim signoff/alcren.toml vddmin --corner
+ss_hot_bcs``, 20:38 UTC). A power-up that stops at 2.0 to 2.1 V still
+cycles at the hot corners, below the supply range.
+
+The stability command's probe took the floor's MR for a second output
+device of the OTA, because it also pulls NG to VSS. It now keeps only the
+NMOS whose gate an input device joins to the OTA's tail.

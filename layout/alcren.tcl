@@ -257,10 +257,10 @@ rect metal1 [expr {$vref_x - 0.2}] [expr {$y - 0.15}] [edge alcren_output VREF r
 via 1 $vref_x $y
 rect metal2 0 [expr {$y - 0.2}] $vref_x [expr {$y + 0.2}]
 
-# VDD trunk on the right, joined to the rails of the output, the OTA and
-# the start-up
+# VDD trunk right of the start-up and its NG stack, joined to the rails of
+# the output, the OTA and the start-up
 puts "layout: supplies"
-set vdd_x [expr {$output_right + 2.2}]
+set vdd_x [expr {$ng_stack + 1.5}]
 set output_vdd_y [middle alcren_output VDD y]
 rect metal2 [expr {$vdd_x - 0.5}] [expr {$output_vdd_y - 0.3}] [expr {$vdd_x + 0.5}] $height
 foreach leaf {alcren_output alcren_ota alcren_startup} {

@@ -12,9 +12,9 @@ snap internal
 # NGF, NG, D2 and PG tracks, PMOS row
 # D2 runs on Metal4 over the PG track rather than on its own Metal2 track,
 # so it keeps clear of NG. Only the stub under its port is on Metal2.
-set width 61.6
+set width 81.6
 set middle [expr {$width / 2}]
-set column_pitch 12.0
+set column_pitch 16.0
 set row_pitch 7.2
 set row0 20.62
 set pmos_pitch 9.8
@@ -81,17 +81,17 @@ proc tap {kind x1 y1 x2 y2} {
     rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
-# NMOS unit: 40/1 um as eight fingers of 5 um. Even strips (5, both ends
+# NMOS unit: 40/1.5 um as eight fingers of 5 um. Even strips (5, both ends
 # included) are the source on Metal1, odd strips (4) the drain on Metal2.
-set nmos_half_x 5.67
+set nmos_half_x 7.67
 set nmos_half_y 2.775
-set strip_pitch 1.38
+set strip_pitch 1.88
 
 proc nmos_unit {name x y role} {
     global nmos_half_x nmos_half_y strip_pitch row_pitch
     box [expr {$x - $nmos_half_x}] [expr {$y - $nmos_half_y}] \
         [expr {$x - $nmos_half_x}] [expr {$y - $nmos_half_y}]
-    magic::gencell sg13g2::sg13_hv_nmos $name w 5 l 1 nf 8 guard 0 \
+    magic::gencell sg13g2::sg13_hv_nmos $name w 5 l 1.5 nf 8 guard 0 \
         conn_gates 1 topc 0 botc 1 viasrc 100 viadrn 0 viagate 0
 
     # source bar above the fingers
@@ -113,7 +113,7 @@ proc nmos_unit {name x y role} {
     switch $role {
         dummy {
             # gate, drain and source onto the taps below and above
-            rect metal1 [expr {$x - 5.52}] [expr {$y - 3.3}] [expr {$x + 5.52}] [expr {$y - 2.545}]
+            rect metal1 [expr {$x - 4 * $strip_pitch}] [expr {$y - 3.3}] [expr {$x + 4 * $strip_pitch}] [expr {$y - 2.545}]
             rect metal2 [expr {$x - $nmos_half_x}] [expr {$y - 3.6}] [expr {$x + $nmos_half_x}] [expr {$y - 3.0}]
             foreach k {-2 2} {
                 pad via1 [expr {$x + $k * $strip_pitch}] [expr {$y - 3.25}] 0.1
@@ -267,14 +267,14 @@ rect nwell 0 [expr {$ntap_bottom - 0.85}] $width [expr {$ntap_top + 0.85}]
 rect metal1 0.69 [expr {$ntap_top - 0.3}] [expr {$width - 0.69}] [expr {$ntap_top + 0.3}]
 puts "layout: PMOS row placed"
 
-# RS row: dummy, RS1 to RS12, dummy, joined end to end
+# RS row: dummy, RS1 to RS10, dummy, joined end to end
 set names {RDUM1}
-for {set index 1} {$index <= 12} {incr index} { lappend names RRS$index }
+for {set index 1} {$index <= 10} {incr index} { lappend names RRS$index }
 lappend names RDUM2
 set resistor_top [expr {$resistor_y + 6.24}]
 set resistor_bottom [expr {$resistor_y - 6.24}]
 foreach name $names index [lsearch -all $names *] {
-    set resistor_x($index) [expr {$middle + ($index - 6.5) * $resistor_pitch}]
+    set resistor_x($index) [expr {$middle + ($index - 5.5) * $resistor_pitch}]
     box [expr {$resistor_x($index) - 0.5}] [expr {$resistor_y - 6.43}] [expr {$resistor_x($index) - 0.5}] [expr {$resistor_y - 6.43}]
     magic::gencell sg13g2::rppd $name w 1 l 12 bar 0 guard 0
 }
@@ -282,34 +282,34 @@ tap p 0.2 0.2 [expr {$width - 0.2}] 0.2
 tap p 0.2 $frame_top [expr {$width - 0.2}] $frame_top
 
 # dummies tied to VSS at both ends
-foreach index {0 13} {
+foreach index {0 11} {
     rect metal1 [expr {$resistor_x($index) - 0.2}] 0.2 [expr {$resistor_x($index) + 0.2}] $resistor_bottom
     rect metal1 [expr {$resistor_x($index) - 0.2}] $resistor_top [expr {$resistor_x($index) + 0.2}] $frame_top
 }
 
 # series links, bottom ends first
-for {set index 1} {$index < 12} {incr index} {
+for {set index 1} {$index < 10} {incr index} {
     set y [expr {$index % 2 ? $resistor_bottom : $resistor_top}]
     rect metal1 [expr {$resistor_x($index) - 0.48}] [expr {$y - 0.145}] [expr {$resistor_x([expr {$index + 1}]) + 0.48}] [expr {$y + 0.145}]
 }
 
-# RS1 to SR, RS12 to VSS
+# RS1 to SR, RS10 to VSS
 rect metal2 [expr {$resistor_x(1) - 0.3}] [expr {$resistor_top - 0.15}] [expr {$resistor_x(1) + 0.3}] [expr {$track(SR) + 0.25}]
-rect metal1 [expr {$resistor_x(12) - 0.2}] $resistor_top [expr {$resistor_x(12) + 0.2}] $frame_top
+rect metal1 [expr {$resistor_x(10) - 0.2}] $resistor_top [expr {$resistor_x(10) + 0.2}] $frame_top
 puts "layout: RS row placed"
 
-# RG1 and RG2, two 73.5 um rppd right of the RS row, folded
+# RG1 and RG2, two 56 um rppd right of the RS row, folded
 # RG1 runs out from NG on the lower line and RG2 back to NGF on the upper
 # one, joined at the far end (NGM). Both run into the band under the
 # start-up, where the top has room, so the cell's box reaches under the
 # start-up. The generator adds a 0.43 um contact head at each end.
-set rg_left [expr {$resistor_x(13) + 1.7}]
-set rg_length 74.36
+set rg_left [expr {$resistor_x(11) + 1.7}]
+set rg_length 56.86
 set rg_y(RG1) [expr {$resistor_y - 0.75}]
 set rg_y(RG2) [expr {$resistor_y + 0.75}]
 foreach name {RG1 RG2} {
     box $rg_left $rg_y($name) $rg_left $rg_y($name)
-    magic::gencell sg13g2::rppd $name w 0.5 l 73.5 bar 0 guard 0
+    magic::gencell sg13g2::rppd $name w 0.5 l 56 bar 0 guard 0
     select cell $name
     rotate 90
     move to $rg_left [expr {$rg_y($name) - 0.25}]

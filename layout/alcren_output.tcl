@@ -24,10 +24,10 @@ proc place {name x y} {
 }
 
 # Row order of the string
-# Slots 0 and 65 are the end dummies. Each segment's units sit at the
+# Slots 0 and 62 are the end dummies. Each segment's units sit at the
 # centres of equal bins along the row, mirrored about its middle, and the
-# fixed part fills the rest.
-set units 64
+# 30 units of the fixed part fill the rest.
+set units 61
 set middle [expr {($units + 1) / 2.0}]
 for {set slot 1} {$slot <= $units} {incr slot} { set owner($slot) F }
 foreach {segment count} {B0 1 B1 2 B2 4 B3 8 B4 16} {
@@ -50,18 +50,22 @@ set order {}
 for {set slot 1} {$slot <= $units} {incr slot} { lappend order $owner($slot) }
 puts "layout: row order $order"
 
-# Place the string as one row of 66 units
+# Place the string as one row of 63 units
+# The row's top is held at 15.26 um and the gap left below it is kept,
+# because MD, not the row, sets the height between the two channels.
 set pitch 1.48
 set row_top 15.26
 box 0 0 0 0
-magic::gencell sg13g2::rppd RSTRING w 1 l 14.4 nx [expr {$units + 2}] bar 0 guard 0
-place RSTRING 0 0
+magic::gencell sg13g2::rppd RSTRING w 1 l 12 nx [expr {$units + 2}] bar 0 guard 0
+lassign [place RSTRING 0 0] - - - - - row_height
+set row_bottom [expr {$row_top - $row_height}]
+place RSTRING 0 $row_bottom
 proc pad_x {slot} { return [expr {$slot * $::pitch + 0.5}] }
 
 # Chain each group through its units in row order
 # Each group enters its first unit on the side given and leaves its last
-# unit towards the next tap. Taps on the top side are VREF and S0, all
-# others land on the bottom side.
+# unit towards the next tap. VREF and S0 land on the top side and S1 to S4
+# on the bottom side. S5 lands on both, as the fixed part has an even count.
 foreach {group first last side} {F VREF S5 top B4 S5 S4 bottom B3 S4 S3 bottom
                                  B2 S3 S2 bottom B1 S2 S1 bottom B0 S1 S0 bottom} {
     set members {}
@@ -88,12 +92,15 @@ foreach {group first last side} {F VREF S5 top B4 S5 S4 bottom B3 S4 S3 bottom
 set cell_left -1.0
 set cell_right 122.28
 
-# Left edge of MD, past the end dummy
+# Left edge of MD, past the end dummy, and the riser column between them
 set md_x [expr {($units + 2) * $pitch + 1.6}]
+set riser_x [expr {$md_x - 1.0}]
 
 # Assign channel tracks
 # Tap nets run to the edge of their port, so VREF reaches the left side
-# and the taps S1 to S5 the right side. S0 stops on the guard ring of MD.
+# and the taps S1 to S5 the right side. S0 stops on the guard ring of MD,
+# and a tap in the top channel stops on the riser, because MD blocks the
+# way to the right edge.
 set edge_left [expr {$cell_left - $pitch}]
 set edge_right [expr {$cell_right + $pitch}]
 foreach side {top bottom} {
@@ -105,7 +112,7 @@ foreach side {top bottom} {
         switch -glob -- $net {
             VREF { lappend xs $edge_left }
             S0 { lappend xs $md_x }
-            S[1-5] { lappend xs $edge_right }
+            S[1-5] { lappend xs [expr {$side eq "top" ? $riser_x : $edge_right}] }
         }
         set xs [lsort -real $xs]
         lappend spans [list [lindex $xs 0] [lindex $xs end] $net]
@@ -139,7 +146,7 @@ foreach key [array names terminals] {
         if {$side eq "top"} {
             rect metal2 [expr {$x - 0.15}] [expr {$row_top - 0.36}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         } else {
-            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] 0.36
+            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$row_bottom + 0.36}]
         }
         via1 $x $y
     }
@@ -149,21 +156,31 @@ foreach key [array names terminals] {
     switch -glob -- $net {
         VREF { set x1 $cell_left }
         S0 { set x2 [expr {$md_x + 0.77}] }
-        S[1-5] { set x2 $cell_right }
+        S[1-5] { set x2 [expr {$side eq "top" ? $riser_x + 0.15 : $cell_right}] }
     }
     rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    set track_y($net) $y
+    set track_y($side,$net) $y
+}
+
+# Drop taps from the top channel to their bottom tracks on the riser
+foreach key [array names track_y top,S\[1-5\]] {
+    set net [lindex [split $key ,] 1]
+    set top_y $track_y($key)
+    set bottom_y $track_y(bottom,$net)
+    rect metal2 [expr {$riser_x - 0.15}] [expr {$bottom_y - 0.15}] [expr {$riser_x + 0.15}] [expr {$top_y + 0.15}]
+    via1 $riser_x $top_y
+    via1 $riser_x $bottom_y
 }
 
 # Place MD beside the row, in its own well
-# MD is drawn as two 14 um fingers, which LVS merges into the 28 um device,
-# to keep it below the supply rail. The top of its ring is level with the
-# highest top track, so the S0 track always ends on the ring. The wiring
-# of MD and MP3 uses offsets from the centre of the generator's drawing at
-# these sizes, so it must be redrawn if a size changes.
+# MD is drawn as two 16.8 um fingers, which LVS merges into the 33.6 um
+# device, to keep it below the supply rail. The top of its ring is level
+# with the highest top track, so the S0 track always ends on the ring. The
+# wiring of MD and MP3 uses offsets from the centre of the generator's
+# drawing at these sizes, so it must be redrawn if a size changes.
 box 0 0 0 0
-magic::gencell sg13g2::sg13_hv_pmos MD w 14 l 2.8 nf 2 guard 1
-set md_y [expr {[track_y top [expr {$tracks(top) - 1}]] + 0.15 - 16.03}]
+magic::gencell sg13g2::sg13_hv_pmos MD w 16.8 l 2.8 nf 2 guard 1
+set md_y [expr {[track_y top [expr {$tracks(top) - 1}]] + 0.15 - 18.83}]
 lassign [place MD $md_x $md_y] mx my
 
 # Tap the substrate under the bottom channel
@@ -186,9 +203,9 @@ foreach side {-1 1} {
 }
 
 # Join the drain and both gates of MD and run them down to VSS
-rect metal2 [expr {$mx - 2.88}] [expr {$my - 7.365}] [expr {$mx + 2.88}] [expr {$my - 7.075}]
-rect metal2 [expr {$mx - 0.3}] [expr {$my - 7.365}] [expr {$mx + 0.3}] [expr {$my - 6.9}]
-rect metal2 [expr {$mx - 0.2}] [expr {$vss_y - 0.15}] [expr {$mx + 0.2}] [expr {$my - 7.2}]
+rect metal2 [expr {$mx - 2.88}] [expr {$my - 8.765}] [expr {$mx + 2.88}] [expr {$my - 8.475}]
+rect metal2 [expr {$mx - 0.3}] [expr {$my - 8.765}] [expr {$mx + 0.3}] [expr {$my - 8.3}]
+rect metal2 [expr {$mx - 0.2}] [expr {$vss_y - 0.15}] [expr {$mx + 0.2}] [expr {$my - 8.6}]
 via1 $mx $vss_y
 
 # Bring S0 out to the right side
@@ -211,8 +228,8 @@ paint via2
 box [expr {$px + 8.28}] [expr {$py - 0.7}] [expr {$px + 8.48}] [expr {$py - 0.5}]
 paint via2
 rect metal2 0.0 [expr {$py - 0.15}] [expr {$px - 8.28}] [expr {$py + 0.15}]
-rect metal2 -0.3 [expr {$track_y(VREF) - 0.15}] 0.0 [expr {$py + 0.15}]
-via1 -0.15 $track_y(VREF)
+rect metal2 -0.3 [expr {$track_y(top,VREF) - 0.15}] 0.0 [expr {$py + 0.15}]
+via1 -0.15 $track_y(top,VREF)
 
 # Tie the source to the supply rail over Metal3
 rect metal3 [expr {$px - 0.2}] [expr {$py + 0.3}] [expr {$px + 0.2}] [expr {$vdd_y + 0.2}]
@@ -238,10 +255,10 @@ rect metal1 [expr {$px + 6.0}] [expr {$py + 1.6}] [expr {$px + 6.4}] $vdd_y
 pin VDD metal1 $cell_left [expr {$vdd_y - 0.3}] $cell_right [expr {$vdd_y + 0.3}]
 pin VSS metal1 $cell_left [expr {$vss_y - 0.3}] $cell_right [expr {$vss_y + 0.3}]
 pin PG metal2 $cell_left [expr {$pg_y - 0.15}] [expr {$cell_left + 0.3}] [expr {$pg_y + 0.15}]
-pin VREF metal1 $cell_left [expr {$track_y(VREF) - 0.15}] [expr {$cell_left + 0.3}] [expr {$track_y(VREF) + 0.15}]
+pin VREF metal1 $cell_left [expr {$track_y(top,VREF) - 0.15}] [expr {$cell_left + 0.3}] [expr {$track_y(top,VREF) + 0.15}]
 pin S0 metal1 [expr {$cell_right - 0.3}] [expr {$my - 0.15}] $cell_right [expr {$my + 0.15}]
 foreach net {S1 S2 S3 S4 S5} {
-    pin $net metal1 [expr {$cell_right - 0.3}] [expr {$track_y($net) - 0.15}] $cell_right [expr {$track_y($net) + 0.15}]
+    pin $net metal1 [expr {$cell_right - 0.3}] [expr {$track_y(bottom,$net) - 0.15}] $cell_right [expr {$track_y(bottom,$net) + 0.15}]
 }
 
 # Write the GDS

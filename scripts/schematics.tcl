@@ -15,9 +15,10 @@ proc cell {name ports devices} {
     set ::devices($name) $devices
 }
 
-# The string unit is 1.2 RS units long, which gives a trim step near 5.6 mV
-# at the core current that RS sets.
-set unit_sizes {w=1u l=14.4u}
+# The string unit equals an RS unit. RS of ten units sets the core current,
+# so one unit carries a tenth of the pair's gate-source difference, a trim
+# step near 5.6 mV.
+set unit_sizes {w=1u l=12u}
 
 # Chain of equal rppd units from net first to net last
 proc string_units {prefix count first last reason} {
@@ -35,9 +36,9 @@ proc string_units {prefix count first last reason} {
 # Output branch
 set output_rows [list \
     {MP3 pmos {w=4u l=8u ng=2} {VREF PG VDD VDD} {mirror of MP1, 1:1, two 2 um fingers as MP1}} \
-    {MD pmos {w=28u l=2.8u} {VSS VSS S0 S0} {diode, own well at S0, sets the flat point, centred between ss and ff}} \
+    {MD pmos {w=33.6u l=2.8u} {VSS VSS S0 S0} {diode, own well at S0, sets the flat point, centred between ss and ff}} \
 ]
-foreach row [string_units F 33 VREF S5 {fixed part, 33 units, centres the reach on the corners}] { lappend output_rows $row }
+foreach row [string_units F 30 VREF S5 {fixed part, 30 units, centres the reach on the corners}] { lappend output_rows $row }
 foreach {segment count} {4 16 3 8 2 4 1 2 0 1} {
     set upper S[expr {$segment + 1}]
     set reason "segment $segment, $count units"

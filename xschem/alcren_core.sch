@@ -9,13 +9,13 @@ T {strong inversion, mirror matching,
 halves placed ABBA with MP2} 40 -215 0 0 0.2 0.2 {}
 T {same as MP1} 480 -145 0 0 0.2 0.2 {}
 T {PMOS end dummies, tied off} 760 -280 0 0 0.2 0.2 {}
-T {unit, 40 um2, IC near 0.3,
-eight 5 um fingers} 295 -125 0 0 0.2 0.2 {}
+T {unit, 60 um2 against offset,
+IC near 0.5, eight 5 um fingers} 295 -125 0 0 0.2 0.2 {}
 T {eight units, never m=} 640 -125 0 0 0.2 0.2 {}
-T {gate RC, 75 kOhm in two halves with
+T {gate RC, 57 kOhm in two halves with
 MN2's gates: slows MN2's direct path to D2
-below the PG pole, so 0.15 pF of Miller holds} 330 130 0 0 0.2 0.2 {}
-T {RS, twelve string units} 1060 160 0 0 0.2 0.2 {}
+below the PG pole, so 0.18 pF of Miller holds} 330 130 0 0 0.2 0.2 {}
+T {RS, ten string units, sets the current} 1060 160 0 0 0.2 0.2 {}
 T {RS end dummies, tied off} 1820 160 0 0 0.2 0.2 {}
 T {dummy ring, tied off} 1900 -125 0 0 0.2 0.2 {}
 N 40 -320 200 -320 {lab=VDD}
@@ -110,8 +110,7 @@ N 1220 220 1180 220 {lab=RS_6}
 N 1120 220 1080 220 {lab=RS_7}
 N 1020 220 980 220 {lab=RS_8}
 N 920 220 880 220 {lab=RS_9}
-N 820 220 780 220 {lab=RS_10}
-N 720 220 680 220 {lab=RS_11}
+N 820 220 620 220 {lab=VSS}
 N 620 220 620 400 {lab=VSS}
 N 660 0 720 0 {lab=VSS}
 N 820 0 880 0 {lab=VSS}
@@ -161,8 +160,6 @@ C {devices/lab_wire.sym} 1220 220 0 0 {name=l7 sig_type=std_logic lab=RS_6}
 C {devices/lab_wire.sym} 1120 220 0 0 {name=l8 sig_type=std_logic lab=RS_7}
 C {devices/lab_wire.sym} 1020 220 0 0 {name=l9 sig_type=std_logic lab=RS_8}
 C {devices/lab_wire.sym} 920 220 0 0 {name=l10 sig_type=std_logic lab=RS_9}
-C {devices/lab_wire.sym} 820 220 0 0 {name=l11 sig_type=std_logic lab=RS_10}
-C {devices/lab_wire.sym} 720 220 0 0 {name=l12 sig_type=std_logic lab=RS_11}
 C {devices/lab_pin.sym} 720 0 2 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 0 2 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 0 2 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -173,17 +170,17 @@ C {devices/lab_pin.sym} 1680 0 2 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1840 0 2 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 1 {name=MP1 w=4u l=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -250 0 0 {name=MP2 w=4u l=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MN1 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MN2_1 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN2_2 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=MN2_3 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=MN2_4 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=MN2_5 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MN2_6 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MN2_7 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 0 0 0 {name=MN2_8 w=40u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 410 110 1 0 {name=RG1 w=0.5u l=73.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 110 1 0 {name=RG2 w=0.5u l=73.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MN1 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=MN2_1 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN2_2 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=MN2_3 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=MN2_4 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=MN2_5 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MN2_6 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MN2_7 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 0 0 0 {name=MN2_8 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 410 110 1 0 {name=RG1 w=0.5u l=56u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 110 1 0 {name=RG2 w=0.5u l=56u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} 455 110 0 0 {name=lngm sig_type=std_logic lab=NGM}
 C {devices/lab_wire.sym} 575 110 0 0 {name=lngf sig_type=std_logic lab=NGF}
 C {sg13g2_pr/rppd.sym} 1750 220 1 0 {name=RRS1 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -196,9 +193,7 @@ C {sg13g2_pr/rppd.sym} 1150 220 1 0 {name=RRS7 w=1u l=12u model=rppd body=VSS sp
 C {sg13g2_pr/rppd.sym} 1050 220 1 0 {name=RRS8 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 950 220 1 0 {name=RRS9 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 850 220 1 0 {name=RRS10 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 750 220 1 0 {name=RRS11 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 650 220 1 0 {name=RRS12 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MDUM w=40u l=1u ng=8 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MDUM w=40u l=1.5u ng=8 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 -250 0 0 {name=MPDUM w=2u l=8u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1880 220 1 0 {name=RDUM1 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 520 220 1 0 {name=RDUM2 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
