@@ -17,36 +17,36 @@ module alcren #(
     parameter real HEADROOM = 0.3,
 
     // Core: gate-source difference of MN1 and the eight MN2 units
-    parameter real DVGS0 = 0.0561363,
-    parameter real DVGS1 = 0.000187648,
-    parameter real DVGS2 = 1.1264e-08,
-    parameter real DVGS3 = -8.9379e-12,
-    parameter real LINE = -0.00249323,
+    parameter real DVGS0 = 0.0588671,
+    parameter real DVGS1 = 0.000193519,
+    parameter real DVGS2 = 2.92651e-08,
+    parameter real DVGS3 = -4.60088e-11,
+    parameter real LINE = -0.00464789,
 
     // Core: source-gate voltage of MP1
-    parameter real VSGP0 = 1.11877,
-    parameter real VSGP1 = 0.000521353,
-    parameter real VSGP2 = -3.49336e-07,
+    parameter real VSGP0 = 1.17641,
+    parameter real VSGP1 = 0.000713839,
+    parameter real VSGP2 = -1.51171e-07,
 
     // One rppd unit of RS in the core, and one of the output string
     parameter real RS_UNIT0 = 3153.0,
-    parameter real RS_UNIT1 = 0.457668,
-    parameter real RS_UNIT2 = 0.00123592,
-    parameter real STRING_UNIT0 = 3769.56,
-    parameter real STRING_UNIT1 = 0.562409,
-    parameter real STRING_UNIT2 = 0.00147936,
+    parameter real RS_UNIT1 = 0.457656,
+    parameter real RS_UNIT2 = 0.00123536,
+    parameter real STRING_UNIT0 = 3152.98,
+    parameter real STRING_UNIT1 = 0.457596,
+    parameter real STRING_UNIT2 = 0.00123288,
 
     // MP3 against MP1: relative current gain per volt of extra drain voltage
-    parameter real LAMBDA0 = 0.00163896,
-    parameter real LAMBDA1 = 3.22373e-07,
+    parameter real LAMBDA0 = 0.00161517,
+    parameter real LAMBDA1 = 3.58045e-07,
 
     // MD: source-gate voltage at the nominal current, and its slope in ln(I)
-    parameter real VSG0 = 0.71975,
-    parameter real VSG1 = -0.000897161,
-    parameter real VSG2 = -1.23002e-06,
-    parameter real VSG3 = 1.89771e-10,
-    parameter real SLOPE0 = 0.0704818,
-    parameter real SLOPE1 = 0.000252728,
+    parameter real VSG0 = 0.723121,
+    parameter real VSG1 = -0.00088941,
+    parameter real VSG2 = -1.20245e-06,
+    parameter real VSG3 = 1.44287e-10,
+    parameter real SLOPE0 = 0.0715807,
+    parameter real SLOPE1 = 0.000255347,
 
     // Trim switch conductance: GA + GB * VDD + GC * source voltage
     parameter real GA0 = 0.000907186,
@@ -64,8 +64,8 @@ module alcren #(
     input logic [4:0] trim,
     output real vref
 );
-    localparam int RS_UNITS = 12;
-    localparam int FIXED_UNITS = 33;
+    localparam int RS_UNITS = 10;
+    localparam int FIXED_UNITS = 30;
 
     function automatic real poly(input real c0, input real c1, input real c2, input real c3,
                                  input real x);

@@ -1,8 +1,8 @@
 // Alcren model testbench
 
 // Round parameters with answers known by hand: the pair gives 60 mV over
-// twelve 5 kOhm units of RS, so 1 uA, and string units of 6.25 kOhm give
-// 6.25 mV a step on 0.7 V of MD, with switches of 1 mOhm. Each instance of
+// ten 6 kOhm units of RS, so 1 uA, and string units of 5 kOhm give 5 mV a
+// step on 0.775 V of MD, with switches of 1 mOhm. Each instance of
 // the testbench changes one term.
 module alcren_round #(
     parameter real DVGS1 = 0.0,
@@ -18,9 +18,9 @@ module alcren_round #(
 );
     alcren #(.DVGS0(0.06), .DVGS1(DVGS1), .DVGS2(0.0), .DVGS3(0.0), .LINE(LINE),
              .VSGP0(1.1), .VSGP1(0.0), .VSGP2(0.0),
-             .RS_UNIT0(5000.0), .RS_UNIT1(0.0), .RS_UNIT2(0.0),
-             .STRING_UNIT0(6250.0), .STRING_UNIT1(0.0), .STRING_UNIT2(0.0),
-             .LAMBDA0(LAMBDA0), .LAMBDA1(0.0), .VSG0(0.7), .VSG1(VSG1), .VSG2(0.0), .VSG3(0.0),
+             .RS_UNIT0(6000.0), .RS_UNIT1(0.0), .RS_UNIT2(0.0),
+             .STRING_UNIT0(5000.0), .STRING_UNIT1(0.0), .STRING_UNIT2(0.0),
+             .LAMBDA0(LAMBDA0), .LAMBDA1(0.0), .VSG0(0.775), .VSG1(VSG1), .VSG2(0.0), .VSG3(0.0),
              .SLOPE0(0.035), .SLOPE1(0.0), .GA0(GA0), .GA1(0.0), .GA2(0.0),
              .GB0(0.0), .GB1(0.0), .GB2(0.0), .GC0(0.0), .GC1(0.0), .GC2(0.0))
         model (.vdd(vdd), .temperature(temperature), .trim(trim), .vref(vref));
@@ -111,17 +111,17 @@ module alcren_tb;
         check_value("code 16", ideal_vref, 1.000, 1e-6);
         room = ideal_vref;
         apply(3.3, 27.0, 5'd21);
-        check_value("code 21", ideal_vref, 0.96875, 1e-6);
-        check_value("code 16 against code 21", room - ideal_vref, 0.03125, 1e-6);
+        check_value("code 21", ideal_vref, 0.975, 1e-6);
+        check_value("code 16 against code 21", room - ideal_vref, 0.025, 1e-6);
 
         // One step per count
         $display("alcren_tb: one step per count");
         apply(3.3, 27.0, 5'd0);
-        check_value("code 0", ideal_vref, 1.100, 1e-6);
+        check_value("code 0", ideal_vref, 1.080, 1e-6);
         previous = ideal_vref;
         for (int code = 1; code < 32; code++) begin
             apply(3.3, 27.0, code[4:0]);
-            check_value($sformatf("step from code %0d to %0d", code - 1, code), previous - ideal_vref, 6.25e-3, 1e-6);
+            check_value($sformatf("step from code %0d to %0d", code - 1, code), previous - ideal_vref, 5.0e-3, 1e-6);
             previous = ideal_vref;
         end
 
@@ -132,8 +132,8 @@ module alcren_tb;
         apply(3.3, 125.0, 5'd16);
         hot = ptat_vref;
         expected_current = 0.06 * (1.0 + 98.0 / 300.15) / 60.0e3;
-        check_value("PTAT current at 125 C", hot, 0.7 + 48 * 6250.0 * expected_current, 1e-6);
-        check_value("PTAT rise from -40 to 125 C", hot - cold, 0.3 * 165.0 / 300.15, 1e-6);
+        check_value("PTAT current at 125 C", hot, 0.775 + 45 * 5000.0 * expected_current, 1e-6);
+        check_value("PTAT rise from -40 to 125 C", hot - cold, 0.225 * 165.0 / 300.15, 1e-6);
         apply(3.3, -40.0, 5'd16);
         cold = ctat_vref;
         apply(3.3, 125.0, 5'd16);
@@ -143,23 +143,23 @@ module alcren_tb;
         // Switch resistance
         $display("alcren_tb: switch resistance");
         apply(3.3, 27.0, 5'd1);
-        check_value("code 1 with 500 Ohm switches", switch_vref, 1.100 - 1.0e-6 * (6250.0 - 6250.0 * 500.0 / 6750.0), 1e-6);
+        check_value("code 1 with 500 Ohm switches", switch_vref, 1.080 - 1.0e-6 * (5000.0 - 5000.0 * 500.0 / 5500.0), 1e-6);
         apply(3.3, 27.0, 5'd16);
-        check_value("code 16 with 500 Ohm switches", switch_vref, 1.000 + 1.0e-6 * (100.0e3 * 500.0 / 100.5e3), 1e-6);
+        check_value("code 16 with 500 Ohm switches", switch_vref, 1.000 + 1.0e-6 * (80.0e3 * 500.0 / 80.5e3), 1e-6);
 
         // Supply
         $display("alcren_tb: supply");
         apply(3.6, 27.0, 5'd16);
-        check_value("core line at 3.6 V", line_vref, 0.7 + 0.035 * $ln(1.003) + 0.3 * 1.003, 1e-6);
+        check_value("core line at 3.6 V", line_vref, 0.775 + 0.035 * $ln(1.003) + 0.225 * 1.003, 1e-6);
         apply(2.4, 27.0, 5'd16);
-        check_value("core line at 2.4 V", line_vref, 0.7 + 0.035 * $ln(0.991) + 0.3 * 0.991, 1e-6);
+        check_value("core line at 2.4 V", line_vref, 0.775 + 0.035 * $ln(0.991) + 0.225 * 0.991, 1e-6);
         apply(3.3, 27.0, 5'd16);
-        check_value("mirror at 3.3 V", mirror_vref, 1.003588, 2e-6);
+        check_value("mirror at 3.3 V", mirror_vref, 1.002693, 2e-6);
 
         // Default parameters against the extracted top at tt
         $display("alcren_tb: default parameters");
         apply(3.3, 27.0, 5'd16);
-        check_value("defaults at code 16, 27 C and 3.3 V", typical_vref, 0.9889, 1e-3);
+        check_value("defaults at code 16, 27 C and 3.3 V", typical_vref, 0.9886, 1e-3);
 
         // Supply from 0 V
         $display("alcren_tb: supply from 0 V");
@@ -175,7 +175,7 @@ module alcren_tb;
         check_value("supply at 1.5 V, regulated", ideal_vref, 1.000, 1e-6);
         apply(2.39, 27.0, 5'd16);
         check_value("supply at 2.39 V", ideal_vref, 1.000, 1e-6);
-        check_value("core line at 2.39 V", line_vref, 0.7 + 0.035 * $ln(0.991) + 0.3 * 0.991, 1e-6);
+        check_value("core line at 2.39 V", line_vref, 0.775 + 0.035 * $ln(0.991) + 0.225 * 0.991, 1e-6);
 
         // Finite and rising from 0 to 2.4 V, finite up to 3.6 V
         $display("alcren_tb: supply sweeps from 0 to 3.6 V");

@@ -15,11 +15,11 @@ namespace eval ::alcren::model {
     variable held_vref 1.0
     variable line_step 0.1
 
-    # String: fixed units above the five segments of 31 units in all, and
-    # the RS units in the core, which are shorter than the string's
-    variable fixed_units 33
-    variable string_units 64
-    variable rs_units 12
+    # Unit counts of RS, the string's fixed part and the whole string, whose
+    # five segments add 31
+    variable rs_units 10
+    variable fixed_units 30
+    variable string_units [expr {$fixed_units + 31}]
 
     # Trim switch grid: source voltages and two gate levels below the supply
     variable switch_sources {0.45 0.6 0.75 0.9 1.05}

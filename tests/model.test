@@ -153,7 +153,7 @@ test core-current "a core drawing far over its budget fails" -body {
 
 puts "model.test: unit resistances"
 
-test rs-unit "SR's voltage over the current into D2 gives one of the twelve RS units" -body {
+test rs-unit "SR's voltage over the current into D2 gives one of the ten RS units" -body {
     join [::alcren::model::rs_rows [file join $cases rs.txt]]
 } -match close -result {{0.0 4000.0 5.0 4000.0 10.0 4166.667} 1e-6}
 
@@ -165,9 +165,9 @@ test rs-missing "a missing RS table fails" -body {
     failure {::alcren::model::rs_rows [file join $cases absent.txt]}
 } -match glob -result {no table *absent.txt}
 
-test string-unit "0.15 V over the current difference gives one of the 64 string units" -body {
+test string-unit "0.15 V over the current difference gives one of the 61 string units" -body {
     join [::alcren::model::string_rows [file join $cases string.txt]]
-} -match close -result {{0.0 3750.0 5.0 3906.25 10.0 4687.5} 1e-6}
+} -match close -result {{0.0 3934.42623 5.0 4098.36066 10.0 4918.03279} 1e-6}
 
 test string-flat "a string that draws the same current at both tops fails" -body {
     failure {::alcren::model::string_rows [file join $cases string_flat.txt]}
