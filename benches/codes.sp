@@ -20,8 +20,10 @@ Alcren VREF against trim code
 .nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
 
 * supply, and trim pins that follow it
-vdd VDD 0 {vdd}
-vbuf VBUF 0 {vdd}
+* the power-up transient ramps both in 10 us, as the function bench does;
+* the operating points take the DC value
+vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+vbuf VBUF 0 dc {vdd} pwl(0 0 10u {vdd})
 etrim0 T0 0 VDD 0 {floor(code/1)%2}
 etrim1 T1 0 VDD 0 {floor(code/2)%2}
 etrim2 T2 0 VDD 0 {floor(code/4)%2}
@@ -37,49 +39,50 @@ set wr_vecnames
 
 * Every code runs at the run's own supply and temperature: give them with
 * --at temp=27 --at vdd=3.3, because signoff voids a deck that sets its own.
+
+* One power-up from 0 V at code 16, as the function bench runs it, hints
+* the operating point of every code: the code moves only the string's
+* taps, which the operating point solves from the same core. A power-up
+* at each code met "timestep too small" at ff_hot (codes 7, 9 and 31).
+alterparam code = 16
+reset
+save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
+tran 50n 200u 0 0.2u uic
+let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
+alterparam hint_ng = $&hint
+let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
+alterparam hint_pg = $&hint
+let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
+alterparam hint_d2 = $&hint
+let hint = v(vref)[length(v(vref)) - 1]
+alterparam hint_vref = $&hint
+let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
+alterparam hint_s0 = $&hint
+let hint = v(xload.tail)[length(v(xload.tail)) - 1]
+alterparam hint_tail = $&hint
+let hint = v(xload.bias)[length(v(xload.bias)) - 1]
+alterparam hint_bias = $&hint
+let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
+alterparam hint_s1 = $&hint
+let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
+alterparam hint_s2 = $&hint
+let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
+alterparam hint_s3 = $&hint
+let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
+alterparam hint_s4 = $&hint
+let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
+alterparam hint_s5 = $&hint
+let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
+alterparam hint_kg = $&hint
+let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
+alterparam hint_cs = $&hint
+let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
+alterparam hint_xa = $&hint
+let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
+alterparam hint_sr = $&hint
+
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
-  * start each power-up from rest: hints left from the last point
-  * would seed the transient's first time point
-  foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
-    alterparam $zeroed = 0
-  end
-  reset
-  * power up from 0 V and hint the operating point with the end
-  save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
-  tran 0.1u 100u 0 0.2u uic
-  let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
-  alterparam hint_ng = $&hint
-  let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
-  alterparam hint_pg = $&hint
-  let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
-  alterparam hint_d2 = $&hint
-  let hint = v(vref)[length(v(vref)) - 1]
-  alterparam hint_vref = $&hint
-  let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
-  alterparam hint_s0 = $&hint
-  let hint = v(xload.tail)[length(v(xload.tail)) - 1]
-  alterparam hint_tail = $&hint
-  let hint = v(xload.bias)[length(v(xload.bias)) - 1]
-  alterparam hint_bias = $&hint
-  let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
-  alterparam hint_s1 = $&hint
-  let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
-  alterparam hint_s2 = $&hint
-  let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
-  alterparam hint_s3 = $&hint
-  let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
-  alterparam hint_s4 = $&hint
-  let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
-  alterparam hint_s5 = $&hint
-  let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
-  alterparam hint_kg = $&hint
-  let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
-  alterparam hint_cs = $&hint
-  let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
-  alterparam hint_xa = $&hint
-  let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
-  alterparam hint_sr = $&hint
   reset
   save v(vref) i(vdd) v(vdd) v(xdut.pg) v(xdut.d2)
   op
@@ -97,6 +100,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   wrdata codes.txt guard_code guard_vref guard_idd
   set appendwrite
   unset wr_vecnames
+
+  * keep VREF at codes 0 and 31 for the mean step
+  if $code = 0
+    let vref_code0 = guard_vref
+    set vref_first = "$&vref_code0"
+  end
+  let vref_code31 = guard_vref
+  set vref_last = "$&vref_code31"
 end
+
+* mean step over the 31 steps from code 0 to code 31
+let step_mv = ($vref_first - $vref_last) / 31 * 1000
+print step_mv
 .endc
 .end

@@ -185,7 +185,8 @@ proc plots::rejection {config} {
     set copies [run_bench psrr $config psrr $corners psrr.txt]
     set series {}
     foreach corner $corners path [per_corner psrr $copies $corners] {
-        expect_rows $path 61
+        # 10 points a decade from 1 Hz to 10 MHz
+        expect_rows $path 71
         lappend series "'$path' using 1:2 with lines lw 2 title '$corner'"
     }
     gnuplot [join [concat [header psrr.png \
@@ -194,8 +195,8 @@ proc plots::rejection {config} {
         "set xlabel 'Frequency (Hz)'" \
         "set ylabel 'PSRR (dB)'" \
         "set logscale x" \
-        "set xtics ('1' 1, '10' 10, '100' 100, '1k' 1e3, '10k' 1e4, '100k' 1e5, '1M' 1e6)" \
-        "set xrange \[1:1e6\]" \
+        "set xtics ('1' 1, '10' 10, '100' 100, '1k' 1e3, '10k' 1e4, '100k' 1e5, '1M' 1e6, '10M' 1e7)" \
+        "set xrange \[1:1e7\]" \
         "set key top right" \
         "plot [join $series {, }]"]] \n]
 }
