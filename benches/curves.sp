@@ -19,9 +19,13 @@ Alcren VREF against temperature at the trimmed code
 .nodeset v(xdut.s1)={hint_s1} v(xdut.s2)={hint_s2} v(xdut.s3)={hint_s3} v(xdut.s4)={hint_s4} v(xdut.s5)={hint_s5}
 .nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
 
-* supply, and trim pins that follow it
-vdd VDD 0 {vdd}
-vbuf VBUF 0 {vdd}
+* supply, and trim pins that follow it; the power-up transients ramp
+* both in 10 us, as the function bench does (a step from 0 V stalls the
+* tt transient at 0.57 us with the timestep too small), and vsup moves the
+* ramp's end and the DC value together
+.param vsup={vdd}
+vdd VDD 0 dc {vsup} pwl(0 0 10u {vsup})
+vbuf VBUF 0 dc {vsup} pwl(0 0 10u {vsup})
 etrim0 T0 0 VDD 0 {floor(code/1)%2}
 etrim1 T1 0 VDD 0 {floor(code/2)%2}
 etrim2 T2 0 VDD 0 {floor(code/4)%2}
@@ -47,9 +51,8 @@ foreach bit 16 8 4 2 1
   foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
     alterparam $zeroed = 0
   end
+  alterparam vsup = 3.3
   reset
-  alter vdd dc=3.3
-  alter vbuf dc=3.3
   option temp=27
   * power up from 0 V and hint the operating point with the end
   save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
@@ -86,9 +89,8 @@ foreach bit 16 8 4 2 1
   alterparam hint_xa = $&hint
   let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
   alterparam hint_sr = $&hint
+  alterparam vsup = 3.3
   reset
-  alter vdd dc=3.3
-  alter vbuf dc=3.3
   option temp=27
   op
   if v(vref) >= 1.0
@@ -104,9 +106,8 @@ alterparam code = $&best
 foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
   alterparam $zeroed = 0
 end
+alterparam vsup = $&corner_supply
 reset
-alter vdd dc=$&corner_supply
-alter vbuf dc=$&corner_supply
 option temp=27
 * power up from 0 V and hint the operating point with the end
 save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
@@ -143,9 +144,8 @@ let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
 alterparam hint_xa = $&hint
 let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
 alterparam hint_sr = $&hint
+alterparam vsup = $&corner_supply
 reset
-alter vdd dc=$&corner_supply
-alter vbuf dc=$&corner_supply
 save v(vref) i(vdd) v(vdd) v(xdut.pg) v(xdut.d2)
 option reltol=1e-4 gmin=1e-14
 dc temp 27 125 1

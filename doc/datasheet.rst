@@ -5,10 +5,10 @@ Alcren is a trimmed 1.000 V voltage reference for IHP SG13G2, built from
 sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only. It is
 meant for a microcontroller's brown-out comparator and the reference
 buffer of its ADC. It runs from 2.4 to 3.6 V over -40 to 125 C, draws
-about 9.3 uA and needs no external parts. A 5-bit trim code moves VREF in
-steps of about 4.7 mV, so that a trim at 27 C and 3.3 V brings every part
-to within ±2.5 mV of 1.000 V. The block measures 159.5 by 150.3 um
-(23,971 um²).
+about 12.1 uA and needs no external parts. A 5-bit trim code moves VREF in
+steps of about 6 mV (5.7 to 6.6 mV over the four corners), so that a
+trim at 27 C and 3.3 V brings every part to within ±3.3 mV of 1.000 V,
+half of its largest step. The block measures 159.5 by 152.7 um (24,354 um²).
 
 A self-biased core sets a PTAT current, which an OTA keeps independent of
 the core's drain voltages. A copy of that current flows through a
@@ -54,12 +54,14 @@ drawn layout with its wiring capacitance, simulated in ngspice; *model*
 is the real-number model of model/alcren.sv. The runs are:
 
 * run S: ``signoff run signoff/alcren.toml`` in the working tree on
-  2026-12-25, 15:50 to 15:59 UTC (SIGNOFF PASS),
-* run P: ``make plots`` on 2026-12-25, 15:34 to 15:49 UTC (``signoff sim``
+  2026-12-25, 23:37 to 23:49 UTC (SIGNOFF PASS),
+* run P: ``make plots`` on 2026-12-26, 00:02 to 00:11 UTC (``signoff sim``
   of the curves, line, psrr and powerup benches, and of the codes bench of
   tables/alcren_plots.toml),
-* run D: ``make drift-mismatch`` on 2026-12-25 (``signoff sim`` of the
-  drift bench at tt and 3.3 V on 30 mismatch samples).
+* run D: ``make drift-mismatch`` on 2026-12-25, 23:53 to 23:57 UTC (``signoff
+  sim`` of the drift bench at tt and 3.3 V on 30 mismatch samples),
+* run T: ``make trim-300`` on 2026-12-26, 00:08 to 00:24 UTC (``signoff
+  sim`` of the trim bench at tt, 27 C and 3.3 V on 300 mismatch samples).
 
 .. list-table::
    :header-rows: 1
@@ -74,168 +76,425 @@ is the real-number model of model/alcren.sv. The runs are:
      - Source
    * - VREF, untrimmed
      - code 16, after a 10 us supply ramp
-     - 0.9516 V
-     - 0.9973 V
-     - 1.0561 V
+     - 0.9386 V
+     - 0.9886 V
+     - 1.0460 V
      - 0.85 to 1.15 V (tt: 0.97 to 1.03 V)
      - extracted, run S, function
    * - VREF after trim
      - 27 C, 3.3 V, code from the trim search
-     - 0.9985 V
-     - 1.0024 V
-     - 1.0024 V
+     - 0.9973 V
+     - 1.0007 V
+     - 1.0007 V
      - 0.99 to 1.01 V
      - extracted, run S, trim
    * - VREF after trim, mismatch
      - 30 samples at tt, 27 C, 3.3 V
-     - 0.9978 V
+     - 0.9972 V
      -
-     - 1.0023 V
+     - 1.0027 V
      - 0.99 to 1.01 V
      - extracted, run S, trim
-   * - Untrimmed spread, one sigma
-     - 30 samples at tt, code 16
+   * - VREF after trim, mismatch
+     - 300 samples at tt, 27 C, 3.3 V
+     - 0.9966 V
      -
-     - 6.5 mV
+     - 1.0032 V
+     - 0.99 to 1.01 V
+     - extracted, run T
+   * - VREF after trim, mismatch at the extreme corners
+     - 30 samples each at ss_hot_bcs and ff_hot, 27 C, 3.3 V
+     - 0.9970 V
+     -
+     - 1.0028 V
+     - 0.99 to 1.01 V
+     - extracted, run S, trim
+   * - Trim code margin
+     - the same 60 samples, codes to the nearer of 0 and 31
+     - 5
+     -
+     -
+     - at least 2
+     - extracted, run S, trim
+   * - Untrimmed spread, one sigma
+     - 30 samples at tt, code 16 (300 samples: 4.9 mV, run T)
+     -
+     - 4.8 mV
      -
      - 10 mV (stretch)
      - extracted, run S, trim
    * - Trim step
      - 27 C, 3.3 V, mean over codes 0 to 31
-     - 4.65 mV
-     - 4.67 mV
-     - 4.69 mV
+     - 5.84 mV
+     - 5.87 mV
+     - 5.95 mV
      -
      - extracted, run P, codes
    * - Trim range
      - tt, 27 C, 3.3 V, code 0 and code 31
-     - 0.9275 V
+     - 0.9008 V
      -
-     - 1.0722 V
+     - 1.0828 V
      -
      - extracted, run P, codes
    * - Supply current
      - code 16, after the ramp
-     - 6.51 uA
-     - 9.30 uA
-     - 13.33 uA
+     - 8.61 uA
+     - 12.12 uA
+     - 17.39 uA
      - 16 uA at tt
      - extracted, run S, function
    * - Drift, box method
      - -40 to 125 C, at 2.4, 3.3 and 3.6 V, each corner at its trimmed code
-     - 62 ppm/C
-     - 64 ppm/C
-     - 211 ppm/C
+     - 48.4 ppm/C
+     - 48.4 ppm/C
+     - 204.7 ppm/C
      - 250 ppm/C (tt: 120 ppm/C, stretch)
      - extracted, run S, drift
    * - Drift, mismatch
-     - 30 samples at tt and 3.3 V, each trimmed
-     - 48.8 ppm/C
+     - 30 samples at ff_hot and 3.6 V, each trimmed at 27 C
+     - 129.2 ppm/C
      -
-     - 95.1 ppm/C
+     - 211.0 ppm/C
+     - 250 ppm/C
+     - extracted, run S, drift
+   * - Drift, mismatch
+     - 30 samples at tt and 3.3 V, each trimmed
+     - 45.0 ppm/C
+     -
+     - 74.1 ppm/C
      - 120 ppm/C (stretch)
      - extracted, run D
    * - Line, 2.4 to 3.6 V
      - codes 0, 16 and 31, peak to peak
-     - 0.79 mV
-     - 0.86 mV
-     - 1.39 mV
+     - 1.81 mV
+     - 1.87 mV
+     - 2.69 mV
      - 20 mV
      - extracted, run S, line
    * - PSRR at 10 kHz
      - code 16
-     - 24.4 dB
-     - 26.0 dB
-     - 27.5 dB
-     - at least 20 dB
+     - 40.9 dB
+     - 42.8 dB
+     - 44.1 dB
+     - at least 20 dB (own row: 40 dB)
+     - extracted, run S, psrr
+   * - Lowest PSRR, 1 Hz to 10 MHz
+     - code 16
+     - 8.8 dB
+     - 9.7 dB
+     - 10.4 dB
+     - 20 dB (own row, stretch, missed)
      - extracted, run S, psrr
    * - Output noise at 1 kHz
      - code 16, from .noise
-     - 0.61 uV/rtHz
-     - 0.69 uV/rtHz
-     - 0.85 uV/rtHz
+     - 0.53 uV/rtHz
+     - 0.60 uV/rtHz
+     - 0.74 uV/rtHz
      - 1 uV/rtHz (stretch)
      - extracted, run S, noise
    * - Power-up settling to ±1 %
      - from the start of a 10 us ramp, -40 and 125 C, 2.4 and 3.6 V
-     - 11.60 us
-     - 12.0 to 12.4 us
-     - 12.99 us
+     - 9.87 us
+     - 10.5 to 12.6 us
+     - 13.63 us
      - 100 us
      - extracted, run S, powerup
    * - VREF peak at power-up
-     - as above
-     - 1.09 V
-     - 1.15 to 1.64 V
-     - 1.83 V
-     -
-     - extracted, run S, powerup
+     - ramps of 1 us, 10 us and 1 ms to 2.4 and 3.6 V, -40 and 125 C
+     - 0.943 V
+     - 0.981 to 1.066 V
+     - 1.167 V
+     - 1.1 V (own row, stretch, missed)
+     - extracted, run S, ramps
    * - Phase margin of the OTA loop
      - code 16
-     - 75.5 deg
-     - 78.1 deg
-     - 78.8 deg
+     - 55.4 deg
+     - 57.1 deg
+     - 58.1 deg
      - at least 50 deg
      - extracted, run S, stability
    * - Trim switch on-resistance over one string unit
      - -40 and 125 C, each switch at its own tap
      -
      -
-     - 0.087
+     - 0.092
      - at most 0.1
      - extracted, run S, switch
    * - Model against the extracted top
      - codes 16 and 21, -40 to 125 C in 1 C steps
-     - 0.12 mV
-     - 0.12 mV
-     - 0.45 mV
+     - 0.096 mV
+     - 0.096 mV
+     - 0.343 mV
      - 3 mV
      - model, run S, model
 
 Every row of the specification is met at every corner, the stretch rows
-too. Stretch rows are printed and gate nothing. No row is open.
+too. Stretch rows are printed and gate nothing. The project's own rows
+for supply events and mismatch, in the table below, are met except three
+stretch rows. The open items hold only the curvature-corrected precision
+variant, which is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 9 9 9 13 18
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - VREF drop on a supply fall
+     - 3.6 to 2.4 V in 10 us, and 100 us after
+     - 12.1 mV
+     - 13.7 mV
+     - 15.5 mV
+     - 20 mV
+     - extracted, run S, supply
+   * - VREF excursion on a supply rise
+     - 2.4 to 3.6 V in 10 us, and 100 us after
+     - 12.2 mV
+     - 13.7 mV
+     - 15.3 mV
+     - 20 mV
+     - extracted, run S, supply
+   * - VREF drop on a fast supply fall
+     - 3.6 to 2.4 V in 1 us, and 100 us after
+     - 129 mV
+     - 337 mV
+     - 337 mV
+     - 50 mV (stretch, missed)
+     - extracted, run S, supply
+   * - Lowest supply for VREF within 1 %
+     - rising ramp of 1 V/ms, -40 and 125 C
+     - 1.52 V
+     - 1.55 to 1.69 V
+     - 1.82 V
+     - 2.2 V
+     - extracted, run S, vddmin
+   * - Brown-out trip error
+     - ideal comparator at 2.3 V, VDD 3.6 to 2.0 V in 10 us
+     - 33.5 mV
+     - 41.0 mV
+     - 44.5 mV
+     - 50 mV
+     - extracted, run S, brownout
+   * - False brown-out
+     - the same comparator, VDD 2.4 to 3.6 V in 10 us
+     - 0 us
+     - 0 us
+     - 0 us
+     - 0 us
+     - extracted, run S, brownout
 
 Integration
 -----------
+
+Cell and pins
+~~~~~~~~~~~~~
+
+The cell is ``alcren``, with the port order of its SPICE subcircuit
+(spice/alcren.spice):
+
+.. code-block:: none
+
+   alcren VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+The block is 159.48 by 152.71 um. Every pin is a label on the block's edge
+in build/gds/alcren.gds, given below at its centre in um from the block's
+lower left corner (read from the GDS with KLayout's Python module):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Position
+   * - VDD
+     - Metal2
+     - top edge, x 150.94
+   * - VSS
+     - Metal1
+     - bottom edge, x 79.74 (the substrate guard ring)
+   * - VREF
+     - Metal2
+     - left edge, y 27.41
+   * - TRIM0 to TRIM4
+     - Metal2
+     - right edge, y 22.05 to 25.25 in steps of 0.8, TRIM0 lowest
 
 Trim code
 ~~~~~~~~~
 
 The trim register must reset to 16 (10000) and hold that code from
 power-up until the trimmed code is loaded, because code 0 puts VREF about
-75 mV high (1.0722 V at tt) and would move the brown-out trip point by
-7 %. Drive TRIM0 to TRIM4 from the VDD domain with full levels. A set bit
-bypasses its segment, so a higher code gives a lower VREF, one step per
-count (4.55 to 5.18 mV at tt, run P). The trim search picks the code
-nearest 1.000 V at 27 C and 3.3 V. At code 16 the reach is about -70 to
-+75 mV, against an untrimmed spread of ±55 mV from process and about
-±20 mV (3 sigma) from mismatch.
+94 mV above code 16 (1.0828 V at tt) and would move the brown-out
+trip point by several percent. Drive TRIM0 to TRIM4 from the VDD domain
+with full levels. A set bit bypasses its segment, so a higher code gives a
+lower VREF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Segment
+     - Weight
+   * - TRIM0
+     - 1 unit
+     - one step
+   * - TRIM1
+     - 2 units
+     - two steps
+   * - TRIM2
+     - 4 units
+     - four steps
+   * - TRIM3
+     - 8 units
+     - eight steps
+   * - TRIM4
+     - 16 units
+     - sixteen steps
+
+One step is one string unit of 3.15 kOhm at the core current of 1.87 uA,
+5.74 to 6.37 mV at tt (run P; 5.71 to 6.57 mV over the four corners), and grows with temperature as the PTAT current
+does. The trim search picks the code nearest 1.000 V at 27 C and 3.3 V,
+so a trimmed part lies within half of the largest step (±3.3 mV, the
+6.57 mV from code 15 to 16 at ss_hot_bcs) of 1.000 V at that point. The nominal parts need these codes, and 30
+mismatch samples at each of the extreme corners stay at least 5 codes
+from either end (run S, trim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF at code 16
+     - Nominal code
+     - Codes of 30 samples
+   * - tt
+     - 0.9886 V
+     - 14
+     - 12 to 16 (300 samples: 11 to 16, run T)
+   * - ss_cold
+     - 1.0327 V
+     - 22
+     - not sampled
+   * - ff_hot
+     - 0.9457 V at 27 C and 3.3 V
+     - 7
+     - 5 to 9
+   * - ss_hot_bcs
+     - 1.0525 V at 27 C and 3.3 V
+     - 25
+     - 24 to 26
+
+After a change of the trim code only the string's resistance changes.
+VREF moves to its new value with the time constant of the output
+resistance (about 180 kOhm at code 16, see below) and the 2 pF load,
+about 0.4 us, so it is within 1 % a few microseconds later. This is a hand
+estimate, and no bench measures it.
+
+VREF window over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After trim at 27 C and 3.3 V, VREF lies within ±3.3 mV of 1.000 V at that
+point and moves over -40 to 125 C by the corner's drift box (drift bench,
+run S, at the corner's code and its worst supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drift
+     - Box over 165 K
+     - Window of VREF
+   * - tt
+     - 49.0 ppm/C (2.4 V)
+     - 8.1 mV
+     - 0.988 to 1.012 V
+   * - ss_cold
+     - 204.7 ppm/C (2.4 V)
+     - 33.8 mV
+     - 0.962 to 1.038 V
+   * - ff_hot
+     - 170.0 ppm/C (3.6 V)
+     - 28.0 mV
+     - 0.968 to 1.032 V
+   * - ss_hot_bcs
+     - 195.3 ppm/C (2.4 V)
+     - 32.2 mV
+     - 0.964 to 1.036 V
+
+The window is the trim error plus the box on either side, so it bounds
+VREF without assuming where the box lies. Mismatch widens it: 30 samples
+at ff_hot and 3.6 V drift 129.2 to 211.0 ppm/C (run S), a box of up to
+34.8 mV, at ss_cold and 2.4 V 163.8 to 223.6 ppm/C, a box of up to 36.9 mV
+(``signoff sim`` of the drift bench on 30 samples, 2026-12-25 23:54 to
+2026-12-26 00:04 UTC),
+and at tt and 3.3 V 45.0 to 74.1 ppm/C (run D).
 
 Load on VREF
 ~~~~~~~~~~~~
 
 VREF is the top of the string, fed by a current source, so its output
-resistance is that of the string and MD, about 240 kOhm at tt and code 16
-(60 units of 3.15 kOhm plus MD's 70 mV over 1.49 uA, from the model
+resistance is that of the string and MD, about 180 kOhm at tt and code 16
+(45 units of 3.15 kOhm plus MD's 71.6 mV over 1.87 uA, from the model
 bench's parameters at tt in run S). Connect VREF only to MOS gates, such as
 the input pair of the comparator and of the ADC's reference buffer, and up
 to 2 pF. The load of every bench is that input pair and a 2 pF cap_cmim
-(benches/vref_load.spice). A DC load of 1 nA lowers VREF by about 0.24 mV,
+(benches/vref_load.spice). A DC load of 1 nA lowers VREF by about 0.18 mV,
 and any resistive load must go behind a buffer.
 
 Power-up
 ~~~~~~~~
 
 The start-up kick drives the core past its balance before the sense
-device releases it, so VREF overshoots while VDD ramps: up to 1.83 V at
-ss_hot_bcs, 125 C and 3.6 V in run S (1.15 to 1.64 V at tt), against 1.7 V
-in the first cut's power-up runs. The peak comes 7 to 10 us after the
-ramp starts, while VREF is still below VDD. A brown-out comparator sees
-the supply as low for longer, which is the safe direction. VREF is within ±1 % of its final value at most 12.99 us after the
-start of a 10 us ramp from 0 V at every corner, temperature and supply
-end of the powerup bench, and the specification allows 100 us. Hold off
-the brown-out comparator and the ADC until then, for example for 100 us
-after VDD passes 2.4 V. The power-up plot shows the waveform at tt.
+device releases it, so VREF can overshoot while VDD ramps. On ramps of
+1 us, 10 us and 1 ms to 2.4 and 3.6 V at -40 and 125 C its peak is 0.943
+to 1.167 V (run S, ramps), the largest at ff_hot, 125 C and 3.6 V; 6 of the
+16 corner, temperature and supply points peak above 1.1 V, which misses
+the project's stretch row. A brown-out comparator sees the supply as low
+for longer during such a peak, which is the safe direction. VREF is within
+±1 % of its final value at most 13.63 us after the start of a 10 us ramp
+from 0 V at every corner, temperature and supply end of the powerup bench
+(run S), and the specification allows 100 us. Hold off the brown-out
+comparator and the ADC until then, for example for 100 us after VDD
+passes 2.4 V. The power-up plot shows the waveform at tt.
+
+Supply events and low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from the supply, brownout, vddmin and ramps benches in
+run S, on the extracted top at code 16 with the bench load. Each run's
+settled values are taken before and after the event as the powerup bench
+takes its final value, and a run whose guard fails is void.
+
+* A fall of VDD from 3.6 to 2.4 V in 10 us lowers VREF by at most 15.5 mV
+  (ss_cold; 12.1 mV at ff_hot), and a rise from 2.4 to 3.6 V in 10 us
+  lifts it by at most 15.3 mV. The bench takes VREF's settled value again
+  over the last 50 us of the 100 us after each event, flat within 2 mV,
+  and every run passed that guard. A fall in 1 us lowers
+  it by 129 to 337 mV, which misses the project's 50 mV stretch row; a
+  comparator that must not trip on such a fall needs a filter of a few
+  microseconds on VDD's divider.
+* Supply rejection is 40.9 to 44.1 dB at 10 kHz and falls to 8.8 to
+  10.4 dB at its lowest between 1 Hz and 10 MHz, which it reaches at 1.6
+  to 2.5 MHz, near the PG pole (about 1.4 MHz, node table in the error
+  budget).
+* An ideal comparator that divides VDD by 2.3 V over the settled VREF
+  trips within 33.5 to 44.5 mV of 2.3 V while VDD falls from 3.6 to 2.0 V
+  in 10 us, and does not trip while VDD rises from 2.4 to 3.6 V in 10 us.
+  With mismatch, 30 samples at ss_cold trip within 43.2 to 45.8 mV (sigma
+  0.64 mV; ``signoff sim`` of the brownout bench, 2026-12-25, 23:38 to
+  23:44 UTC).
+* On a rising ramp of 1 V/ms, VREF stays within 1 % of its settled value
+  above 1.52 to 1.82 V (ss_hot_bcs at -40 C the highest), below the
+  2.4 V of the supply range. Below that VREF is not regulated, and no
+  bench prints its value there.
+* A power-up that stops between 2.0 and 2.1 V can cycle at the hot
+  corners (failure notes); this lies below the supply range, where VREF is
+  not specified.
 
 Model
 -----
@@ -246,8 +505,16 @@ output ``vref`` is real. It computes the core current as the gate-source
 difference of the core pair over RS, MD's source-gate voltage at that
 current and temperature, the string's resistance for the code with each
 bypassed segment in parallel with its switch, and the effect of the
-supply on the core current and on MP3. An X or Z on a trim bit, a supply
-outside 2.4 to 3.6 V or a temperature outside -40 to 125 C gives NaN.
+supply on the core current and on MP3. Below 2.4 V it gives 0 V up to
+0.8 V, then at most VDD less 0.3 V, up to the regulated value taken at
+2.4 V, so a brown-out simulation has a value at every supply. Below the
+1.5 to 1.8 V where the vddmin bench finds VREF regulated, it is a bound
+for simulation, not a figure of the transistors (see Supply events and
+low supply). An
+X or Z on a trim bit, a negative supply, a supply above 3.6 V or a
+temperature outside -40 to 125 C gives NaN. tables/alcren_model_corners.sv
+holds a fitted parameter set for each corner (alcren_tt and so on),
+generated by scripts/model_corners.tcl (``make model-corners``).
 
 Its parameters are fitted at each corner by the model bench
 (scripts/model.tcl), from simulations of the extracted leaves on their
@@ -256,8 +523,9 @@ MP3 against MP1, MD at and around the core current, and the five trim
 switches over their gate and source voltages. The bench writes them to
 parameters.txt in its run folder. The model testbench (model/alcren_tb.sv,
 ``make model-test``) checks round parameter sets with answers known by
-hand. Against the extracted top, the fitted model is within 0.45 mV
-at codes 16 and 21 over -40 to 125 C at every corner (run S).
+hand. Against the extracted top, the fitted model is within 0.343 mV
+(ff_hot; 0.096 mV at tt) at codes 16 and 21 over -40 to 125 C at every
+corner (run S).
 
 Plots
 -----
@@ -267,21 +535,22 @@ Plots
 VREF against temperature at each corner's supply, each trimmed at 27 C
 and 3.3 V by the curves bench's own search (the last code at or above
 1.000 V), with 30 mismatch samples at tt in grey (extracted, run P,
-curves). Read from the run's data files, the samples spread over 988.0
-to 995.9 mV at -40 C, 1000.0 to 1005.0 mV at 27 C and 993.4 to 1005.9 mV
-at 125 C.
+curves). Read from the run's data files, the samples spread over 993.5
+to 1000.9 mV at -40 C, 1000.3 to 1005.8 mV at 27 C and 990.7 to
+1001.5 mV at 125 C.
 
 .. image:: plots/vref_supply.png
 
 VREF against supply at tt and 27 C at codes 0, 16 and 31 (extracted,
-run P, line). The bench reads 0.59, 0.62 and 0.86 mV peak to peak from
+run P, line). The bench reads 1.87, 1.65 and 1.74 mV peak to peak from
 2.4 to 3.6 V.
 
 .. image:: plots/psrr.png
 
 Supply rejection against frequency at code 16 at the four corners
-(extracted, run P, psrr). It is 24.4 to 27.5 dB at 10 kHz and falls to
-about 1.5 dB near 300 kHz.
+(extracted, run P, psrr). It is 40.9 to 44.1 dB at 10 kHz, falls to
+8.8 to 10.4 dB at 1.6 to 2.5 MHz, near the PG pole, and rises again
+towards 10 MHz.
 
 .. image:: plots/powerup_tt.png
 
@@ -297,6 +566,7 @@ run P, codes).
 .. image:: plots/layout_top.png
 
 The top layout (build/gds/alcren.gds, ``make layout-plot``): the core at
-the top left with the start-up to its right, the OTA and its four Miller
-capacitor units below it, the output string along the bottom with the trim
-switches at its right, all inside the substrate guard ring.
+the top left with the start-up to its right and the gate resistor in the
+band below them, the OTA and its Miller capacitor below it, the output
+string along the bottom with the trim switches at its right, all inside
+the substrate guard ring.

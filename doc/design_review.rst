@@ -5,11 +5,13 @@ The findings below came from reading the plan and from hand calculation,
 before design work.
 Each finding below names the failing case, its severity, the fix now in the
 design and the run that covers it. Findings DR1 to DR9 come from the first
-review of the plan, R2-1 to R2-3 from a second one, and R3-1 to R3-4 from a
-review of the drawing stage. Unless a result says otherwise, it comes from
-``signoff run signoff/alcren.toml`` in the working tree on 2026-12-25
-(15:50 to 15:59 UTC, SIGNOFF PASS), which simulates the top extracted by
-Magic from its drawn layout.
+review of the plan, R2-1 to R2-3 from a second one, R3-1 to R3-4 from a
+review of the drawing stage, R4-1 to R4-7 from a review of the drawn
+reference and R5-1 to R5-5 from a review of the plan for its second stage.
+Unless a row names another run, its result comes from ``signoff run
+signoff/alcren.toml`` in the working tree on 2026-12-25 (23:37 to 23:49
+UTC, SIGNOFF PASS), the run named in the README's results table, which
+simulates the top extracted by Magic from its drawn layout.
 
 .. list-table::
    :header-rows: 1
@@ -27,26 +29,29 @@ Magic from its drawn layout.
      - The plan's D2-to-VSS remedy also failed here: 1 to 6 pF at D2 gave
        only 6 to 7 degrees. The stability bench chose the Miller remedy
        with no series resistor (a series rppd only lowered the margin):
-       2 pF of cap_cmim from NG to D2, drawn as four 18.25 um units. The
-       OTA has five devices; its tail is three units of MP1 (12/8 um),
-       which keeps it from slewing into a relaxation cycle at power-up
-       (R3-1).
+       2 pF of cap_cmim from NG to D2 at first. For the supply events
+       (R4-1) it is now 0.15 pF, held by a 57 kOhm gate RC on the MN2
+       units. The OTA has five devices; its tail is three units of MP1
+       (12/8 um), which keeps it from slewing into a relaxation cycle at
+       power-up (R3-1).
      - stability bench at all four corners, on the extracted top; node
        table in the error budget (``make nodes``, schematic)
      - 2 pF at NG alone: unstable at every corner (two right-half-plane
-       poles). Chosen remedy, extracted: 78.1 degrees (tt), 76.5
-       (ss_cold), 78.8 (ff_hot) and 75.5 (ss_hot_bcs).
+       poles). The 2 pF Miller remedy, extracted: 75.5 to 78.8 degrees.
+       The 0.15 pF design, extracted: 57.1 degrees (tt), 55.4 (ss_cold),
+       58.1 (ff_hot) and 56.1 (ss_hot_bcs).
    * - DR2
      - The flat point lies below 1.000 V, so the fast corner drifts too
        much.
      - High
      - The kit's NMOS diode gave a flat point of 0.80 to 0.85 V for every
        geometry. MD is a PMOS diode in its own n-well, which puts the flat
-       point at 0.997 V at tt.
+       point at 1.004 V at tt (MD of 33.6/2.8 um, flatpoint bench).
      - flatpoint bench at tt, ss_cold and ff_hot; drift bench
      - Flat point, extracted (flatpoint bench by ``signoff sim``): see
        the error budget. Drift meets 250 ppm/C at every corner and supply,
-       211 ppm/C at worst (ff_hot, 3.6 V).
+       204.7 ppm/C at worst (ss_cold, 2.4 V), and 211 ppm/C for the worst
+       of 30 mismatch samples at ff_hot and 3.6 V.
    * - DR3
      - A dead or stale operating point passes line, PSRR, noise and the
        trim search.
@@ -69,8 +74,7 @@ Magic from its drawn layout.
      - fault swapped_ota_inputs against function_tt; loop-gain tests
      - The fault entry, one patch of spice/alcren.spice and the top's
        layout script, is caught by function_tt in ``signoff run`` on the
-       extracted top (R3-2). In a patched copy, the top's LVS still
-       matched and VREF ended at 3.02 V at tt.
+       extracted top (R3-2): VREF ends at 0.700 V at tt.
    * - DR5
      - Crossed trim bits do not show at code 16.
      - Medium
@@ -82,10 +86,9 @@ Magic from its drawn layout.
        layout script alike.
      - model bench at the four corners; faults check (crossed_trim_bits,
        fails the model row)
-     - Clean: the model is within 0.12 to 0.45 mV of the extracted top.
-       With the bits crossed, code 21 reads one step low and the model
-       row fails at every corner, 5.99 to 6.44 mV, against the 3.7 to
-       6.2 mV of the hand estimate.
+     - Clean: the model is within 0.096 to 0.343 mV of the extracted
+       top. With the bits crossed, code 21 reads one step low and the
+       model row fails at every corner, 7.71 to 8.05 mV.
    * - DR6
      - Switch resistance judged at the easiest resistor corner and the
        wrong tap voltage.
@@ -96,9 +99,9 @@ Magic from its drawn layout.
      - switch bench at every corner and temperature end; the crossings
        run (``make crossings``, outside CI) at ss MOS, bcs rppd, 2.4 V,
        125 C
-     - ss_hot_bcs is now a corner of the specification. Worst 0.087 of one
-       unit (ss_hot_bcs, 125 C); the crossings run on the extracted top
-       gave the same 0.087 there.
+     - ss_hot_bcs is now a corner of the specification. Worst 0.092 of one
+       unit (ss_hot_bcs, 125 C), against 0.1; the crossings run on the
+       extracted top gave the same 0.092 there.
    * - DR7
      - The power-up measure can pass on the overshoot.
      - Medium
@@ -107,7 +110,7 @@ Magic from its drawn layout.
        guard).
      - powerup bench; settle measure tests on overshooting, ringing and
        never-starting waveforms
-     - 12.99 us at worst (ss_cold, 125 C, 2.4 V) against 100 us, in all
+     - 13.63 us at worst (ss_cold, -40 C, 2.4 V) against 100 us, in all
        16 runs.
    * - DR8
      - Core pair mismatch leaves a slope after trim.
@@ -115,17 +118,22 @@ Magic from its drawn layout.
      - Counted in the drift budget.
      - ``make drift-mismatch``: the drift bench on 30 mismatch samples at
        tt and 3.3 V, each trimmed at 27 C first
-     - On the extracted top (2026-12-25): 30 of 30 samples ran, 48.8 to
-       95.1 ppm/C (worst sample 11, code 12), sigma 13.4 ppm/C, against
-       64.3 ppm/C without mismatch; the worst is under the 120 ppm/C of
-       the typical limit. The datasheet carries the figure.
+     - On the extracted top (2026-12-25, 23:53 to 23:57 UTC): 30 of 30
+       samples ran, 45.0 to 74.1 ppm/C (worst sample 1), sigma 7.0 ppm/C,
+       codes 12 to 16, against 48.4 ppm/C without mismatch; the worst is
+       under the 120 ppm/C of the typical limit. At the extreme corners
+       see R4-3; at ss_cold and 2.4 V 30 samples drift 163.8 to
+       223.6 ppm/C (``signoff sim``, 2026-12-25 23:54 to 2026-12-26
+       00:04 UTC, not a sign-off row).
    * - DR9
      - A transient trim search would overrun CI.
      - Medium
      - The search uses operating points and a binary search of five codes
        plus the next code up, in one ngspice process per sample.
      - time of the trim rows in CI's log
-     - 30 samples take about 25 s on six cores.
+     - The trim bench's 94 searches (four corners and 90 samples) take
+       about 2 minutes of the sign-off run (see the error budget's CI
+       cost table).
    * - R2-1
      - The assembled top layout gets no DRC, LVS or extraction, so a wiring
        fault between leaves would pass.
@@ -139,9 +147,11 @@ Magic from its drawn layout.
        between the leaves.
      - ``signoff run signoff/alcren_top.toml``; the rows of
        ``signoff run signoff/alcren.toml``; the run folders read below
-     - SIGNOFF PASS for the top: DRC and LVS clean, VREF 0.9516 to
-       1.0561 V, and the fault missing_ng_via caught by LVS (the layout's
-       NG split in two nets). Every row of the models configuration is an
+     - SIGNOFF PASS for the top: DRC and LVS clean, VREF 0.9386 to
+       1.0460 V (``signoff run signoff/alcren_top.toml``, 2026-12-26 00:10
+       UTC), and the
+       fault missing_ng_via caught by LVS (the layout's NG split in two
+       nets). Every row of the models configuration is an
        extracted figure.
    * - R2-2
      - The power-up bench could pass a reference that never starts.
@@ -172,11 +182,12 @@ Magic from its drawn layout.
        settles. The tail is 12/8 um.
      - function, powerup and stability at all four corners; ``make
        crossings``
-     - Extracted: every function run ends live (0.9516 to 1.0561 V),
-       all 16 power-up runs settle within 12.99 us with no cycle, and the
-       margin is 75.5 to 78.8 degrees. The crossings run (``make
-       crossings``, 2026-12-25, SIGNOFF PASS) gave 0.9304 to 1.0561 V,
-       11.6 to 12.5 us and 75.5 to 78.5 degrees at its four crossings.
+     - Extracted: every function run ends live (0.9386 to 1.0460 V),
+       all 16 power-up runs settle within 13.63 us with no cycle, and the
+       margin is 55.4 to 58.1 degrees. The crossings run (``make
+       crossings``, 2026-12-25 23:53 UTC, SIGNOFF PASS) gave 0.9257 to
+       1.0499 V, 11.7 to 12.7 us and 55.3 to 56.6 degrees at its four
+       crossings.
        A relaxation cycle is still a second state at ss MOS and -40 C,
        reached only from a seeded, non-physical start (failure notes).
    * - R3-2
@@ -190,8 +201,8 @@ Magic from its drawn layout.
        swaps the TRIM0 and TRIM1 port labels on the top's Metal2 lines,
        so LVS matches and the extracted top reads code 21 one step low.
      - faults check of ``signoff run signoff/alcren.toml``
-     - swapped_ota_inputs caught by function_tt (3.02 V at tt) and
-       crossed_trim_bits caught by the model row (5.99 to 6.44 mV at the
+     - swapped_ota_inputs caught by function_tt (0.700 V at tt) and
+       crossed_trim_bits caught by the model row (7.71 to 8.05 mV at the
        four corners), both on the extracted top.
    * - R3-3
      - The guard's fixed VREF window rejects live parts at the new corner.
@@ -204,7 +215,7 @@ Magic from its drawn layout.
      - op_check tests guard-1.1 to guard-1.12 (dead, stuck, unbalanced,
        garbled and live logs); settle test settle-3.6 (a cycling power-up
        run); the line bench at ss_hot_bcs
-     - Tests pass. The line bench at ss_hot_bcs reads 1.39 mV with every
+     - Tests pass. The line bench at ss_hot_bcs reads 2.69 mV with every
        point of its three sweeps guarded live.
    * - R3-4
      - Per-leaf configurations fail the lock check (wrong).
@@ -214,41 +225,170 @@ Magic from its drawn layout.
      - lock check of each leaf's ``signoff run``
      - Each of the five passes the lock check with the note that its
        limits are its own, and signs off (SIGNOFF PASS).
+   * - R4-1
+     - A supply fall from 3.6 to 2.4 V in 1 us dropped VREF by 286 to 601 mV,
+       and in 10 us by 107 mV at tt, because D2 must follow VDD through the
+       2 pF Miller capacitor.
+     - High
+     - The Miller capacitor is one 10 by 10 um unit (0.15 pF), two rppd
+       of 0.5/56 um (57 kOhm) drive the MN2 gates from NG so that a small
+       Miller capacitor holds the loop, D2 runs over PG, and the core
+       current is a fifth higher (RS of 10 units). Attempts and the
+       formula's predictions are in the failure notes.
+     - supply and brownout benches at four corners, extracted (rows
+       supply_fall, supply_rise, supply_fall_fast, brownout_trip,
+       brownout_false)
+     - Met: the 10 us fall drops VREF by 12.1 to 15.5 mV and the rise
+       lifts it by 12.2 to 15.3 mV (ss_cold the largest), the brown-out
+       trip lies within 33.5 to 44.5 mV of 2.3 V (43.2 to 45.8 mV for 30
+       mismatch samples at ss_cold, ``signoff sim``, 2026-12-25 23:38 to
+       23:44 UTC), and no false trip. The 1 us fall (stretch) still drops
+       it by 129 to 337 mV.
+   * - R4-2
+     - PSRR falls at 20 dB per decade from a few hundred hertz (24.4 dB at
+       10 kHz, about 1.5 dB near 300 kHz).
+     - Medium
+     - Same fix as R4-1.
+     - psrr bench, psrr_10k_40 and psrr_band rows, extracted
+     - psrr_10k_40 met: 40.9 dB (ss_cold) to 44.1 dB at 10 kHz, and
+       40.78 to 40.99 dB on 30 mismatch samples at ss_cold (``signoff
+       sim``, 2026-12-26 00:18 to 00:19 UTC). The
+       lowest PSRR from 1 Hz to 10 MHz (psrr_band, stretch) is 8.8 dB,
+       missed.
+   * - R4-3
+     - Drift with mismatch at ff_hot and 3.6 V: 2 of 12 samples over
+       250 ppm/C.
+     - High
+     - A core pair of 40/1.5 um units (60 um2, 1.5 times the area), MD
+       at 33.6/2.8 um, and a flat point nearer 1.000 V at ff_hot (0.949 V
+       against 0.938 V, flatpoint bench).
+     - drift_mismatch row, 30 samples at ff_hot and 3.6 V, each trimmed
+       at 27 C first, extracted
+     - Met: 129 to 211 ppm/C against 250.
+   * - R4-4
+     - The trim reach is nearly used up at ss_hot_bcs (nominal code 29).
+     - High
+     - A step of about 6 mV (RS of 10 units, string units equal to RS
+       units, 30 fixed units), which centres the corners' codes: nominal
+       14 (tt), 22 (ss_cold), 7 (ff_hot) and 25 (ss_hot_bcs).
+     - accuracy_corners and code_margin rows, 30 samples at ss_hot_bcs
+       and ff_hot, 27 C and 3.3 V, extracted
+     - Met: codes 24 to 26 (ss_hot_bcs) and 5 to 9 (ff_hot), at least 5
+       codes from either end, trimmed to 0.99704 to 1.0028 V.
+   * - R4-5
+     - Below 2.3 V the hot corners run away on a slow ramp.
+     - Medium
+     - A floor in the start-up keeps PG off the rail, so the OTA stays
+       inside its input range and the core cannot latch with PG at 0 V
+       (failure notes).
+     - vddmin bench (vdd_min row) at -40 and 125 C and ramps bench
+       (ramp_peak, stretch), extracted
+     - vdd_min met: VREF holds its 1 % band above 1.52 to 1.82 V against
+       2.2 V. ramp_peak (stretch) missed: 1.167 V at worst (ff_hot, 125 C,
+       3.6 V) against 1.1 V.
+   * - R4-6
+     - make run fails at any corner but tt, PDK_ROOT is not named, the
+       datasheet lacks integration data, the model gives NaN below 2.4 V.
+     - Low
+     - ``make run`` simulates from tables/alcren_run.toml, which judges
+       only the every-corner VREF window. The Makefile defaults PDK_ROOT
+       to /opt/pdk and stops with a message when the kit is missing. The
+       datasheet's integration section gives the cell, pins, trim code,
+       supply events, VREF window and settling. The model gives VREF from
+       0 V and keeps a fitted set a corner
+       (tables/alcren_model_corners.sv, from scripts/model_corners.tcl).
+     - ``make run CORNER=...`` at the four corners, ``make model-test``
+     - ``make run`` printed VREF and IDD and exited 0 at all four corners
+       on the final design (2026-12-25, 23:54 to 23:55 UTC): 0.98863 V and
+       12.1 uA (tt), 1.0327 V and 8.6 uA (ss_cold), 0.93857 V and 17.4 uA
+       (ff_hot), and 1.0460 V and 17.3 uA (ss_hot_bcs). The model testbench passes.
+   * - R4-7
+     - The trim search gave up on a power-up transient that stopped with
+       "timestep too small".
+     - Medium
+     - The search retries the power-up with finer steps (0.05 and 0.02 us)
+       before it fails.
+     - tests session-1.31 and session-1.32 of tests/trim_search.test;
+       ``make trim-300`` (300 samples at tt, 27 C, 3.3 V)
+     - ``make trim-300`` (2026-12-26, 00:08 to 00:24 UTC): 300 of 300
+       samples trimmed to 0.9966 to 1.0032 V with codes 11 to 16, and an
+       untrimmed sigma of 4.9 mV.
+   * - R5-1
+     - None of the first remedies could meet the supply rows.
+     - High
+     - The formula and its levers are in the failure notes and the error
+       budget with each attempt's prediction and result. The core current
+       was raised by a fifth once the PG floor had removed the latch that
+       kept it out.
+     - supply_fall, supply_rise, psrr_10k_40 and the stretch rows at four
+       corners
+     - See R4-1 and R4-2.
+   * - R5-2
+     - The brown-out bench as first written could never read zero.
+     - Medium
+     - The comparator divides VDD by 2.3 V over the settled VREF of each
+       run. The trip error is taken on a fall to 2.0 V and false trips on a
+       rise inside the range.
+     - brownout bench, tests of scripts/events.tcl
+     - brownout_false met at four corners (0 us); brownout_trip met
+       (44.5 mV at worst, ss_cold).
+   * - R5-3
+     - The transient rows would pass a dead part.
+     - High
+     - scripts/events.tcl takes each settled value as the powerup bench
+       does and voids a run whose guard fails.
+     - tests/events.test (dead, stuck, sagging and ringing waveforms, a
+       missing and a garbled log)
+     - The tests pass (``tclsh tests/all.tcl``).
+   * - R5-4
+     - Two PTAT trims are one knob; the base cell's step must be at least
+       5.1 mV.
+     - Medium
+     - The base cell's step is 5.74 to 6.38 mV at tt (trim bench, codes
+       14 to 16). The precision variant is not built and stays on the
+       open items.
+     - code_margin row; signoff/pending
+     - code_margin met (5 codes at worst); the precision variant open.
+   * - R5-5
+     - The new rows would take CI to about 30 minutes.
+     - Low
+     - Only drift_mismatch and the two trim rows are sampled, at the
+       corners they name.
+     - CI's log
+     - See the README for CI's time and the error budget for each row's
+       cost.
 
 What the run folders of the extracted sign-off hold
 ---------------------------------------------------
 
 The run folders of ``signoff run signoff/alcren.toml`` in the working tree
-on 2026-12-25 (15:50 to 15:59 UTC) were read as follows; this is the run
+on 2026-12-25 (23:37 to 23:49 UTC) were read as follows; this is the run
 that the results above name, not a run of ``.ci/run``.
 
-* A script compared the 94 cells.spice files with their first comment
-  line left out. 90 are one netlist, the top as Magic extracted it (its
+* A script compared the 216 cells.spice files with their first comment
+  line left out. 212 are one netlist, the top as Magic extracted it (its
   first line after the bench's reads "alcren, extracted by Magic"). The
   other four, those of the model bench, hold the five leaves, each
   extracted on its own, and then the same top, whose subcircuit text is
-  identical to that of the 90.
-* In it the top holds 216 sg13_hv_nmos and 20 sg13_hv_pmos (the fingers
-  of the leaves' devices, dummies included), 92 rppd, the four cap_cmim
-  units of the Miller capacitor from ng to d2, 957 wire capacitors, and
-  92 resistors of 1e15 Ohm that signoff puts on nets joined to no device.
-  Wire capacitance sums to 93.6 fF on pg (19 capacitors), 147.1 fF on ng
-  (17) and 103.3 fF on d2 (17); a leaf's inner nets carry its instance's
-  name (xcore_sr, xota_cs, xstartup_kg).
+  identical to that of the 212.
+* In it the top holds 219 sg13_hv_nmos and 22 sg13_hv_pmos (the fingers
+  of the leaves' devices, dummies included), 77 rppd, the one cap_cmim
+  unit of the Miller capacitor from ng to d2, 807 wire capacitors, and
+  77 resistors of 1e15 Ohm that signoff puts on nets joined to no device.
+  Wire capacitance sums to 95.4 fF on pg (18 capacitors), 62.7 fF on ng
+  (16) and 80.7 fF on d2 (9); a leaf's inner nets carry its instance's
+  name (xcore_ngf, xota_cs, xstartup_pd2).
 * The function deck at tt (run.sp) instantiates that netlist through
   ``.include cells.spice``; the deck's own include of spice/alcren.spice
-  is gone. The stability command's deck (stability.sp) includes the probed
-  copy that scripts/probe_top.tcl wrote from the same netlist, and its
-  log names the cut: the pmos X128 and X240, the nmos X327 and the four
-  capacitors on NGO.
-* The model bench's log at tt names its five block decks (core.spice,
-  string.spice, mirror.spice, diode.spice, switches.spice, in which the
-  leaves are instantiated by name), the top's search deck (search.spice), the
-  fits' largest residuals and the Icarus sweep (sweep.sv), and reads
-  0.121 mV at code 21 and 125 C.
+  is gone. The stability command's deck includes the probed copy that
+  scripts/probe_top.tcl wrote from the same netlist, and its log names
+  the cut: the pmos X234 and X246 (tail xota_cs), the nmos X25 (mirror
+  xota_xa) and the capacitor X211 on NGO. The start-up's floor device on
+  NG is not among them.
+* The model bench's log at tt names its block decks (core.spice,
+  rs.spice, string.spice, mirror.spice, diode.spice, switches.spice, in
+  which the leaves are instantiated by name), the top's search deck
+  (search.spice), the fits' largest residuals and the Icarus sweep
+  (sweep.sv), and reads 0.096 mV at code 21 and 125 C.
 * The logs were searched, not read in full, for transient operating
   points: none was found.
-
-The earlier reading of a CI run on the schematic (the commit that added
-the supply ramp to the trim search) no longer describes what CI
-simulates and was taken out.

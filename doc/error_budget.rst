@@ -14,7 +14,8 @@ A simulation names the bench and the corner; you can repeat it with
 ``signoff sim signoff/alcren.toml BENCH --corner CORNER``, which simulates
 the top extracted from its layout. Unless a figure says otherwise, it
 comes from ``signoff run signoff/alcren.toml`` in the working tree on
-2026-12-25 (15:50 to 15:59 UTC) or from ``signoff sim`` of the same tree that day.
+2026-12-25 (23:37 to 23:49 UTC, SIGNOFF PASS) or from ``signoff sim`` of
+the same tree that day.
 
 Core and trim step
 ------------------
@@ -26,30 +27,57 @@ Core and trim step
      - Value
      - Source
    * - Core pair, MN2 over MN1
-     - K = 8, 40/1 um units
+     - K = 8, 40/1.5 um units (60 um2)
      - design
    * - Gate-source difference, weak-inversion limit
      - n·UT·ln 8 = 1.25 x 25.9 mV x 2.08 = 67 mV
      - hand, n from the kit's gm/ID plateau of 31 /V
-   * - Gate-source difference at MN1's inversion level (IC near 0.3)
-     - 55 to 57 mV at 27 C
-     - hand
+   * - Gate-source difference at MN1's inversion level
+     - 58.9 mV at 27 C
+     - model bench fit at tt
    * - RS
-     - 12 units of rppd 1/12 um, 38 kOhm
+     - 10 units of rppd 1/12 um, 31.5 kOhm
      - design
    * - Core current
-     - 57 mV / 38 kOhm = 1.5 uA at 27 C
-     - hand
-   * - Trim step
-     - 57 mV / 12 = 4.7 mV at 27 C, rising as T
-     - hand
+     - 58.9 mV / 31.5 kOhm = 1.87 uA at 27 C
+     - hand, from the fit
+   * - Trim step, one string unit equal to one RS unit
+     - 58.9 mV / 10 = 5.9 mV at 27 C, rising as T
+     - hand; 5.74 to 6.37 mV at tt and 5.71 to 6.57 mV over the four
+       corners, mean 5.84 to 5.95 mV (codes bench of ``make plots``)
 
-The reach at code 16 is -70 mV to +75 mV at 27 C, against an untrimmed
-spread of about ±55 mV from process (0.9516 to 1.0561 V at code 16 over
-the four corners, function bench) and ±20 mV (3 sigma) from mismatch.
+The step was 4.7 mV with twelve RS units. The nominal parts then needed
+codes 6 (ff_hot) to 29 (ss_hot_bcs), which left no room for mismatch at
+ss_hot_bcs. With ten RS units and a fixed part of 30 units the nominal
+codes are 14 (tt), 22 (ss_cold), 7 (ff_hot) and 25 (ss_hot_bcs) at 27 C
+and 3.3 V (trim bench), and the 30 mismatch samples need:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed VREF at code 16, mean and sigma
+     - Codes of 30 samples
+     - Margin to 0 or 31
+   * - tt
+     - 0.9886 V (nominal), 4.8 mV
+     - 12 to 16
+     - 12
+   * - ff_hot
+     - 0.9457 V, 4.9 mV
+     - 5 to 9
+     - 5
+   * - ss_hot_bcs
+     - 1.0525 V, 4.9 mV
+     - 24 to 26
+     - 5
+
+These are extracted figures from the sign-off run named at the top. The
+300 samples of ``make trim-300`` at tt (2026-12-26, 00:08 to 00:24 UTC)
+need codes 11 to 16, with an untrimmed sigma of 4.9 mV.
 The operating-point guard's VREF window moves with the code, 5 mV for
-each count below 16, so that a live part at code 0 at ss MOS, bcs rppd
-and 125 C (about 1.155 V) passes it.
+each count below 16, inside a window 300 mV wide, so every live code
+passes it.
 
 Accuracy after trim (10 mV)
 ---------------------------
@@ -60,12 +88,12 @@ Accuracy after trim (10 mV)
    * - Contribution
      - Budget
      - Source
-   * - Quantisation, half a step
-     - 2.4 mV
-     - hand
-   * - Step error at the code 15 to 16 transition (segment 4 against segments 0 to 3)
-     - 0.5 mV
-     - hand, 1.5 % rppd sheet mismatch over 16 units
+   * - Quantisation, half of the largest step
+     - 3.3 mV
+     - codes bench, 6.57 mV from code 15 to 16 at ss_hot_bcs
+   * - Step error at the code 15 to 16 transition (segment 4 against segments 0 to 3, and the on-resistance of three more closed switches)
+     - counted in the largest step above
+     - codes bench, 6.37 mV against 5.74 mV at tt
    * - Segment mismatch elsewhere
      - 0.5 mV
      - hand
@@ -73,8 +101,13 @@ Accuracy after trim (10 mV)
      - 0.1 mV
      - hand, 5 mV offset over an Early voltage of 50 V
    * - Sum
-     - 3.5 mV of 10 mV
+     - 3.9 mV of 10 mV
      -
+
+The trim search picks the code nearest 1.000 V, so a part lies within
+half of the largest step, 3.3 mV. The 90 mismatch samples of the sign-off
+run trimmed to 0.9970 to 1.0028 V, and the 300 of ``make trim-300`` to
+0.9966 to 1.0032 V.
 
 Line and drift do not enter the accuracy row, which is taken at 27 C and
 3.3 V, but they do enter the application and have their own budgets.
@@ -82,41 +115,103 @@ Line and drift do not enter the accuracy row, which is taken at 27 C and
 Drift (250 ppm/C, 41 mV box over 165 K)
 ---------------------------------------
 
+A part trimmed at 27 C to 1.000 V, while its flat point lies at VF, keeps
+a slope of about (1.000 V - VF) / 300 K, because the trim moves only the
+PTAT term. Over 165 K that leaves a box of about 0.55 times the distance
+to the flat point, on top of the curvature of the flat curve.
+
 .. list-table::
    :header-rows: 1
 
    * - Contribution
-     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_bcs
      - Source
-   * - Flat point at tt within ±10 mV of 1.000 V, left as slope after trim
-     - 6 mV
-     - hand, 10 mV over 300 K times 165 K
-   * - Process shift of the flat point (±55 mV at ss and ff), left as slope
-     - 30 mV
-     - hand, 55 mV over 300 K times 165 K
-   * - Curvature of the flat curve
-     - 8 mV
-     - flatpoint bench, box of the flat combination
-   * - Core pair mismatch, 3 sigma, left as slope
-     - 9 mV, not counted at the process corners
-     - hand
-   * - Sum at ss or ff
-     - 38 mV of 41 mV
+   * - Flat point (flatpoint bench)
+     - 1.004 V
+     - 1.059 V
+     - 0.949 V
+     - 1.059 V
+     - extracted, ``signoff sim`` at each corner
+   * - Slope left after trim, over 165 K
+     - 2 mV
+     - 32 mV
+     - 28 mV
+     - 33 mV
+     - hand, 0.55 times the distance
+   * - Curvature, box of the flat curve
+     - 7.2 mV
+     - 7.4 mV
+     - 7.0 mV
+     - 7.0 mV
+     - flatpoint bench
+   * - Core pair offset, 3 sigma, left as slope
+     - 3.5 mV
+     - 7.9 mV
+     - 10.0 mV
+     - not sampled
+     - 3 sigma of 30 samples' drift (drift bench), times 165 K
+   * - Sum, slope and curvature added
+     - 13 mV
+     - 47 mV
+     - 45 mV
      -
+     -
+   * - Drift bench at the corner's code, worst supply
+     - 8.1 mV (49.0 ppm/C)
+     - 33.8 mV (204.7 ppm/C)
+     - 28.0 mV (170.0 ppm/C)
+     - 32.2 mV (195.3 ppm/C)
+     - extracted, run named at the top
 
-The drift bench on 30 mismatch samples at tt and 3.3 V, each trimmed at
-27 C first (``make drift-mismatch`` on the extracted top, 2026-12-25),
-gave 48.8 to 95.1 ppm/C with a sigma of 13.4 ppm/C and codes 12 to 17,
-against 64.3 ppm/C without mismatch. The worst sample's box (sample 11)
-is 15.7 mV where the nominal box is 10.6 mV, so the 5.1 mV it adds sits
-inside the 9 mV counted for the pair.
+The slope and the curvature do not add in full: the box of a sloped,
+bowed curve is less than the sum of the two, which is why the drift bench
+reads about the slope alone at the process corners. The budget of 41 mV
+is 250 ppm/C at 1.000 V over 165 K; the sum overruns it at ff_hot on
+paper, and the measured spread decides.
+
+The pair's offset is counted at every corner from the mismatch runs of
+the drift bench, each sample trimmed at 27 C first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and supply
+     - Samples
+     - Nominal
+     - Samples' drift
+     - Sigma
+     - Run
+   * - ff_hot, 3.6 V
+     - 30
+     - 170.0 ppm/C
+     - 129.2 to 211.0 ppm/C
+     - 20.2 ppm/C
+     - drift_mismatch row of the run named at the top
+   * - tt, 3.3 V
+     - 30
+     - 48.4 ppm/C
+     - 45.0 to 74.1 ppm/C
+     - 7.0 ppm/C
+     - ``make drift-mismatch``, 23:53 to 23:57 UTC
+   * - ss_cold, 2.4 V
+     - 30
+     - 204.7 ppm/C
+     - 163.8 to 223.6 ppm/C
+     - 15.9 ppm/C
+     - ``signoff sim signoff/alcren.toml drift --corner ss_cold --samples
+       30 --at vdd=2.4``, 2026-12-25 23:54 to 2026-12-26 00:04 UTC (not
+       a sign-off row)
 
 The flat point could not be raised to 1.000 V with an NMOS diode in this
 kit. See the failure notes. A PMOS diode with its own n-well tied to its
-source puts it within 5 mV of 1.000 V at tt. The flatpoint bench sweeps
-the output branch from 27 C out to -40 C and to 125 C at 3.3 V and code 16,
-guards every point, and scales the PTAT term until the slope from end to
-end is zero:
+source, MD of 33.6/2.8 um, puts it at 1.004 V at tt, and the flat points
+of ss (1.059 V) and ff (0.949 V) lie nearly evenly on either side of
+1.000 V. The flatpoint bench sweeps the output branch from 27 C out to
+-40 C and to 125 C at 3.3 V and code 16, guards every point, and scales
+the PTAT term until the slope from end to end is zero:
 
 .. list-table::
    :header-rows: 1
@@ -126,26 +221,28 @@ end is zero:
      - Box of the flat curve
      - PTAT scale against code 16
    * - tt
-     - 0.994 V
-     - 7.95 mV
-     - 0.987
+     - 1.0039 V
+     - 7.23 mV
+     - 1.057
    * - ss_cold (ss MOS, wcs rppd)
-     - 1.049 V
-     - 8.11 mV
-     - 1.026
+     - 1.0591 V
+     - 7.42 mV
+     - 1.102
    * - ff_hot (ff MOS, bcs rppd)
-     - 0.938 V
-     - 7.78 mV
-     - 0.944
+     - 0.9487 V
+     - 7.02 mV
+     - 1.009
    * - ss_hot_bcs (ss MOS, bcs rppd)
-     - 1.048 V
-     - 7.79 mV
-     - 0.961
+     - 1.0594 V
+     - 6.95 mV
+     - 1.024
 
-These are extracted figures (flatpoint bench, ``signoff sim`` at each
-corner). The drift bench reads, at the corner's trim code, 62 to 65 ppm/C
-at tt, 165 to 167 ppm/C at ss_cold, 206 to 211 ppm/C at ff_hot and 166 to
-167 ppm/C at ss_hot_bcs over the three supplies.
+These are extracted figures (flatpoint bench, ``signoff sim
+signoff/alcren.toml flatpoint --corner CORNER -j 1`` at each corner,
+2026-12-26 00:08 UTC). The drift bench reads, at the corner's trim code,
+48.4 to 49.0 ppm/C at tt, 203.1 to 204.7 ppm/C at ss_cold, 166.4 to
+170.0 ppm/C at ff_hot and 194.9 to 195.3 ppm/C at ss_hot_bcs over the
+three supplies.
 
 Line (20 mV from 2.4 to 3.6 V)
 ------------------------------
@@ -169,16 +266,79 @@ Line (20 mV from 2.4 to 3.6 V)
      - 5.5 mV of 20 mV
      -
 
-PSRR (20 dB at 10 kHz)
+PSRR and supply events
 ----------------------
 
-The budget was 40 dB at 10 kHz. On the extracted top the psrr bench reads
-26.0 dB at tt, 24.4 dB at ss_cold, 27.5 dB at ff_hot and 27.3 dB at
-ss_hot_bcs; on the schematic it read 26.3, 24.8, 27.8 and 27.6 dB. The
-extracted wiring adds 94 fF to PG, against 0.9 to 1.0 pF of device
-capacitance there, and costs 0.3 to 0.4 dB. The Miller capacitor couples
-supply ripple on D2 into NG, which costs a few dB against compensation at
-D2 alone. No capacitance from VDD to PG was needed.
+D2 sits at PG's level, so it must follow VDD. Every capacitance C from D2
+to a node that does not follow VDD (the Miller capacitor to NG, MN2's
+gate-drain overlap to the gate RC, the drain junctions and the wiring to
+VSS and SR) draws C·dVDD/dt, and only the core's imbalance can supply it.
+The current error reaches VREF through the string and MD:
+
+    dVREF = 0.354 V · C · (dVDD/dt) / (I1 · (1 - gm2,eff/gm1))
+
+which is 0.047 mV per fF for a fall from 3.6 to 2.4 V in 10 us (0.12 V/us)
+at tt. The same C sets the PSRR above the loop's bandwidth. The 0.354 V is
+I1 times the string's resistance plus MD's 70 mV, so more core current
+helps only if the string shrinks with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - C at D2, estimated
+     - Predicted fall at tt
+     - supply bench, tt / ss_cold
+     - psrr bench at 10 kHz, worst
+   * - 2 pF Miller capacitor (before)
+     - 2.2 pF
+     - 101 mV
+     - 106.8 / 137 mV (schematic at ss_cold)
+     - 24.4 dB (ss_cold)
+   * - 0.25 pF Miller, 50 kOhm gate RC
+     - 0.42 pF
+     - 20 mV
+     - 21.4 / 24.4 mV
+     - 37.7 dB (ss_cold)
+   * - 0.15 pF Miller, 75 kOhm gate RC, D2 over PG
+     - 0.32 pF
+     - 15 mV
+     - 17.5 / 19.6 mV
+     - 39.5 dB (ss_cold)
+   * - 0.18 pF Miller, 57 kOhm gate RC, core current a fifth higher (RS of 10 units)
+     - 0.35 pF
+     - 13 mV (0.038 mV per fF at 1.87 uA)
+     - 14.8 / 16.9 mV
+     - 40.3 dB (ss_cold)
+   * - 0.15 pF Miller, the same gate RC and core current (final)
+     - 0.32 pF
+     - 12 mV (0.038 mV per fF at 1.87 uA)
+     - 13.7 / 15.5 mV
+     - 40.9 dB (ss_cold)
+
+The C column is the Miller capacitor plus about 0.1 pF inside MN2 and
+MP2 and 63 to 81 fF of wiring to nodes that do not follow VDD, as read
+from the extracted top. The bench figures come from ``signoff run
+signoff/alcren.toml`` in the working tree on 2026-12-25 (the 0.25 pF
+design at 19:33 to 19:42 UTC, the 0.15 pF design with the 75 kOhm gate
+RC at 20:04 to 20:15 UTC, the 0.18 pF design at 22:06 to 22:27 UTC, the
+final design at 23:37 to 23:49 UTC). The ss_cold corner reads about 15 %
+more than tt, because its core current is the lowest. Raising the
+core current lowers the drop in proportion only because the string's
+resistance falls with it (VREF, and so the 0.354 V, stays), which is
+what RS of 10 units with string units equal to RS units does.
+
+The fall to 2.0 V of the brownout bench runs at 0.16 V/us, a third faster
+than the supply event, so a trip error within 50 mV asks for about 20 %
+less than the supply rows do. The 0.18 pF design tripped 48.6 mV from
+2.3 V at ss_cold, and 30 mismatch samples there read 47.2 to 50.0 mV, one
+of them over the limit (failure notes); the final design trips 33.5 to
+44.5 mV from 2.3 V (ss_cold the largest), and 30 mismatch samples at
+ss_cold trip 43.2 to 45.8 mV, sigma 0.64 mV (``signoff sim
+signoff/alcren.toml brownout --corner ss_cold --samples 30``, 23:38 to
+23:44 UTC). The 1 us fall is a stretch row, and it needs a C of about
+0.1 pF, less than the devices and wiring at D2 alone; it reads 129 to
+337 mV.
 
 Supply current (16 uA at tt)
 ----------------------------
@@ -190,36 +350,46 @@ Supply current (16 uA at tt)
      - Budget
      - Source
    * - Core, two branches
-     - 3.0 uA
-     - hand
+     - 3.8 uA
+     - hand, two times 1.9 uA
    * - OTA tail, MPT of three MP1 units (12/8 um)
-     - 4.4 uA
-     - hand, three times the 1.5 uA of MP1 at 3.3 V
+     - 5.7 uA
+     - hand, three times the 1.9 uA of MP1
    * - Output branch
-     - 1.5 uA
+     - 1.9 uA
      - hand
-   * - Start-up pull-down, held by the sense device
+   * - PG floor, MDP (0.5/4 um) at a quarter of MP1
      - 0.5 uA
      - hand
+   * - Start-up pull-down, held by the sense device
+     - 0.2 uA
+     - hand
    * - Total
-     - 9.4 uA (function bench at tt, extracted: 9.30 uA)
+     - 12.1 uA (function bench at tt, extracted: 12.12 uA)
      -
 
-The operating-point guard of every DC, AC and noise bench uses this
-9.4 uA budget and fails a run whose IDD lies outside 4.7 to 18.8 uA.
+The operating-point guard of every DC, AC and noise bench still uses the
+first budget of 9.4 uA and fails a run whose IDD lies outside 4.7 to
+18.8 uA; the live parts read 8.61 to 17.39 uA at the four corners
+(function bench), inside that window. ff_hot lies 1.4 uA below its top,
+so a mismatch sample there with 8 % more current would be voided as dead
+rather than passed: the guard fails safe, and the 30 ff_hot samples of
+the sign-off run all passed it.
 
 Phase margin (50 degrees)
 -------------------------
 
-The budget was 60 degrees. The loop's three nodes are NG (OTA output),
-D2 (drain of the degenerated MN2) and PG (the diode-connected MP1). The
-table is printed by the nodes bench (``make nodes``, 2026-12-25) from the
+The budget was 60 degrees. The loop's nodes are NG (OTA output), NGF (the
+MN2 gates behind the gate resistor RG1 and RG2), D2 (drain of the
+degenerated MN2) and PG (the diode-connected MP1). The table is printed
+by the nodes bench (``make nodes``, 2026-12-26 at 00:11 UTC) from the
 devices' small-signal parameters at the operating point of the leaf
 schematics, whose device names it reads; the extracted top renumbers its
-devices. The capacitance of NG and of D2 includes the 2 pF Miller
-capacitor taken to ground. Extraction adds 147 fF of wiring to NG, 103 fF
-to D2 and 94 fF to PG (cells.spice of the sign-off run), which the table
-leaves out.
+devices. The capacitance of NG and of D2 includes the 0.15 pF Miller
+capacitor taken to ground, and NG's leaves out the MN2 gates, which hang
+behind RG. Extraction adds 62.7 fF of wiring to NG, 80.7 fF to D2 and
+95.4 fF to PG (cells.spice of the sign-off run), which the table leaves
+out.
 
 .. list-table::
    :header-rows: 1
@@ -230,38 +400,50 @@ leaves out.
      - ff_hot
      - ss_hot_bcs
    * - NG resistance, capacitance, pole
-     - 8.9 MOhm, 2.39 pF, 7.5 kHz
-     - 11.5 MOhm, 2.57 pF, 5.4 kHz
-     - 4.0 MOhm, 2.22 pF, 17.8 kHz
-     - 6.0 MOhm, 2.20 pF, 12.1 kHz
+     - 7.5 MOhm, 0.25 pF, 86 kHz
+     - 9.6 MOhm, 0.26 pF, 63 kHz
+     - 3.2 MOhm, 0.24 pF, 212 kHz
+     - 4.7 MOhm, 0.23 pF, 146 kHz
+   * - NGF: RG, MN2 gate capacitance, pole
+     - 57.2 kOhm, 0.53 pF, 5.2 MHz
+     - 62.3 kOhm, 0.52 pF, 5.0 MHz
+     - 52.5 kOhm, 0.58 pF, 5.3 MHz
+     - 52.5 kOhm, 0.55 pF, 5.5 MHz
    * - D2 resistance, capacitance, pole
-     - 10.0 MOhm, 2.06 pF, 7.7 kHz
-     - 11.0 MOhm, 2.26 pF, 6.4 kHz
-     - 8.9 MOhm, 1.86 pF, 9.6 kHz
-     - 9.1 MOhm, 1.86 pF, 9.4 kHz
+     - 14.1 MOhm, 0.20 pF, 56 kHz
+     - 15.3 MOhm, 0.21 pF, 48 kHz
+     - 12.3 MOhm, 0.19 pF, 69 kHz
+     - 12.4 MOhm, 0.19 pF, 69 kHz
    * - PG resistance, capacitance, pole
-     - 154 kOhm, 0.95 pF, 1.08 MHz
-     - 163 kOhm, 0.92 pF, 1.06 MHz
-     - 150 kOhm, 0.99 pF, 1.07 MHz
-     - 156 kOhm, 0.93 pF, 1.10 MHz
+     - 139 kOhm, 0.84 pF, 1.37 MHz
+     - 145 kOhm, 0.81 pF, 1.35 MHz
+     - 135 kOhm, 0.87 pF, 1.36 MHz
+     - 140 kOhm, 0.81 pF, 1.39 MHz
 
-NG's resistance fell from 28 MOhm to 9 MOhm at tt when the tail grew to
-three MP1 units, and PG's capacitance rose from 0.71 pF to 0.95 pF with
-the larger tail's gate and the mirror devices' split fingers, which moves
-the PG pole from 1.45 MHz to about 1.1 MHz. It still sits below the 4 MHz
-of the hand estimate, because PG carries the gates of MP1, MP2, MP3, the
-sense device, the tail and one input of the OTA. With the 2 pF Miller
-capacitor the stability bench on the extracted top reads 78.1 degrees at
-tt, 76.5 at ss_cold, 78.8 at ff_hot and 75.5 at ss_hot_bcs, with the
-unity-gain frequency near 4.5 MHz at tt.
+Above the PG pole the mirror path through PG fades and MN2's direct path
+from NG into D2, which is positive feedback, is left. The gate RC puts a
+pole on that path at about 5 MHz, so the 0.15 pF Miller capacitor holds
+the loop where 2 pF were needed without it. With the 2 pF Miller
+capacitor and no gate RC the margin was 75.5 to 78.8 degrees, but every
+supply event drew its current through that capacitor (PSRR and supply
+events, above). The stability bench on the extracted top reads 57.1
+degrees at tt, 55.4 at ss_cold, 58.1 at ff_hot and 56.1 at ss_hot_bcs,
+with the unity-gain frequency at 6.6 to 7.4 MHz (6.9 MHz at tt), and the
+crossings run reads 55.3 to 56.6 degrees. That is 5 to 8 degrees above
+the limit and 2 to 5 below the budget of 60. The 0.18 pF capacitor gave
+57.3 to 59.9 degrees; the 0.15 pF one was chosen for the brown-out trip
+at ss_cold with mismatch (failure notes), and the 5 degrees left at
+ss_cold are the thinnest margin of the loop.
 
 Power-up (100 us)
 -----------------
 
 The budget was 20 us for the start-up kick and 30 us for the loop to
 settle with its compensation. On the extracted top the powerup bench
-settles within 12.99 us in all of its 16 runs (worst at ss_cold, 125 C and
-2.4 V), each ending live with no cycle.
+settles within 13.63 us in all of its 16 runs (worst at ss_cold, -40 C and
+2.4 V), each ending live with no cycle. The ramps bench peaks at 0.943 to
+1.167 V on ramps of 1 us, 10 us and 1 ms; the stretch row of 1.1 V is
+missed at 6 of its 16 points.
 
 Crossings of the ranges
 -----------------------
@@ -269,7 +451,8 @@ Crossings of the ranges
 The corners pair ss MOS with wcs passives and ff MOS with bcs ones. The
 crossings run (``make crossings``, configuration
 crossings/alcren_crossings.toml, outside CI and not a sign-off; run on the
-extracted top on 2026-12-25, SIGNOFF PASS) runs each block's shortest
+extracted top of the final design from the working tree on 2026-12-25 at
+23:53 UTC, SIGNOFF PASS) runs each block's shortest
 bench once where the ranges cross: the function and
 powerup benches for the start-up, core and output, the stability bench for
 the OTA loop and the switch bench for the trim, against the limits of the
@@ -284,25 +467,25 @@ matching rows.
      - Phase margin
      - Switch, of one unit
    * - ss MOS, bcs passives, -40 C, 2.4 V
-     - 1.051 V
-     - 11.6 us
-     - 75.9 deg
-     - 0.061
+     - 1.050 V
+     - 12.7 us
+     - 55.3 deg
+     - 0.064
    * - ss MOS, bcs passives, 125 C, 2.4 V
-     - 1.056 V
-     - 11.8 us
-     - 75.5 deg
-     - 0.087
+     - 1.046 V
+     - 12.7 us
+     - 56.1 deg
+     - 0.092
    * - ff MOS, bcs passives, 125 C, 2.4 V
-     - 0.952 V
+     - 0.940 V
      - 11.7 us
-     - 77.5 deg
-     - 0.061
+     - 56.6 deg
+     - 0.063
    * - ff MOS, wcs passives, -40 C, 2.4 V
-     - 0.930 V
-     - 12.5 us
-     - 78.5 deg
-     - 0.031
+     - 0.926 V
+     - 12.4 us
+     - 55.8 deg
+     - 0.032
 
 Every figure meets its row. Line, PSRR, noise, drift and the trim search
 were not run at the crossings.
@@ -313,8 +496,8 @@ Model parameters
 
 The model bench fits the real-number model's parameters at each corner
 from simulations of the extracted leaves on their own. At tt they confirm
-the hand figures above (``signoff run signoff/alcren.toml``, model bench
-at tt, parameters.txt in its run folder).
+the hand figures above (``signoff run signoff/alcren.toml`` named at the
+top, model bench at tt, parameters.txt in its run folder).
 
 .. list-table::
    :header-rows: 1
@@ -323,28 +506,38 @@ at tt, parameters.txt in its run folder).
      - Fitted
      - Hand
    * - Gate-source difference of the core pair
-     - 56.14 mV, +0.188 mV/C
-     - 55 to 57 mV
-   * - One rppd unit
-     - 3153 Ohm, +0.015 %/C
-     - RS of 38 kOhm, 3.2 kOhm a unit
+     - 58.87 mV, +0.194 mV/C
+     - about 60 mV
+   * - One rppd unit, of RS and of the string
+     - 3153 Ohm
+     - RS of 31.5 kOhm, 3.15 kOhm a unit
    * - Core current
-     - 56.14 mV / 37.84 kOhm = 1.484 uA
-     - 1.5 uA
+     - 58.87 mV / 31.53 kOhm = 1.867 uA
+     - 1.9 uA
    * - MP3 over MP1
-     - +0.165 % for each volt of extra drain voltage, +0.19 % at 3.3 V
+     - +0.16 % for each volt of extra drain voltage
      -
    * - MD's source-gate voltage
-     - 716.0 mV, -0.89 mV/C, 70.1 mV for each factor e of current
+     - 723.1 mV, -0.89 mV/C, 71.6 mV for each factor e of current
      -
-   * - On-resistance of the switch at S4
-     - 90.6 Ohm, 2.9 % of a unit
-     - under 10 % (switch bench)
-   * - Supply dependence of the pair difference
-     - -0.25 % a volt
+   * - Trim switch conductance
+     - fitted over gate and source voltage, within 3.3 % at 1700 points
+     - under 10 % of a unit (switch bench)
+   * - Supply dependence of the core current
+     - -0.46 % a volt
      -
 
-MP3's extra drain voltage raises VREF by about 0.7 mV at tt and 3.3 V, so
-the model carries it. Without that term the model would read about
-1.2 mV low at 27 C (hand, from the tt parameters). With it, the model is within 0.12 mV of the extracted top at tt and
-0.45 mV at worst (ff_hot, -32 C).
+MP3's extra drain voltage raises VREF by a fraction of a millivolt at tt
+and 3.3 V, so the model carries it. The fitted model is within 0.096 mV of
+the extracted top at tt and 0.343 mV at worst (ff_hot), over -40 to 125 C
+at codes 16 and 21.
+
+CI cost of each row
+-------------------
+
+The bench of each row runs once at each corner it names in
+``signoff run signoff/alcren.toml``; CI runs that and the five leaf
+configurations and the drawn top's (README, Sign-off). The times are
+CI_COST_SOURCE.
+
+CI_COST_TABLE

@@ -402,7 +402,13 @@ one MP1 unit (4/8 um), so the kick holds NG up until D2 has fallen below
 PG. On the same decks every power-up at the four corners and both supply
 ends settled, the margin was 71 to 73 degrees, the 10 us fall dropped
 VREF by 17.4 to 22.3 mV (ss_cold the largest) and the rise lifted it by
-16.9 to 21.3 mV. The extracted figures are in the error budget.
+16.9 to 21.3 mV. On the extracted top this still missed 20 mV at ss_cold,
+so the Miller capacitor went to 0.15 pF with a 75 kOhm gate RC and D2 was
+run over PG (19.6 mV at ss_cold), and then, with the higher core current
+of the next note, to 0.18 pF with a 57 kOhm gate RC (16.9 mV), and last
+to 0.15 pF for the brown-out trip with mismatch (15.5 mV, see the
+brown-out note below). The error budget's table lists each step's
+extracted figures.
 
 Trim reach and drift used up at the extreme corners
 ---------------------------------------------------
@@ -446,10 +452,48 @@ The larger pair added 40 fF of overlap from D2 to the MN2 gates and
 2.25 times the gate area on NG, which cost 3.5 mV on a supply fall and 10
 degrees of phase margin with the 0.25 pF Miller capacitor.
 
-Fix: the string unit is 1/14.4 um with 33 fixed units, and MD is 28/2.8 um
-in two fingers. The core pair stays at 40/1 um units. The 20 % higher
-core current is left out, because it widened the latched state of PG at
-0 V (see the slow-ramp note).
+First fix: the string unit is 1/14.4 um with 33 fixed units, and MD is
+28/2.8 um in two fingers. The core pair stays at 40/1 um units. The 20 %
+higher core current is left out, because it widened the latched state of
+PG at 0 V (see the slow-ramp note).
+
+That fix left thin margins: drift with mismatch reached 236.3 ppm/C
+against 250 on the schematic, and with the 0.15 pF compensation the
+extracted supply fall at ss_cold read 19.6 mV against 20 mV. The PG floor
+removed the latch that had kept the higher core current out, so the second
+step raised the current after all, which helps the fall (the formula's I1)
+and allows a longer pair.
+These ran on the leaf schematics with the stability and supply benches
+and the trim search at the four corners (2026-12-25, 20:20 to 21:00 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Prediction
+     - Result
+   * - RS of 10 units with the 60/1.5 um pair, 0.15 pF Miller capacitor
+       and 75 kOhm gate RC
+     - 20 % more current, fall down by a sixth
+     - 42 to 44 degrees of phase margin: the larger pair's gate area on
+       NG and behind the gate RC moved the MN2 path's pole down
+   * - RS of 10 units with a 40/2.25 um pair
+     - less gate area than 60/1.5
+     - 46 to 47 degrees
+   * - RS of 10 units with a 40/1.5 um pair, a 57 kOhm gate RC (two
+       0.5/56 um rppd) and a Miller capacitor of 11 by 11 um (0.18 pF)
+     - gate-RC pole near 5 MHz, above the PG pole
+     - 57 to 60 degrees on the extracted top, codes 5 to 9 (ff_hot) and
+       24 to 26 (ss_hot_bcs) for 30 samples, falls of 13.0 to 16.9 mV
+
+Fix: the core pair is 40/1.5 um units (60 um2 each, 1.5 times the
+40/1 um area, for the drift with mismatch), RS is 10 units of 1/12 um and
+each string unit equals one RS unit, with 30 fixed units, so the step is
+about 6 mV and the core current about 1.9 uA. MD is 33.6/2.8 um in two
+fingers to put the flat points on either side of 1.000 V, the gate RC is
+two 0.5/56 um rppd (57 kOhm) and the Miller capacitor one 11 by 11 um
+unit, 10 by 10 um since the brown-out note below. The extracted figures are in the README's results table and the
+error budget.
 
 Latched PG on a slow supply ramp
 --------------------------------
@@ -498,3 +542,70 @@ cycles at the hot corners, below the supply range.
 The stability command's probe took the floor's MR for a second output
 device of the OTA, because it also pulls NG to VSS. It now keeps only the
 NMOS whose gate an input device joins to the OTA's tail.
+
+Brown-out trip at ss_cold with mismatch
+---------------------------------------
+
+The brownout bench read 48.60 mV at ss_cold against 50 mV, with the
+0.18 pF Miller capacitor (11 by 11 um). The row judges the nominal part
+only; the same bench on 30 mismatch samples at ss_cold (``signoff sim
+signoff/alcren.toml brownout --corner ss_cold --samples 30``, 2026-12-25
+22:45 to 22:48 UTC) read 47.24 to 50.005 mV, sigma 0.70 mV, so one
+sample missed the limit. PSRR at 10 kHz, the other thin row at ss_cold,
+read 40.17 to 40.38 dB on 30 samples and held.
+
+The trip error is about 2.3 times VREF's drop while VDD falls, and the
+drop follows the capacitance at D2 (see the error budget's formula). The
+candidates below ran on the extracted top at ss_cold (stability,
+brownout and supply benches by ``signoff sim``, in scratch copies of the
+tree, 22:45 to 22:52 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miller capacitor
+     - Predicted trip error
+     - Brown-out trip
+     - Phase margin
+     - Supply fall
+   * - 11 by 11 um, 0.18 pF
+     - 48.6 mV (as read)
+     - 48.60 mV
+     - 57.35 deg
+     - 16.89 mV
+   * - 10.5 by 10.5 um, 16 fF less
+     - 46.4 mV (4.5 % of 0.35 pF less)
+     - 46.49 mV
+     - 56.41 deg
+     - 16.19 mV
+   * - 10 by 10 um, 0.15 pF, 32 fF less
+     - 44.2 mV (9 % less)
+     - 44.49 mV
+     - 55.43 deg
+     - 15.53 mV
+
+Fix: the Miller capacitor is 10 by 10 um (0.15 pF), which splits the
+margins between the brown-out trip (about 5.5 mV, eight of the mismatch
+sigma) and the phase margin (about 5.4 degrees) at ss_cold. On the final
+design the same 30 samples at ss_cold read 43.24 to 45.76 mV, sigma
+0.64 mV (``signoff sim``, 2026-12-25 23:38 to 23:44 UTC), and PSRR at
+10 kHz read 40.78 to 40.99 dB on 30 samples there (``signoff sim``,
+2026-12-26 00:18 to 00:19 UTC). The extracted
+figures at every corner are in the README's results table.
+
+Curves bench stalled at power-up
+--------------------------------
+
+With the 0.15 pF Miller capacitor, ``make plots`` (2026-12-25, 23:52 to
+23:56 UTC) stopped at the curves bench: at tt its power-up transient
+ended with "timestep too small" at 0.57 us on the core's SR node. That
+bench still stepped VDD from 0 V to its value at the first time point,
+where every other power-up bench ramps it, and the step drives the
+start-up's and the core's nodes harder than any supply the part meets.
+The row benches, which ramp, were not affected, and the curves bench
+gates no row.
+
+Fix: the curves bench ramps VDD and the buffer supply from 0 V in 10 us,
+as the function bench does, with one parameter for the ramp's end and
+the DC value. The four corners then ran in ``signoff sim`` (23:59 UTC)
+and picked codes 14, 21, 6 and 24, the last three as in the stalled run.

@@ -47,7 +47,7 @@ set pair_y 15.0
 set inn_bus {20.8 21.2}
 set inp_bus {21.7 22.1}
 set cap_bottom 1.2
-set cap_side 11.0
+set cap_side 10.0
 set cap_plate [expr {$cap_side + 1.2}]
 set cap_top [expr {$cap_bottom + $cap_field}]
 set vdd_rail [list [expr {$cap_top + 0.3}] [expr {$cap_top + 1.5}]]

@@ -14,7 +14,7 @@ IC near 0.5, eight 5 um fingers} 295 -125 0 0 0.2 0.2 {}
 T {eight units, never m=} 640 -125 0 0 0.2 0.2 {}
 T {gate RC, 57 kOhm in two halves with
 MN2's gates: slows MN2's direct path to D2
-below the PG pole, so 0.18 pF of Miller holds} 330 130 0 0 0.2 0.2 {}
+below the PG pole, so 0.15 pF of Miller holds} 330 130 0 0 0.2 0.2 {}
 T {RS, ten string units, sets the current} 1060 160 0 0 0.2 0.2 {}
 T {RS end dummies, tied off} 1820 160 0 0 0.2 0.2 {}
 T {dummy ring, tied off} 1900 -125 0 0 0.2 0.2 {}

@@ -13,8 +13,9 @@ T {same as MPA} 935 -145 0 0 0.2 0.2 {}
 T {end dummies of the pair, tied off} 40 -300 0 0 0.2 0.2 {}
 T {mirror load} 420 100 0 0 0.2 0.2 {}
 T {same as MNA} 1020 100 0 0 0.2 0.2 {}
-T {Miller, 0.18 pF: every fF from D2
-to NG costs VREF on a supply fall} 440 10 0 0 0.2 0.2 {}
+T {Miller, 0.15 pF (10x10 um): every fF from D2
+to NG costs VREF on a supply fall; 10x10 leaves
+5 mV of brown-out trip and 5 deg at ss_cold} 440 10 0 0 0.2 0.2 {}
 N 40 -400 620 -400 {lab=VDD}
 N 620 -400 700 -400 {lab=VDD}
 N 620 -400 620 -360 {lab=VDD}
@@ -96,4 +97,4 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 340 80 0 1 {name=MNA w=4u l=4u ng=1 m=1 model=sg1
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 80 0 0 {name=MNB w=4u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -200 0 0 {name=MDUM1 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -200 0 0 {name=MDUM2 w=10u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 440 -40 2 1 {name=CC1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 -40 2 1 {name=CC1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}

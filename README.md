@@ -4,29 +4,34 @@ Alcren is a MOS-only voltage reference for IHP SG13G2. It gives a trimmed
 1.000 V at VREF from a 2.4 to 3.6 V supply over -40 to 125 C, for a
 microcontroller's brown-out comparator and ADC reference buffer. It uses
 only sg13_hv MOS, rppd resistors and cap_cmim capacitors, and draws about
-9.3 uA.
+12.1 uA.
 
 A beta-multiplier core sets a PTAT current. A five-transistor OTA holds
 the drains of the two core NMOS devices at equal voltage and drives their
 gates, so the core current does not depend on channel-length modulation.
-Its tail is three times the core's mirror device, so that it outruns the
-Miller capacitor's current while the loop slews at power-up.
+A Miller capacitor of only 0.15 pF holds the loop, because a 57 kOhm rppd
+in series with the gates of the eight MN2 units slows MN2's direct path
+from NG to D2. D2 must follow the supply, so every femtofarad from D2 to
+NG moves VREF when VDD falls or rises. A start-up kick lifts NG while the
+core is off, and a floor in the start-up keeps PG off the ground rail on a
+slow supply ramp.
 The current is mirrored into a diode-connected PMOS in series with an rppd
 string. The diode's falling voltage and the string's rising I·R term add
 up to a flat 1.000 V, and five switches that bypass binary-weighted string
-segments trim the result in steps of about 4.7 mV.
+segments trim the result in steps of about 6 mV.
 
 Each leaf and the top are drawn in Magic by Tcl scripts under layout/, and
 the rows of the specification are simulated on the extracted top
-(159.5 by 150.3 um, 23,971 um²).
+(159.5 by 152.7 um, 24,354 um²).
 
 ![Top layout](doc/plots/layout_top.png)
 
 Top layout from build/gds/alcren.gds (`make layout-plot`, drawn by
 scripts/layout_plot.tcl): the core at the top left with the start-up to
-its right, the OTA and its four Miller capacitor units below it, the
-output string along the bottom with the trim switches at its right, all
-inside the substrate guard ring tied to VSS.
+its right and the gate resistor in the band below them, the OTA and its
+Miller capacitor below it, the output string along the bottom with the
+trim switches at its right, all inside the substrate guard ring tied to
+VSS.
 
 ## Block diagram
 
@@ -66,42 +71,77 @@ up to 2 pF. The datasheet (doc/datasheet.rst) gives the integration notes.
 ## Results
 
 The figures come from `signoff run signoff/alcren.toml` in the working
-tree on 2026-12-25 (15:50 to 15:59 UTC, SIGNOFF PASS), which simulates
-the top as Magic extracted it from build/gds/alcren.gds,
-with the wiring capacitance between and inside the leaves. The column
-Netlist says which netlist gave each figure; each names the bench and the
-condition of its worst value. The list of open items is empty, and every
-row is met.
+tree on 2026-12-25 (23:37 to 23:49 UTC, SIGNOFF PASS), which simulates
+the top as Magic extracted it from build/gds/alcren.gds, with the wiring
+capacitance between and inside the leaves. The column Netlist says which
+netlist gave
+each figure; each names the bench and the condition of its worst value.
+The rows below the specification's are the project's own, for the supply
+events that the brown-out comparator meets and for the margins under
+mismatch at the extreme corners.
 
 | Row | Limit | Worst figure | Where (bench, corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| VREF at code 16, tt | 0.97 to 1.03 V | 0.9973 V | function, tt | extracted | met |
-| VREF at code 16, every corner | 0.85 to 1.15 V | 1.0561 V | function, ss_hot_bcs (least 0.9516 V, ff_hot) | extracted | met |
-| Supply current | at most 16 uA | 9.30 uA | function, tt | extracted | met |
-| Power-up settling | at most 100 us | 12.99 us | powerup, ss_cold 125 C 2.4 V | extracted | met |
-| Phase margin | at least 50 deg | 75.5 deg | stability, ss_hot_bcs | extracted | met |
-| VREF after trim, corners | 0.99 to 1.01 V | 1.0024 V | trim, tt 27 C 3.3 V | extracted | met |
-| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 1.0023 V | trim, tt sample 15 | extracted | met |
-| Untrimmed sigma (stretch) | at most 10 mV | 6.5 mV | trim, tt, 30 samples | extracted | met |
-| Switch on-resistance over one unit | at most 0.1 | 0.087 | switch, ss_hot_bcs 125 C | extracted | met |
-| Drift, box method | at most 250 ppm/C | 211 ppm/C | drift, ff_hot 3.6 V | extracted | met |
-| Drift at tt (stretch) | at most 120 ppm/C | 64 ppm/C | drift, tt 3.3 V | extracted | met |
-| Drift at tt, 30 mismatch samples (stretch) | at most 120 ppm/C | see the datasheet | `make drift-mismatch`, tt 3.3 V (not a sign-off row) | extracted | met |
-| Line, 2.4 to 3.6 V | at most 20 mV | 1.39 mV | line, ss_hot_bcs | extracted | met |
-| PSRR at 10 kHz | at least 20 dB | 24.4 dB | psrr, ss_cold | extracted | met |
-| Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.85 uV/rtHz | noise, ss_hot_bcs | extracted | met |
-| Model against transistors | at most 3 mV | 0.45 mV | model, ff_hot (least 0.12 mV, tt) | model against extracted | met |
+| VREF at code 16, tt | 0.97 to 1.03 V | 0.9886 V | function, tt | extracted | met |
+| VREF at code 16, every corner | 0.85 to 1.15 V | 1.0460 V | function, ss_hot_bcs (least 0.9386 V, ff_hot) | extracted | met |
+| Supply current | at most 16 uA | 12.12 uA | function, tt | extracted | met |
+| Power-up settling | at most 100 us | 13.63 us | powerup, ss_cold -40 C 2.4 V | extracted | met |
+| Phase margin | at least 50 deg | 55.4 deg | stability, ss_cold | extracted | met |
+| VREF after trim, corners | 0.99 to 1.01 V | 0.9973 V | trim, ss_cold 27 C 3.3 V | extracted | met |
+| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 0.9972 V | trim, tt sample 23 | extracted | met |
+| VREF after trim, 300 mismatch samples | 0.99 to 1.01 V | 0.9966 V | `make trim-300`, tt sample 196 (not a sign-off row) | extracted | met |
+| Untrimmed sigma (stretch) | at most 10 mV | 4.8 mV | trim, tt, 30 samples | extracted | met |
+| Switch on-resistance over one unit | at most 0.1 | 0.092 | switch, ss_hot_bcs 125 C | extracted | met |
+| Drift, box method | at most 250 ppm/C | 204.7 ppm/C | drift, ss_cold 2.4 V | extracted | met |
+| Drift at tt (stretch) | at most 120 ppm/C | 48 ppm/C | drift, tt 3.3 V | extracted | met |
+| Drift at tt, 30 mismatch samples (stretch) | at most 120 ppm/C | 74.1 ppm/C | `make drift-mismatch`, tt 3.3 V sample 1 (not a sign-off row) | extracted | met |
+| Line, 2.4 to 3.6 V | at most 20 mV | 2.69 mV | line, ss_hot_bcs | extracted | met |
+| PSRR at 10 kHz | at least 20 dB | 40.9 dB | psrr, ss_cold | extracted | met |
+| Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.74 uV/rtHz | noise, ss_hot_bcs | extracted | met |
+| Model against transistors | at most 3 mV | 0.34 mV | model, ff_hot (least 0.10 mV, tt) | model against extracted | met |
+| Supply fall 3.6 to 2.4 V in 10 us | at most 20 mV | 15.5 mV | supply, ss_cold | extracted | met |
+| Supply rise 2.4 to 3.6 V in 10 us | at most 20 mV | 15.3 mV | supply, ss_cold | extracted | met |
+| Supply fall in 1 us (stretch) | at most 50 mV | 337 mV | supply, tt | extracted | missed |
+| PSRR at 10 kHz, own row | at least 40 dB | 40.9 dB | psrr, ss_cold | extracted | met |
+| Lowest PSRR, 1 Hz to 10 MHz (stretch) | at least 20 dB | 8.8 dB | psrr, ff_hot | extracted | missed |
+| Lowest supply on a 1 V/ms ramp | at most 2.2 V | 1.82 V | vddmin, ss_hot_bcs -40 C | extracted | met |
+| Brown-out trip error at 2.3 V | at most 50 mV | 44.5 mV | brownout, ss_cold | extracted | met |
+| Brown-out trip error, 30 mismatch samples at ss_cold | at most 50 mV | 45.8 mV | `signoff sim` brownout, ss_cold (not a sign-off row) | extracted | met |
+| False brown-out on a rise | 0 us | 0 us | brownout, every corner | extracted | met |
+| Power-up peak of VREF (stretch) | at most 1.1 V | 1.167 V | ramps, ff_hot 125 C 3.6 V | extracted | missed |
+| Drift of 30 samples at ss_cold, 2.4 V | at most 250 ppm/C | 223.6 ppm/C | `signoff sim` drift, ss_cold 2.4 V sample 1 (not a sign-off row) | extracted | met |
+| Drift of 30 samples at ff_hot, 3.6 V | at most 250 ppm/C | 211 ppm/C | drift, ff_hot sample 8 | extracted | met |
+| VREF after trim, 30 samples at ss_hot_bcs and ff_hot | 0.99 to 1.01 V | 0.9970 V | trim, ss_hot_bcs sample 4 | extracted | met |
+| Trim code margin, same samples | at least 2 codes | 5 codes | trim, ss_hot_bcs and ff_hot | extracted | met |
+
+The thinnest margins are the phase margin at ss_cold (55.4 deg against
+50 deg), PSRR at ss_cold (40.9 dB against 40 dB; 40.78 to 40.99 dB on 30
+mismatch samples there, `signoff sim` of the psrr bench, 2026-12-26, 00:18
+to 00:19 UTC), the switch
+on-resistance at ss_hot_bcs (0.092 against 0.1, no mismatch run) and the
+IDD window of the operating-point guard at ff_hot (17.39 uA against its
+18.8 uA top). The brown-out trip at ss_cold, 44.5 mV against 50 mV, was
+also read on 30 mismatch samples (43.2 to 45.8 mV, sigma 0.64 mV; 2026-12-25,
+23:38 to 23:44 UTC). The other rows marked as not sign-off rows come from
+runs of the same tree: `make trim-300` on 2026-12-26, 00:08 to 00:24 UTC,
+`make drift-mismatch` on 2026-12-25, 23:53 to 23:57 UTC, and the drift
+bench on 30 samples at ss_cold and 2.4 V from 2026-12-25 23:54 to
+2026-12-26 00:04 UTC.
+The three stretch rows missed (the 1 us fall, the lowest PSRR and the
+power-up peak) print as missed and gate nothing. The open items
+(signoff/pending) hold only the curvature-corrected precision variant,
+which is not built.
 
 Each leaf has its own configuration, signoff/alcren_LEAF.toml, with DRC,
 LVS against its xschem netlist and one row simulated on that leaf alone,
 and signoff/alcren_top.toml runs DRC and LVS of the top against
 spice/alcren.spice with the leaf netlists, and VREF at code 16 after a
-supply ramp at the four corners (0.9516 to 1.0561 V). All six passed
-(SIGNOFF PASS) on 2026-12-25. `make rules` measures LU.b and the
-wide-metal spacing rules on the top with the project's own Magic scripts
+supply ramp at the four corners (0.9386 to 1.0460 V, 2026-12-26 at 00:10
+UTC, SIGNOFF PASS). `make rules` measures LU.b and the wide-metal spacing
+rules on the top with the project's own Magic scripts
 (layout/rule_latchup.tcl, layout/rule_wide_metal.tcl): zero violations
 (the farthest N+ point lies 11.31 um from its nearest substrate tie, against
-20 um), run from the working tree on 2026-12-25 at 16:01 UTC.
+20 um), run from the working tree on 2026-12-26 at 00:08 UTC. CI_LEAVES
 
 ## Curves
 
@@ -110,7 +150,7 @@ wide-metal spacing rules on the top with the project's own Magic scripts
 VREF from -40 to 125 C at each corner's supply, each corner trimmed at
 27 C and 3.3 V by the curves bench's own search (the last code at or
 above 1.000 V), with 30 mismatch samples at tt in grey, on the extracted
-top (`make plots`, run on 2026-12-25 from 15:34 to 15:49 UTC).
+top (`make plots`, run on 2026-12-26 from 00:02 to 00:11 UTC).
 
 ![Power-up](doc/plots/powerup_tt.png)
 
@@ -192,5 +232,5 @@ items in signoff/pending, which `make test` prints at the end.
 | tests/ | Tcl tests, their cases and the planted faults |
 | signoff/ | sign-off configurations (the extracted top against the copied limits, the drawn top, each drawn leaf), the copied limits and the open items |
 | crossings/ | configuration of the crossings run (not a sign-off) |
-| tables/ | configurations of the node table on the leaf schematics (`make nodes`) and of the plot-only codes bench (`make plots`), neither a sign-off |
+| tables/ | configurations of the node table on the leaf schematics (`make nodes`), of the plot-only codes bench (`make plots`) and of `make run`, none a sign-off, and the model's parameter sets for the four corners (generated by scripts/model_corners.tcl) |
 | doc/ | error budget, design review, failure notes, datasheet and plots (generated by scripts/plots.tcl) |
