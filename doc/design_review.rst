@@ -130,10 +130,11 @@ simulates the top extracted by Magic from its drawn layout.
      - Medium
      - The search uses operating points and a binary search of five codes
        plus the next code up, in one ngspice process per sample.
-     - time of the trim rows in CI's log
+     - file times of the trim bench's run folders in CI's build
      - The trim bench's 94 searches (four corners and 90 samples) take
-       about 2 minutes of the sign-off run (see the error budget's CI
-       cost table).
+       2275 s of run time summed, 654 s of wall time inside the 683 s
+       spec check on 8 cores, in CI's run on a clean clone (2026-12-26,
+       00:25 to 00:39 UTC; the error budget's CI cost table).
    * - R2-1
      - The assembled top layout gets no DRC, LVS or extraction, so a wiring
        fault between leaves would pass.
@@ -354,9 +355,10 @@ simulates the top extracted by Magic from its drawn layout.
      - Low
      - Only drift_mismatch and the two trim rows are sampled, at the
        corners they name.
-     - CI's log
-     - See the README for CI's time and the error budget for each row's
-       cost.
+     - CI's log and its run folders
+     - CI on a clean clone took 13 min 23 s on 8 cores (2026-12-26,
+       00:25 to 00:39 UTC), against an aim of 15 minutes; the README
+       gives its parts and the error budget each bench's cost.
 
 What the run folders of the extracted sign-off hold
 ---------------------------------------------------

@@ -538,6 +538,116 @@ CI cost of each row
 The bench of each row runs once at each corner it names in
 ``signoff run signoff/alcren.toml``; CI runs that and the five leaf
 configurations and the drawn top's (README, Sign-off). The times are
-CI_COST_SOURCE.
+read from CI's run on a clean clone (``.ci/run`` with an empty HOME,
+2026-12-26, 00:25 to 00:39 UTC, on this machine's 8 cores), from the file
+times of each run folder under build/signoff/alcren/spec/ in that clone:
+a run lasts from the writing of its deck to the last write of its logs,
+and a bench's runs are summed. Each run is one ngspice thread and the
+runs overlap on the cores, so the sum is about the processor time, and
+the last column is the bench's wall time
+inside the spec check. The two faults took another 37 s, and the five
+leaf configurations and the drawn top's 46 s together.
 
-CI_COST_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Rows
+     - Runs
+     - Run time, summed
+     - Share
+     - First start to last end
+   * - trim
+     - accuracy, accuracy_mismatch, untrimmed_sigma, accuracy_corners, code_margin
+     - 94: four corners, 30 samples at tt, 30 at ss_hot_bcs, 30 at ff_hot
+     - 2275 s
+     - 42.4 %
+     - 654 s
+   * - drift
+     - drift, drift_typical, drift_mismatch
+     - 42: four corners at three supplies, 30 samples at ff_hot and 3.6 V
+     - 1704 s
+     - 31.8 %
+     - 360 s
+   * - ramps
+     - ramp_peak (stretch)
+     - 16
+     - 410 s
+     - 7.7 %
+     - 65 s
+   * - vddmin
+     - vdd_min
+     - 8
+     - 200 s
+     - 3.7 %
+     - 39 s
+   * - powerup
+     - powerup
+     - 16
+     - 192 s
+     - 3.6 %
+     - 33 s
+   * - switch
+     - switch_ron
+     - 8
+     - 155 s
+     - 2.9 %
+     - 39 s
+   * - supply
+     - supply_fall, supply_rise, supply_fall_fast (stretch)
+     - 4
+     - 111 s
+     - 2.1 %
+     - 37 s
+   * - model
+     - model
+     - 4
+     - 108 s
+     - 2.0 %
+     - 28 s
+   * - brownout
+     - brownout_trip, brownout_false
+     - 4
+     - 76 s
+     - 1.4 %
+     - 27 s
+   * - line
+     - line
+     - 4
+     - 47 s
+     - 0.9 %
+     - 23 s
+   * - function
+     - function_tt, function, power
+     - 4
+     - 31 s
+     - 0.6 %
+     - 10 s
+   * - stability
+     - stability
+     - 4
+     - 20 s
+     - 0.4 %
+     - 9 s
+   * - psrr
+     - psrr, psrr_10k_40, psrr_band (stretch)
+     - 4
+     - 18 s
+     - 0.3 %
+     - 13 s
+   * - noise
+     - noise (stretch)
+     - 4
+     - 15 s
+     - 0.3 %
+     - 7 s
+   * - all benches
+     - 27 rows
+     - 216
+     - 5362 s
+     - 100 %
+     - 681 s (the spec check printed 683 s)
+
+The trim and drift benches, which carry the sampled rows (90 trim
+samples and 30 drift samples at ff_hot), cost 74 % of the run. CI took 13 min 23 s in all, against
+an aim of 15 minutes (README).

@@ -141,7 +141,12 @@ UTC, SIGNOFF PASS). `make rules` measures LU.b and the wide-metal spacing
 rules on the top with the project's own Magic scripts
 (layout/rule_latchup.tcl, layout/rule_wide_metal.tcl): zero violations
 (the farthest N+ point lies 11.31 um from its nearest substrate tie, against
-20 um), run from the working tree on 2026-12-26 at 00:08 UTC. CI_LEAVES
+20 um), run from the working tree on 2026-12-26 at 00:08 UTC. In CI's run
+on a clean clone (2026-12-26, 00:25 to 00:39 UTC) the five leaf
+configurations and the top's each gave SIGNOFF PASS, with the top's
+planted layout fault caught, and `signoff run signoff/alcren.toml` gave
+SIGNOFF PASS with both circuit faults caught and the same figures as the
+results table.
 
 ## Curves
 
@@ -182,6 +187,15 @@ signoff/, then the list of open items):
 ```
 make test
 ```
+
+`.ci/run` installs what the tests need and runs `make test`. On a clean
+clone with an empty HOME (2026-12-26, 00:25 to 00:39 UTC) it passed in
+13 min 23 s on this machine's 8 cores (94 min of processor time), against
+an aim of 15 minutes: 37 s to install, build and run the Tcl tests, the
+model testbench and `make rules`, 12 min 0 s for `signoff run
+signoff/alcren.toml` (683 s of benches on the extracted top and 37 s of
+planted faults) and 46 s for the five leaves and the drawn top. The error
+budget gives each bench's cost.
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner.
 `make model-test` runs the real-number model's testbench in Icarus, and
