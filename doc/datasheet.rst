@@ -232,8 +232,8 @@ is the real-number model of model/alcren.sv. The runs are:
 Every row of the specification is met at every corner, the stretch rows
 too. Stretch rows are printed and gate nothing. The project's own rows
 for supply events and mismatch, in the table below, are met except three
-stretch rows. The open items hold only the curvature-corrected precision
-variant, which is not built.
+stretch rows, which the open items list with their best figures beside
+the curvature-corrected precision variant, which is not built.
 
 .. list-table::
    :header-rows: 1

@@ -128,9 +128,9 @@ runs of the same tree: `make trim-300` on 2026-12-26, 00:08 to 00:24 UTC,
 bench on 30 samples at ss_cold and 2.4 V from 2026-12-25 23:54 to
 2026-12-26 00:04 UTC.
 The three stretch rows missed (the 1 us fall, the lowest PSRR and the
-power-up peak) print as missed and gate nothing. The open items
-(signoff/pending) hold only the curvature-corrected precision variant,
-which is not built.
+power-up peak) print as missed and gate nothing; the open items
+(signoff/pending) list them with their best figures, beside the
+curvature-corrected precision variant, which is not built.
 
 Each leaf has its own configuration, signoff/alcren_LEAF.toml, with DRC,
 LVS against its xschem netlist and one row simulated on that leaf alone,
