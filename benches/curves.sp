@@ -40,56 +40,56 @@ set wr_singlescale
 set wr_vecnames
 option temp=27
 
-* pick the code by successive approximation at 27 C and 3.3 V, for the plot only
+* pick the code by successive approximation at 27 C and 3.3 V, for the plot
+* only. One power-up from 0 V at code 16 hints the operating point of every
+* trial code, as in the codes bench: the code moves only the string's taps.
+* vectors made before the first analysis live in the const plot, which
+* every later plot sees
 let corner_supply = @vdd[dc]
 let best = 0
+let trial = 0
+alterparam code = 16
+alterparam vsup = 3.3
+reset
+option temp=27
+save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
+tran 0.1u 100u 0 0.2u uic
+let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
+alterparam hint_ng = $&hint
+let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
+alterparam hint_pg = $&hint
+let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
+alterparam hint_d2 = $&hint
+let hint = v(vref)[length(v(vref)) - 1]
+alterparam hint_vref = $&hint
+let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
+alterparam hint_s0 = $&hint
+let hint = v(xload.tail)[length(v(xload.tail)) - 1]
+alterparam hint_tail = $&hint
+let hint = v(xload.bias)[length(v(xload.bias)) - 1]
+alterparam hint_bias = $&hint
+let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
+alterparam hint_s1 = $&hint
+let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
+alterparam hint_s2 = $&hint
+let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
+alterparam hint_s3 = $&hint
+let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
+alterparam hint_s4 = $&hint
+let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
+alterparam hint_s5 = $&hint
+let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
+alterparam hint_kg = $&hint
+let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
+alterparam hint_cs = $&hint
+let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
+alterparam hint_xa = $&hint
+let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
+alterparam hint_sr = $&hint
+
 foreach bit 16 8 4 2 1
   let trial = best + $bit
   alterparam code = $&trial
-  * start each power-up from rest: hints left from the last point
-  * would seed the transient's first time point
-  foreach zeroed hint_ng hint_pg hint_d2 hint_vref hint_s0 hint_tail hint_bias hint_s1 hint_s2 hint_s3 hint_s4 hint_s5 hint_kg hint_cs hint_xa hint_sr
-    alterparam $zeroed = 0
-  end
-  alterparam vsup = 3.3
-  reset
-  option temp=27
-  * power up from 0 V and hint the operating point with the end
-  save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
-  tran 0.1u 100u 0 0.2u uic
-  let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
-  alterparam hint_ng = $&hint
-  let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
-  alterparam hint_pg = $&hint
-  let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
-  alterparam hint_d2 = $&hint
-  let hint = v(vref)[length(v(vref)) - 1]
-  alterparam hint_vref = $&hint
-  let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
-  alterparam hint_s0 = $&hint
-  let hint = v(xload.tail)[length(v(xload.tail)) - 1]
-  alterparam hint_tail = $&hint
-  let hint = v(xload.bias)[length(v(xload.bias)) - 1]
-  alterparam hint_bias = $&hint
-  let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
-  alterparam hint_s1 = $&hint
-  let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
-  alterparam hint_s2 = $&hint
-  let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
-  alterparam hint_s3 = $&hint
-  let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
-  alterparam hint_s4 = $&hint
-  let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
-  alterparam hint_s5 = $&hint
-  let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
-  alterparam hint_kg = $&hint
-  let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
-  alterparam hint_cs = $&hint
-  let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
-  alterparam hint_xa = $&hint
-  let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
-  alterparam hint_sr = $&hint
-  alterparam vsup = 3.3
   reset
   option temp=27
   op

@@ -55,7 +55,7 @@ is the real-number model of model/alcren.sv. The runs are:
 
 * run S: ``signoff run signoff/alcren.toml`` in the working tree on
   2026-12-25, 23:37 to 23:49 UTC (SIGNOFF PASS),
-* run P: ``make plots`` on 2026-12-26, 00:02 to 00:11 UTC (``signoff sim``
+* run P: ``make plots`` on 2026-12-26, 01:02 to 01:07 UTC (``signoff sim``
   of the curves, line, psrr and powerup benches, and of the codes bench of
   tables/alcren_plots.toml),
 * run D: ``make drift-mismatch`` on 2026-12-25, 23:53 to 23:57 UTC (``signoff
@@ -232,8 +232,8 @@ is the real-number model of model/alcren.sv. The runs are:
 Every row of the specification is met at every corner, the stretch rows
 too. Stretch rows are printed and gate nothing. The project's own rows
 for supply events and mismatch, in the table below, are met except three
-stretch rows, which the open items list with their best figures beside
-the curvature-corrected precision variant, which is not built.
+stretch rows, which print as missed and gate nothing. The open items
+hold only the curvature-corrected precision variant, which is not built.
 
 .. list-table::
    :header-rows: 1

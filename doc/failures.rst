@@ -609,3 +609,9 @@ Fix: the curves bench ramps VDD and the buffer supply from 0 V in 10 us,
 as the function bench does, with one parameter for the ramp's end and
 the DC value. The four corners then ran in ``signoff sim`` (23:59 UTC)
 and picked codes 14, 21, 6 and 24, the last three as in the stalled run.
+The bench now also hints every trial code of its search from one
+power-up at code 16, as the codes bench does, rather than powering up
+at each trial code. The four corners' data files came out identical to
+those of the ramped bench before this change, and the plot redrawn with
+the 30 samples was byte for byte the same (``signoff sim`` and ``make
+plots`` on 2026-12-26, 01:02 and 01:02 to 01:07 UTC).

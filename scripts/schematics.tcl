@@ -17,7 +17,7 @@ proc cell {name ports devices} {
 
 # The string unit equals an RS unit. RS of ten units sets the core current,
 # so one unit carries a tenth of the pair's gate-source difference, a trim
-# step near 5.6 mV.
+# step near 5.9 mV (58.9 mV over ten units at 27 C).
 set unit_sizes {w=1u l=12u}
 
 # Chain of equal rppd units from net first to net last

@@ -128,9 +128,12 @@ runs of the same tree: `make trim-300` on 2026-12-26, 00:08 to 00:24 UTC,
 bench on 30 samples at ss_cold and 2.4 V from 2026-12-25 23:54 to
 2026-12-26 00:04 UTC.
 The three stretch rows missed (the 1 us fall, the lowest PSRR and the
-power-up peak) print as missed and gate nothing; the open items
-(signoff/pending) list them with their best figures, beside the
-curvature-corrected precision variant, which is not built.
+power-up peak) print as missed in every sign-off run and gate nothing,
+so nothing fails under them and they are not open items. They moved only
+with the steps for the binding rows (the failure notes), no step aimed at
+them alone, and so none carries out_of_reach. The open items
+(signoff/pending) hold only the curvature-corrected precision variant,
+which is not built.
 
 Each leaf has its own configuration, signoff/alcren_LEAF.toml, with DRC,
 LVS against its xschem netlist and one row simulated on that leaf alone,
@@ -155,7 +158,7 @@ results table.
 VREF from -40 to 125 C at each corner's supply, each corner trimmed at
 27 C and 3.3 V by the curves bench's own search (the last code at or
 above 1.000 V), with 30 mismatch samples at tt in grey, on the extracted
-top (`make plots`, run on 2026-12-26 from 00:02 to 00:11 UTC).
+top (`make plots`, run on 2026-12-26 from 01:02 to 01:07 UTC).
 
 ![Power-up](doc/plots/powerup_tt.png)
 
