@@ -6,20 +6,16 @@ Alcren output noise
 * and supply, so that no corner depends on values tuned to another.
 * Gear integration: the trapezoidal rule leaves the kit's MOS internal
 * nodes ringing from step to step, and an operating point from such
-* hints can fail.
-.option method=gear
-.param hint_ng=0 hint_pg=0 hint_d2=0 hint_vref=0 hint_s0=0 hint_tail=0 hint_bias=0
-.param hint_s1=0 hint_s2=0 hint_s3=0 hint_s4=0 hint_s5=0
-.param hint_kg=0 hint_cs=0 hint_xa=0 hint_sr=0
-.nodeset v(xdut.ng)={hint_ng} v(xdut.pg)={hint_pg} v(xdut.d2)={hint_d2}
-.nodeset v(vref)={hint_vref} v(xdut.s0)={hint_s0}
-.nodeset v(xload.tail)={hint_tail} v(xload.bias)={hint_bias}
-.nodeset v(xdut.s1)={hint_s1} v(xdut.s2)={hint_s2} v(xdut.s3)={hint_s3} v(xdut.s4)={hint_s4} v(xdut.s5)={hint_s5}
-.nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
+* hints can fail. The tighter tolerance keeps the power-up from stalling
+* on the core's SR node in some mismatch samples.
+.option method=gear reltol=1e-4
+.include benches/hints.spice
 
 * supply as the noise input, TRIM4 tied to VDD for code 16
-vdd VDD 0 dc {vdd} ac 1
-vbuf VBUF 0 {vdd}
+* Both supplies ramp in the hinting transient, because a step from rest
+* stalled it at ss_hot_bcs with the supply filter.
+vdd VDD 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vbuf VBUF 0 dc {vdd} pwl(0 0 10u {vdd})
 
 xdut VDD 0 VREF 0 0 0 0 VDD alcren
 xload VREF 0 VBUF alcren_vref_load
@@ -39,38 +35,7 @@ set num_threads=1
 * power up from 0 V and hint the operating point with the end
 save v(xdut.ng) v(xdut.pg) v(xdut.d2) v(vref) v(xdut.s0) v(xload.tail) v(xload.bias) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.xstartup.kg) v(xdut.xota.cs) v(xdut.xota.xa) v(xdut.xcore.sr)
 tran 0.1u 100u 0 0.2u uic
-let hint = v(xdut.ng)[length(v(xdut.ng)) - 1]
-alterparam hint_ng = $&hint
-let hint = v(xdut.pg)[length(v(xdut.pg)) - 1]
-alterparam hint_pg = $&hint
-let hint = v(xdut.d2)[length(v(xdut.d2)) - 1]
-alterparam hint_d2 = $&hint
-let hint = v(vref)[length(v(vref)) - 1]
-alterparam hint_vref = $&hint
-let hint = v(xdut.s0)[length(v(xdut.s0)) - 1]
-alterparam hint_s0 = $&hint
-let hint = v(xload.tail)[length(v(xload.tail)) - 1]
-alterparam hint_tail = $&hint
-let hint = v(xload.bias)[length(v(xload.bias)) - 1]
-alterparam hint_bias = $&hint
-let hint = v(xdut.s1)[length(v(xdut.s1)) - 1]
-alterparam hint_s1 = $&hint
-let hint = v(xdut.s2)[length(v(xdut.s2)) - 1]
-alterparam hint_s2 = $&hint
-let hint = v(xdut.s3)[length(v(xdut.s3)) - 1]
-alterparam hint_s3 = $&hint
-let hint = v(xdut.s4)[length(v(xdut.s4)) - 1]
-alterparam hint_s4 = $&hint
-let hint = v(xdut.s5)[length(v(xdut.s5)) - 1]
-alterparam hint_s5 = $&hint
-let hint = v(xdut.xstartup.kg)[length(v(xdut.xstartup.kg)) - 1]
-alterparam hint_kg = $&hint
-let hint = v(xdut.xota.cs)[length(v(xdut.xota.cs)) - 1]
-alterparam hint_cs = $&hint
-let hint = v(xdut.xota.xa)[length(v(xdut.xota.xa)) - 1]
-alterparam hint_xa = $&hint
-let hint = v(xdut.xcore.sr)[length(v(xdut.xcore.sr)) - 1]
-alterparam hint_sr = $&hint
+.include benches/hints.control
 reset
 
 * operating point, judged by the post script's guard

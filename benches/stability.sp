@@ -8,8 +8,9 @@ Alcren loop stability
 * and supply, so that no corner depends on values tuned to another.
 * Gear integration: the trapezoidal rule leaves the kit's MOS internal
 * nodes ringing from step to step, and an operating point from such
-* hints can fail.
-.option method=gear
+* hints can fail. The tighter tolerance keeps the power-up from stalling
+* on the core's SR node in some mismatch samples.
+.option method=gear reltol=1e-4
 .param hint_ng=0 hint_pg=0 hint_d2=0 hint_vref=0 hint_s0=0 hint_tail=0 hint_bias=0
 .param hint_s1=0 hint_s2=0 hint_s3=0 hint_s4=0 hint_s5=0
 .param hint_kg=0 hint_cs=0 hint_xa=0 hint_sr=0
@@ -20,8 +21,10 @@ Alcren loop stability
 .nodeset v(xdut.xstartup.kg)={hint_kg} v(xdut.xota.cs)={hint_cs} v(xdut.xota.xa)={hint_xa} v(xdut.xcore.sr)={hint_sr}
 
 * supply and code 16
-vdd VDD 0 {vdd}
-vbuf VBUF 0 {vdd}
+* The supplies ramp in the hinting transient, because a step from rest
+* can stall it on the core's SR node with the supply filter.
+vdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+vbuf VBUF 0 dc {vdd} pwl(0 0 10u {vdd})
 vt0 T0 0 0
 vt1 T1 0 0
 vt2 T2 0 0
