@@ -61,7 +61,12 @@ proc events::stats {time values from to} {
 # Check that the part is settled and live between two times
 #
 # Returns the mean VREF, or raises an error that names every failed guard.
-proc events::settled {wave from to where} {
+# VREF is held to the window of code 16 unless a window {low high} is given.
+proc events::settled {wave from to where {window {}}} {
+    if {[llength $window] == 0} {
+        set window [list $settle::vref_min $settle::vref_max]
+    }
+    lassign $window vref_low vref_high
     set time [dict get $wave time]
     lassign [stats $time [dict get $wave vref] $from $to] vref low high
     lassign [stats $time [dict get $wave idd] $from $to] idd
@@ -75,9 +80,8 @@ proc events::settled {wave from to where} {
         lappend reasons [format "IDD %.3f uA, outside %.2f to %.2f uA" \
             [expr {$idd * 1e6}] [expr {$idd_low * 1e6}] [expr {$idd_high * 1e6}]]
     }
-    if {$vref < $settle::vref_min || $vref > $settle::vref_max} {
-        lappend reasons [format "VREF %.4f V, outside %.2f to %.2f V" \
-            $vref $settle::vref_min $settle::vref_max]
+    if {$vref < $vref_low || $vref > $vref_high} {
+        lappend reasons [format "VREF %.4f V, outside %g to %g V" $vref $vref_low $vref_high]
     }
     if {$high - $low > $settle::flatness} {
         lappend reasons [format "VREF moves %.2f mV, more than %.0f mV" \

@@ -5,7 +5,7 @@
 # explains. The dead state fails the current, and the relaxation cycle of a
 # starved OTA fails the balance and the current.
 namespace eval guard {
-    variable idd_budget 9.4e-6
+    variable idd_budget 12.1e-6
     variable balance 10e-3
     variable vref_low 0.85
     variable vref_high 1.15

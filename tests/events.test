@@ -245,7 +245,7 @@ test events-6.3 {live current with VREF at 0.84 V fails} -body {
 
 test events-6.4 {current above twice the budget fails} -body {
     measure_error fall heavy
-} -match glob -result {guard failed before the change*: IDD 20.000 uA, outside 4.70 to 18.80 uA}
+} -match glob -result {guard failed before the change*: IDD 25.000 uA, outside 6.05 to 24.20 uA}
 
 test events-6.5 {D2 off PG at the end fails} -body {
     measure_error fall unbalanced_end

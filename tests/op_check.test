@@ -97,7 +97,7 @@ test guard-1.1 {a live point at tt passes and is counted} -body {
 
 test guard-1.2 {the dead state fails on its current} -body {
     lassign [guard_run guard_dead.txt] status output
-    list $status [string match "*IDD 0.000 uA is outside 4.70 to 18.80 uA*" $output]
+    list $status [string match "*IDD 0.000 uA is outside 6.05 to 24.20 uA*" $output]
 } -result {1 1}
 
 test guard-1.3 {the stuck balance of a starved OTA fails on current and balance} -body {

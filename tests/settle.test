@@ -131,7 +131,7 @@ test settle-3.4 {dead final current fails} -body {
 
 test settle-3.5 {current above twice the budget fails} -body {
     settle_error heavy_supply
-} -match glob -result {guard failed: IDD 20.000 uA*}
+} -match glob -result {guard failed: IDD 25.000 uA*}
 
 # A tail of 3/8 um cycles at tt, -40 C and 2.4 V: D2 falls from the rail
 # while the starved OTA cannot lift NG, and the core restarts every 17 us.

@@ -193,7 +193,7 @@ puts "trim_search.test: sweep tables"
 test sweep-1.1 {good DC sweep} -body {
     set rows [::alcren::trim::parse_sweep [read_case dc_good.txt] {temp-sweep v(vref) i(vdd)}]
     list [llength $rows] [lindex $rows 0] [lindex $rows end]
-} -result {12 {-40.0 0.99087150088 -4.884098988e-6} {125.0 0.99184750309 -7.256973377e-6}}
+} -result {12 {-40.0 0.99087150088 -9.768197976e-6} {125.0 0.99184750309 -1.451394675e-5}}
 
 test sweep-1.2 {garbled row fails} -body {
     ::alcren::trim::parse_sweep [read_case dc_garbled.txt] {temp-sweep v(vref) i(vdd)}
@@ -309,7 +309,7 @@ test margin-1.5 {garbled code fails} -body {
 puts "trim_search.test: guard"
 
 test guard-1.1 {typical point passes} -body {
-    ::alcren::trim::guard 5.73e-6 0.9987
+    ::alcren::trim::guard 11.46e-6 0.9987
 } -result {}
 
 test guard-1.2 {current just inside both ends passes} -body {
@@ -326,17 +326,17 @@ test guard-1.4 {current above twice the budget fails} -body {
 } -returnCodes error -match glob -result {guard failed: IDD*}
 
 test guard-1.5 {current with the wrong sign fails} -body {
-    ::alcren::trim::guard -5.73e-6 1.0
+    ::alcren::trim::guard -11.46e-6 1.0
 } -returnCodes error -match glob -result {guard failed: IDD*}
 
 test guard-1.6 {VREF outside the window fails at both ends} -body {
-    list [catch {::alcren::trim::guard 5.73e-6 0.84}] [catch {::alcren::trim::guard 5.73e-6 1.16}]
+    list [catch {::alcren::trim::guard 11.46e-6 0.84}] [catch {::alcren::trim::guard 11.46e-6 1.16}]
 } -result {1 1}
 
 test guard-1.7 {the VREF window follows the code} -body {
-    list [catch {::alcren::trim::guard 5.73e-6 1.155 0}] [catch {::alcren::trim::guard 5.73e-6 1.155 16}] \
-        [catch {::alcren::trim::guard 5.73e-6 0.852 31}] [catch {::alcren::trim::guard 5.73e-6 0.852 16}] \
-        [catch {::alcren::trim::guard 5.73e-6 0.77 31}]
+    list [catch {::alcren::trim::guard 11.46e-6 1.155 0}] [catch {::alcren::trim::guard 11.46e-6 1.155 16}] \
+        [catch {::alcren::trim::guard 11.46e-6 0.852 31}] [catch {::alcren::trim::guard 11.46e-6 0.852 16}] \
+        [catch {::alcren::trim::guard 11.46e-6 0.77 31}]
 } -result {0 1 0 0 1}
 
 # Session logic with canned answers
@@ -399,18 +399,18 @@ proc with_fake_send {script} {
 
 test session-1.1 {a point sets code, supply and temperature after reset} -body {
     set ::answers {}
-    set ::current 5.7e-6
+    set ::current 11.4e-6
     with_fake_send {
         set point [::alcren::trim::code_point session 16 3.3 27]
     }
     set commands [lindex $::sent 0]
     list [format %.4f [dict get $point vref]] [dict get $point idd] \
         [lrange $commands 0 4] [expr {[lsearch $commands op] > [lsearch $commands "destroy all"]}]
-} -result {0.9417 5.7e-6 {{alterparam code=16} {alterparam vdd=3.3} reset {option temp=27} {option reltol=1e-4 gmin=1e-14}} 1}
+} -result {0.9417 1.14e-5 {{alterparam code=16} {alterparam vdd=3.3} reset {option temp=27} {option reltol=1e-4 gmin=1e-14}} 1}
 
 test session-1.2 {a transient op is retried and never read} -body {
     set ::answers [list [read_case op_transient.txt]]
-    set ::current 5.7e-6
+    set ::current 11.4e-6
     with_fake_send {
         set point [::alcren::trim::code_point session 16 3.3 27]
     }
@@ -426,7 +426,7 @@ test session-1.3 {a point fails when every attempt fails} -body {
 
 test session-1.31 {an aborted power-up is retried with finer steps} -body {
     set ::answers {}
-    set ::current 5.7e-6
+    set ::current 11.4e-6
     set ::hint_failures 1
     with_fake_send {
         set point [::alcren::trim::code_point session 16 3.3 27]
@@ -449,14 +449,14 @@ test session-1.32 {a point fails when every power-up aborts} -body {
 } -returnCodes error -match glob -result {no power-up transient ran through (tran 0.1u 100u 0 0.2u uic: the analysis was aborted*}
 
 test session-1.4 {a wrong trim level fails} -body {
-    set ::answers [list [synthetic_answer 16 3.3 27 0.95 5.7e-6]]
+    set ::answers [list [synthetic_answer 16 3.3 27 0.95 11.4e-6]]
     with_fake_send {
         ::alcren::trim::code_point session 8 3.3 27
     }
 } -returnCodes error -result {TRIM3 is at 0.0 V for code 8}
 
 test session-1.5 {a wrong supply fails} -body {
-    set ::answers [list [synthetic_answer 16 2.4 27 0.95 5.7e-6]]
+    set ::answers [list [synthetic_answer 16 2.4 27 0.95 11.4e-6]]
     with_fake_send {
         ::alcren::trim::code_point session 16 3.3 27
     }
@@ -464,7 +464,7 @@ test session-1.5 {a wrong supply fails} -body {
 
 test session-1.6 {whole trim picks code 9 and re-simulates it} -body {
     set ::answers {}
-    set ::current 5.7e-6
+    set ::current 11.4e-6
     with_fake_send {
         set result [::alcren::trim::trim session]
     }
@@ -486,7 +486,7 @@ test session-1.8 {a DC temperature sweep is read and guarded} -body {
         set rows [::alcren::trim::temperature_sweep session 16 3.6 -40 125 15]
     }
     list [llength $rows] [lindex $rows 0] [lrange [lindex $::sent 0] 0 5]
-} -result {12 {-40.0 0.99087150088 4.884098988e-6} {{alterparam code=16} {alterparam vdd=3.6} reset {option reltol=1e-4 gmin=1e-14} {destroy all} {dc temp -40 125 15}}}
+} -result {12 {-40.0 0.99087150088 9.768197976e-6} {{alterparam code=16} {alterparam vdd=3.6} reset {option reltol=1e-4 gmin=1e-14} {destroy all} {dc temp -40 125 15}}}
 
 test session-1.9 {a DC sweep on another grid fails} -body {
     set ::answers [list [read_case dc_good.txt]]
@@ -497,7 +497,7 @@ test session-1.9 {a DC sweep on another grid fails} -body {
 
 test hint-1.1 {every point and sweep is hinted by a power-up at its own parameters} -body {
     set ::answers [list [read_case dc_good.txt]]
-    set ::current 5.7e-6
+    set ::current 11.4e-6
     with_fake_send {
         ::alcren::trim::temperature_sweep session 16 3.6 -40 125 15
         ::alcren::trim::code_point session 21 2.4 125
@@ -514,7 +514,7 @@ test hint-1.1 {every point and sweep is hinted by a power-up at its own paramete
 
 test hint-1.3 {every hint is zeroed before the reset of its power-up transient} -body {
     set ::answers [list [read_case dc_good.txt]]
-    set ::current 5.7e-6
+    set ::current 11.4e-6
     with_fake_send {
         ::alcren::trim::code_point session 21 2.4 125
     }

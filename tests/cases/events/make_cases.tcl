@@ -120,7 +120,7 @@ write_case dead -vdd [supply 3.6 2.4 10] \
 write_case stuck -vdd [supply 3.6 2.4 10] \
     -vref {{0 0} {10 3.6} {300 3.6} {310 2.4}} -pg {{0 0} {10 0.4}} -offset {{0 0} {10 3.2}}
 write_case low_vref -vdd [supply 3.6 2.4 10] -vref {{0 0} {15 0.84}}
-write_case heavy -vdd [supply 3.6 2.4 10] -idd {{0 0} {10 20e-6}}
+write_case heavy -vdd [supply 3.6 2.4 10] -idd {{0 0} {10 25e-6}}
 write_case unbalanced_end -vdd [supply 3.6 2.4 10] \
     -offset {{0 0} {10 0.7e-3} {380 0.7e-3} {400 15e-3}}
 write_case balance_spike -vdd [supply 3.6 2.4 10] \

@@ -86,7 +86,7 @@ write_case never_started {corners {{0 0} {5 0} {10 0.1}} $t} {supply 0.05e-6 $t}
 write_case low_vref {corners {{0 0} {5 0} {10 0.1}} $t} {supply 7e-6 $t}
 write_case high_vref {exponential 1.2 5 8 $t} {supply 7e-6 $t}
 write_case dead_supply {exponential 1.0 5 8 $t} {supply 0.2e-6 $t}
-write_case heavy_supply {exponential 1.0 5 8 $t} {supply 20e-6 $t}
+write_case heavy_supply {exponential 1.0 5 8 $t} {supply 25e-6 $t}
 write_case reversed_supply {exponential 1.0 5 8 $t} {supply -7e-6 $t}
 write_case drifting {corners {{0 0} {5 0} {15 1.0} {250 1.0} {300 1.005}} $t} {supply 7e-6 $t}
 write_case short {exponential 1.0 5 8 $t} {supply 7e-6 $t} [sample_times 200e-6]
