@@ -4,7 +4,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := alcren_startup alcren_core alcren_ota alcren_output alcren_trim
+CELLS := alcren_filter alcren_startup alcren_core alcren_ota alcren_output alcren_trim
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -10,7 +10,7 @@ snap internal
 # Read the leaves
 # Read-only cells are written back byte for byte, so the EXTBlock that the
 # leaf scripts added over their rppd bodies survives in the top.
-set leaves {alcren_startup alcren_core alcren_ota alcren_output alcren_trim}
+set leaves {alcren_filter alcren_startup alcren_core alcren_ota alcren_output alcren_trim}
 gds readonly true
 foreach leaf $leaves {
     gds read build/gds/$leaf.gds
@@ -46,6 +46,7 @@ proc tag {name layer x1 y1 x2 y2} {
 
 # Record each leaf's extent and port boxes, in its own coordinates
 set ports {
+    alcren_filter {VDD VSS VDDF}
     alcren_startup {VDD VSS PG NG}
     alcren_core {VDD VSS NG PG D2}
     alcren_ota {VDD VSS INP INN BIAS OUT}
@@ -107,6 +108,14 @@ set origin_x(alcren_startup) [expr {[edge alcren_core D2 right] + $gap - [extent
 set origin_y(alcren_startup) 0
 set origin_y(alcren_startup) [expr {[middle alcren_core VDD y] - [middle alcren_startup VDD y]}]
 
+# Filter right of the OTA's Miller capacitor, its tower beside the core's
+# RG and under the start-up. The VDDF port spans the gap between the
+# filter's two banks, and the OTA's VDD rail runs out to the trunk through
+# that gap.
+set origin_x(alcren_filter) [expr {$origin_x(alcren_startup) + [extent alcren_startup right] + 1.7 - [extent alcren_filter right]}]
+set origin_y(alcren_filter) 0
+set origin_y(alcren_filter) [expr {[middle alcren_ota VDD y] - [middle alcren_filter VDDF y]}]
+
 # Trim right of the output. Its lowest tap sits just above the output's
 # taps S1 to S5 and its highest below S0, so no jog between the two cells
 # crosses another on Metal2.
@@ -121,7 +130,7 @@ puts "layout: block is $width by $height um"
 
 # Place the leaves
 foreach {leaf instance} {alcren_output xoutput alcren_trim xtrim alcren_ota xota
-                         alcren_core xcore alcren_startup xstartup} {
+                         alcren_core xcore alcren_startup xstartup alcren_filter xfilter} {
     box 0 0 0 0
     getcell $leaf child 0 0 parent $origin_x($leaf) $origin_y($leaf)
     identify $instance
@@ -257,17 +266,27 @@ rect metal1 [expr {$vref_x - 0.2}] [expr {$y - 0.15}] [edge alcren_output VREF r
 via 1 $vref_x $y
 rect metal2 0 [expr {$y - 0.2}] $vref_x [expr {$y + 0.2}]
 
-# VDD trunk right of the start-up and its NG stack, joined to the rails of
-# the output, the OTA and the start-up
+# VDD from the pin down to the filter alone, right of the start-up's NG stack
 puts "layout: supplies"
 set vdd_x [expr {$ng_stack + 1.5}]
+set filter_vdd_y [middle alcren_filter VDD y]
+rect metal2 [edge alcren_filter VDD left] [expr {$filter_vdd_y - 0.2}] [expr {$vdd_x + 0.5}] [expr {$filter_vdd_y + 0.2}]
+rect metal2 [expr {$vdd_x - 0.5}] [expr {$filter_vdd_y - 0.2}] [expr {$vdd_x + 0.5}] $height
+
+# VDDF trunk right of the VDD line, joined to the filter and to the rails
+# of the output, the OTA and the start-up
+set vddf_x [expr {$vdd_x + 2.5}]
 set output_vdd_y [middle alcren_output VDD y]
-rect metal2 [expr {$vdd_x - 0.5}] [expr {$output_vdd_y - 0.3}] [expr {$vdd_x + 0.5}] $height
+set startup_vdd_y [middle alcren_startup VDD y]
+rect metal2 [expr {$vddf_x - 0.5}] [expr {$output_vdd_y - 0.3}] [expr {$vddf_x + 0.5}] [expr {$startup_vdd_y + 0.3}]
 foreach leaf {alcren_output alcren_ota alcren_startup} {
     set from [expr {$origin_x($leaf) + [extent $leaf right] - 0.5}]
-    rect metal1 $from [edge $leaf VDD bottom] [expr {$vdd_x + 0.5}] [edge $leaf VDD top]
-    via 1 $vdd_x [middle $leaf VDD y]
+    rect metal1 $from [edge $leaf VDD bottom] [expr {$vddf_x + 0.5}] [edge $leaf VDD top]
+    via 1 $vddf_x [middle $leaf VDD y]
 }
+set y [middle alcren_filter VDDF y]
+rect metal2 [edge alcren_filter VDDF left] [expr {$y - 0.2}] $vddf_x [expr {$y + 0.2}]
+tag VDDF metal2 [expr {$vddf_x - 0.5}] [expr {$y + 1.0}] [expr {$vddf_x + 0.5}] [expr {$y + 2.0}]
 
 # Core VDD rail across to the start-up rail
 rect metal1 [expr {$core_right - 1.0}] [edge alcren_core VDD bottom] [expr {$origin_x(alcren_startup) + 0.5}] [edge alcren_core VDD top]
@@ -282,6 +301,10 @@ rect metal1 0.5 [edge alcren_ota VSS bottom] [expr {$origin_x(alcren_ota) + 0.5}
 rect metal1 0.5 [edge alcren_core VSS bottom] [expr {$origin_x(alcren_core) + 0.5}] [edge alcren_core VSS top]
 set startup_right [expr {$origin_x(alcren_startup) + [extent alcren_startup right]}]
 rect metal1 [expr {$startup_right - 0.5}] [edge alcren_startup VSS bottom] [expr {$width - 0.5}] [edge alcren_startup VSS top]
+
+# Join the filter's VSS rail to the OTA's, just below it
+set ota_right [expr {$origin_x(alcren_ota) + [extent alcren_ota right]}]
+rect metal1 $origin_x(alcren_filter) [edge alcren_ota VSS bottom] $ota_right [edge alcren_filter VSS top]
 
 # Label the ports on the block edge
 puts "layout: ports"

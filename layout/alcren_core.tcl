@@ -60,27 +60,6 @@ proc stack {x y} {
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
 }
 
-# Tap strip along a centre line, p+ in the substrate or n+ in the well
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} {
-        lassign {hvpsc hvpsd} contact diffusion
-    } else {
-        lassign {hvnsc hvnsd} contact diffusion
-    }
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2}]
-        set y1 [expr {$y - 0.08}]
-        set y2 [expr {$y + 0.08}]
-    } else {
-        set x [expr {($x1 + $x2) / 2}]
-        set x1 [expr {$x - 0.08}]
-        set x2 [expr {$x + 0.08}]
-    }
-    rect $contact $x1 $y1 $x2 $y2
-    rect $diffusion [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
 # NMOS unit: 40/1.5 um as eight fingers of 5 um. Even strips (5, both ends
 # included) are the source on Metal1, odd strips (4) the drain on Metal2.
 set nmos_half_x 7.67
@@ -298,18 +277,18 @@ rect metal2 [expr {$resistor_x(1) - 0.3}] [expr {$resistor_top - 0.15}] [expr {$
 rect metal1 [expr {$resistor_x(10) - 0.2}] $resistor_top [expr {$resistor_x(10) + 0.2}] $frame_top
 puts "layout: RS row placed"
 
-# RG1 and RG2, two 56 um rppd right of the RS row, folded
+# RG1 and RG2, two 52 um rppd right of the RS row, folded
 # RG1 runs out from NG on the lower line and RG2 back to NGF on the upper
 # one, joined at the far end (NGM). Both run into the band under the
 # start-up, where the top has room, so the cell's box reaches under the
 # start-up. The generator adds a 0.43 um contact head at each end.
 set rg_left [expr {$resistor_x(11) + 1.7}]
-set rg_length 56.86
+set rg_length 52.86
 set rg_y(RG1) [expr {$resistor_y - 0.75}]
 set rg_y(RG2) [expr {$resistor_y + 0.75}]
 foreach name {RG1 RG2} {
     box $rg_left $rg_y($name) $rg_left $rg_y($name)
-    magic::gencell sg13g2::rppd $name w 0.5 l 56 bar 0 guard 0
+    magic::gencell sg13g2::rppd $name w 0.5 l 52 bar 0 guard 0
     select cell $name
     rotate 90
     move to $rg_left [expr {$rg_y($name) - 0.25}]

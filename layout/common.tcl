@@ -21,6 +21,27 @@ proc pin {name layer x1 y1 x2 y2} {
     label_port $name $x1 $y1 $x2 $y2 $layer
 }
 
+# Tap strip along a centre line, p+ in the substrate or n+ in the well
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        lassign {hvpsc hvpsd} contact diffusion
+    } else {
+        lassign {hvnsc hvnsd} contact diffusion
+    }
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set y1 [expr {$y - 0.08}]
+        set y2 [expr {$y + 0.08}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$x - 0.08}]
+        set x2 [expr {$x + 0.08}]
+    }
+    rect $contact $x1 $y1 $x2 $y2
+    rect $diffusion [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
 # Via1 centred on x y, with Metal1 and Metal2 pads 0.05 um larger
 proc via12 {x y {half 0.15}} {
     set pad [expr {$half + 0.05}]

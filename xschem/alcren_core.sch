@@ -12,9 +12,12 @@ T {PMOS end dummies, tied off} 760 -280 0 0 0.2 0.2 {}
 T {unit, 60 um2 against offset,
 IC near 0.5, eight 5 um fingers} 295 -125 0 0 0.2 0.2 {}
 T {eight units, never m=} 640 -125 0 0 0.2 0.2 {}
-T {gate RC, 57 kOhm in two halves with
+T {gate RC, 53 kOhm in two halves with
 MN2's gates: slows MN2's direct path to D2
-below the PG pole, so 0.15 pF of Miller holds} 330 130 0 0 0.2 0.2 {}
+below the PG pole, so 0.15 pF of Miller holds;
+shorter than 57 kOhm for the margin the
+supply filter takes; 45 kOhm cycles
+at power-up at ss, 125 C, 2.4 V} 330 130 0 0 0.2 0.2 {}
 T {RS, ten string units, sets the current} 1060 160 0 0 0.2 0.2 {}
 T {RS end dummies, tied off} 1820 160 0 0 0.2 0.2 {}
 T {dummy ring, tied off} 1900 -125 0 0 0.2 0.2 {}
@@ -179,8 +182,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=MN2_5 w=40u l=1.5u ng=8 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MN2_6 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MN2_7 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 0 0 0 {name=MN2_8 w=40u l=1.5u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 410 110 1 0 {name=RG1 w=0.5u l=56u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 110 1 0 {name=RG2 w=0.5u l=56u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 410 110 1 0 {name=RG1 w=0.5u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 110 1 0 {name=RG2 w=0.5u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} 455 110 0 0 {name=lngm sig_type=std_logic lab=NGM}
 C {devices/lab_wire.sym} 575 110 0 0 {name=lngf sig_type=std_logic lab=NGF}
 C {sg13g2_pr/rppd.sym} 1750 220 1 0 {name=RRS1 w=1u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
