@@ -7,11 +7,13 @@ Each finding below names the failing case, its severity, the fix now in the
 design and the run that covers it. Findings DR1 to DR9 come from the first
 review of the plan, R2-1 to R2-3 from a second one, R3-1 to R3-4 from a
 review of the drawing stage, R4-1 to R4-7 from a review of the drawn
-reference and R5-1 to R5-5 from a review of the plan for its second stage.
+reference, R5-1 to R5-5 from a review of the plan for its second stage
+and R6-1 to R6-3 from a review of the supply stage on the extracted top.
 Unless a row names another run, its result comes from ``signoff run
-signoff/alcren.toml`` in the working tree on 2026-12-25 (23:37 to 23:49
+signoff/alcren.toml`` in the working tree on 2026-12-26 (04:20 to 04:33
 UTC, SIGNOFF PASS), the run named in the README's results table, which
-simulates the top extracted by Magic from its drawn layout.
+simulates the top extracted by Magic from its drawn layout. Rows whose
+result names an earlier design's figure say so.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,8 @@ simulates the top extracted by Magic from its drawn layout.
        table in the error budget (``make nodes``, schematic)
      - 2 pF at NG alone: unstable at every corner (two right-half-plane
        poles). The 2 pF Miller remedy, extracted: 75.5 to 78.8 degrees.
-       The 0.15 pF design, extracted: 57.1 degrees (tt), 55.4 (ss_cold),
-       58.1 (ff_hot) and 56.1 (ss_hot_bcs).
+       The 0.15 pF design with the supply filter, extracted: 55.4 degrees
+       (tt), 53.6 (ss_cold), 56.5 (ff_hot) and 54.5 (ss_hot_bcs).
    * - DR2
      - The flat point lies below 1.000 V, so the fast corner drifts too
        much.
@@ -86,9 +88,9 @@ simulates the top extracted by Magic from its drawn layout.
        layout script alike.
      - model bench at the four corners; faults check (crossed_trim_bits,
        fails the model row)
-     - Clean: the model is within 0.096 to 0.343 mV of the extracted
+     - Clean: the model is within 0.126 to 0.349 mV of the extracted
        top. With the bits crossed, code 21 reads one step low and the
-       model row fails at every corner, 7.71 to 8.05 mV.
+       model row fails at every corner (faults check of the run above).
    * - DR6
      - Switch resistance judged at the easiest resistor corner and the
        wrong tap voltage.
@@ -110,7 +112,7 @@ simulates the top extracted by Magic from its drawn layout.
        guard).
      - powerup bench; settle measure tests on overshooting, ringing and
        never-starting waveforms
-     - 13.63 us at worst (ss_cold, -40 C, 2.4 V) against 100 us, in all
+     - 14.21 us at worst (ff_hot, 125 C, 2.4 V) against 100 us, in all
        16 runs.
    * - DR8
      - Core pair mismatch leaves a slope after trim.
@@ -118,13 +120,13 @@ simulates the top extracted by Magic from its drawn layout.
      - Counted in the drift budget.
      - ``make drift-mismatch``: the drift bench on 30 mismatch samples at
        tt and 3.3 V, each trimmed at 27 C first
-     - On the extracted top (2026-12-25, 23:53 to 23:57 UTC): 30 of 30
-       samples ran, 45.0 to 74.1 ppm/C (worst sample 1), sigma 7.0 ppm/C,
-       codes 12 to 16, against 48.4 ppm/C without mismatch; the worst is
+     - On the extracted top (2026-12-26, 04:47 to 04:50 UTC): 30 of 30
+       samples ran, 43.5 to 64.5 ppm/C (worst sample 10), sigma 6.4 ppm/C,
+       codes 12 to 15, against 48.4 ppm/C without mismatch; the worst is
        under the 120 ppm/C of the typical limit. At the extreme corners
        see R4-3; at ss_cold and 2.4 V 30 samples drift 163.8 to
-       223.6 ppm/C (``signoff sim``, 2026-12-25 23:54 to 2026-12-26
-       00:04 UTC, not a sign-off row).
+       228.1 ppm/C (``signoff sim``, 2026-12-26 05:11 to 05:14 UTC, not a
+       sign-off row).
    * - DR9
      - A transient trim search would overrun CI.
      - Medium
@@ -149,8 +151,7 @@ simulates the top extracted by Magic from its drawn layout.
      - ``signoff run signoff/alcren_top.toml``; the rows of
        ``signoff run signoff/alcren.toml``; the run folders read below
      - SIGNOFF PASS for the top: DRC and LVS clean, VREF 0.9386 to
-       1.0460 V (``signoff run signoff/alcren_top.toml``, 2026-12-26 00:10
-       UTC), and the
+       1.0464 V (``signoff run signoff/alcren_top.toml`` in @TOPRUN@), and the
        fault missing_ng_via caught by LVS (the layout's NG split in two
        nets). Every row of the models configuration is an
        extracted figure.
@@ -183,11 +184,11 @@ simulates the top extracted by Magic from its drawn layout.
        settles. The tail is 12/8 um.
      - function, powerup and stability at all four corners; ``make
        crossings``
-     - Extracted: every function run ends live (0.9386 to 1.0460 V),
-       all 16 power-up runs settle within 13.63 us with no cycle, and the
-       margin is 55.4 to 58.1 degrees. The crossings run (``make
-       crossings``, 2026-12-25 23:53 UTC, SIGNOFF PASS) gave 0.9257 to
-       1.0499 V, 11.7 to 12.7 us and 55.3 to 56.6 degrees at its four
+     - Extracted: every function run ends live (0.9386 to 1.0464 V),
+       all 16 power-up runs settle within 14.21 us with no cycle, and the
+       margin is 53.6 to 56.5 degrees. The crossings run (``make
+       crossings``, 2026-12-26 05:06 UTC, SIGNOFF PASS) gave 0.9259 to
+       1.0503 V, 12.7 to 14.2 us and 53.7 to 55.1 degrees at its four
        crossings.
        A relaxation cycle is still a second state at ss MOS and -40 C,
        reached only from a seeded, non-physical start (failure notes).
@@ -239,12 +240,12 @@ simulates the top extracted by Magic from its drawn layout.
      - supply and brownout benches at four corners, extracted (rows
        supply_fall, supply_rise, supply_fall_fast, brownout_trip,
        brownout_false)
-     - Met: the 10 us fall drops VREF by 12.1 to 15.5 mV and the rise
-       lifts it by 12.2 to 15.3 mV (ss_cold the largest), the brown-out
-       trip lies within 33.5 to 44.5 mV of 2.3 V (43.2 to 45.8 mV for 30
-       mismatch samples at ss_cold, ``signoff sim``, 2026-12-25 23:38 to
-       23:44 UTC), and no false trip. The 1 us fall (stretch) still drops
-       it by 129 to 337 mV.
+     - Met: the 10 us fall drops VREF by 11.9 to 15.2 mV and the rise
+       lifts it by 12.1 to 15.0 mV (ss_cold the largest), the brown-out
+       trip lies within 32.6 to 43.5 mV of 2.3 V (42.6 to 44.6 mV for 30
+       mismatch samples at ss_cold, ``signoff sim``, 2026-12-26 04:36 to
+       04:50 UTC), and no false trip. The 1 us fall (stretch) still drops
+       it by 116 to 172 mV.
    * - R4-2
      - PSRR falls at 20 dB per decade from a few hundred hertz (24.4 dB at
        10 kHz, about 1.5 dB near 300 kHz).
@@ -252,10 +253,10 @@ simulates the top extracted by Magic from its drawn layout.
      - Same fix as R4-1.
      - psrr bench, psrr_10k_40 and psrr_band rows, extracted
      - psrr_10k_40 met: 40.9 dB (ss_cold) to 44.1 dB at 10 kHz, and
-       40.78 to 40.99 dB on 30 mismatch samples at ss_cold (``signoff
-       sim``, 2026-12-26 00:18 to 00:19 UTC). The
-       lowest PSRR from 1 Hz to 10 MHz (psrr_band, stretch) is 8.8 dB,
-       missed.
+       40.82 to 41.00 dB on 30 mismatch samples at ss_cold (``signoff
+       sim``, 2026-12-26 05:06 to 05:11 UTC).
+       The lowest PSRR from 1 Hz to 10 MHz (psrr_band, stretch) is
+       13.6 dB, missed.
    * - R4-3
      - Drift with mismatch at ff_hot and 3.6 V: 2 of 12 samples over
        250 ppm/C.
@@ -265,7 +266,7 @@ simulates the top extracted by Magic from its drawn layout.
        against 0.938 V, flatpoint bench).
      - drift_mismatch row, 30 samples at ff_hot and 3.6 V, each trimmed
        at 27 C first, extracted
-     - Met: 129 to 211 ppm/C against 250.
+     - Met: 139.6 to 212.9 ppm/C against 250.
    * - R4-4
      - The trim reach is nearly used up at ss_hot_bcs (nominal code 29).
      - High
@@ -274,8 +275,8 @@ simulates the top extracted by Magic from its drawn layout.
        14 (tt), 22 (ss_cold), 7 (ff_hot) and 25 (ss_hot_bcs).
      - accuracy_corners and code_margin rows, 30 samples at ss_hot_bcs
        and ff_hot, 27 C and 3.3 V, extracted
-     - Met: codes 24 to 26 (ss_hot_bcs) and 5 to 9 (ff_hot), at least 5
-       codes from either end, trimmed to 0.99704 to 1.0028 V.
+     - Met: codes 23 to 26 (ss_hot_bcs) and 5 to 8 (ff_hot), at least 5
+       codes from either end, trimmed to 0.9971 to 1.0029 V.
    * - R4-5
      - Below 2.3 V the hot corners run away on a slow ramp.
      - Medium
@@ -284,9 +285,9 @@ simulates the top extracted by Magic from its drawn layout.
        (failure notes).
      - vddmin bench (vdd_min row) at -40 and 125 C and ramps bench
        (ramp_peak, stretch), extracted
-     - vdd_min met: VREF holds its 1 % band above 1.52 to 1.82 V against
-       2.2 V. ramp_peak (stretch) missed: 1.167 V at worst (ff_hot, 125 C,
-       3.6 V) against 1.1 V.
+     - vdd_min met: VREF holds its 1 % band above 1.58 to 1.84 V against
+       2.2 V. ramp_peak (stretch) missed: 1.129 V at worst (ss_hot_bcs,
+       -40 C, 3.6 V) against 1.1 V.
    * - R4-6
      - make run fails at any corner but tt, PDK_ROOT is not named, the
        datasheet lacks integration data, the model gives NaN below 2.4 V.
@@ -300,9 +301,9 @@ simulates the top extracted by Magic from its drawn layout.
        (tables/alcren_model_corners.sv, from scripts/model_corners.tcl).
      - ``make run CORNER=...`` at the four corners, ``make model-test``
      - ``make run`` printed VREF and IDD and exited 0 at all four corners
-       on the final design (2026-12-25, 23:54 to 23:55 UTC): 0.98863 V and
-       12.1 uA (tt), 1.0327 V and 8.6 uA (ss_cold), 0.93857 V and 17.4 uA
-       (ff_hot), and 1.0460 V and 17.3 uA (ss_hot_bcs). The model testbench passes.
+       on the final design (2026-12-26, 05:13 to 05:14 UTC): 0.98875 V and
+       12.1 uA (tt), 1.0330 V and 8.6 uA (ss_cold), 0.93857 V and 17.3 uA
+       (ff_hot), and 1.0464 V and 17.3 uA (ss_hot_bcs). The model testbench passes.
    * - R4-7
      - The trim search gave up on a power-up transient that stopped with
        "timestep too small".
@@ -311,9 +312,9 @@ simulates the top extracted by Magic from its drawn layout.
        before it fails.
      - tests session-1.31 and session-1.32 of tests/trim_search.test;
        ``make trim-300`` (300 samples at tt, 27 C, 3.3 V)
-     - ``make trim-300`` (2026-12-26, 00:08 to 00:24 UTC): 300 of 300
-       samples trimmed to 0.9966 to 1.0032 V with codes 11 to 16, and an
-       untrimmed sigma of 4.9 mV.
+     - ``make trim-300`` (2026-12-26, 04:50 to 05:06 UTC): 300 of 300
+       samples trimmed to 0.9969 to 1.0032 V with codes 12 to 16, and an
+       untrimmed sigma of 5.0 mV.
    * - R5-1
      - None of the first remedies could meet the supply rows.
      - High
@@ -332,7 +333,7 @@ simulates the top extracted by Magic from its drawn layout.
        rise inside the range.
      - brownout bench, tests of scripts/events.tcl
      - brownout_false met at four corners (0 us); brownout_trip met
-       (44.5 mV at worst, ss_cold).
+       (43.5 mV at worst, ss_cold).
    * - R5-3
      - The transient rows would pass a dead part.
      - High
@@ -359,38 +360,72 @@ simulates the top extracted by Magic from its drawn layout.
      - CI on a clean clone took 13 min 23 s on 8 cores (2026-12-26,
        00:25 to 00:39 UTC), against an aim of 15 minutes; the README
        gives its parts and the error budget each bench's cost.
+   * - R6-1
+     - A 100 mVpp supply sine above 1 MHz is rectified in the loop: the
+       mean of VREF fell by 40.0 mV at 5 MHz at tt and 52.9 mV at
+       ss_cold, because NG carries nearly the whole ripple into MN1.
+     - High
+     - An RC from VDD to the blocks' own supply (alcren_filter, 10 kOhm
+       and 17 pF of MOS gate capacitance) and a gate RC of 53 kOhm. The
+       failure notes give the node ripple and every candidate.
+     - ripple_shift and ripple_shift_stretch at four corners
+     - ripple_shift met, 0.97 to 1.39 mV (ss_cold, 5 MHz) against 5 mV;
+       the stretch row (1 mV) is missed at tt and ss_cold and listed in
+       signoff/pending. The phase margin fell to 53.6 degrees at
+       ss_cold.
+   * - R6-2
+     - The missed stretch rows were not on the open items.
+     - Medium
+     - Each missed stretch row stands in signoff/pending under a key
+       with no colon, with its best figure, corner and cause.
+     - signoff/pending as CI prints it
+     - supply_fall_fast, psrr_band, ramp_peak and ripple_shift_stretch
+       stand in signoff/pending with their figures, corners and causes.
+   * - R6-3
+     - The settling after a change of the trim code was a hand estimate.
+     - Low
+     - The codechange bench changes the code from 16 to 31, 31 to 0 and
+       0 to 16 through inverters from VDD, and prints the settling to
+       1 % and the excursions.
+     - trim_settle at four corners
+     - trim_settle met, 1.35 to 1.72 us against 10 us. The switches' gate
+       charge kicks VREF against the change by up to 126 mV (ff_hot, 31
+       to 0), which the datasheet's trim section tells the integrator to
+       blank.
 
 What the run folders of the extracted sign-off hold
 ---------------------------------------------------
 
 The run folders of ``signoff run signoff/alcren.toml`` in the working tree
-on 2026-12-25 (23:37 to 23:49 UTC) were read as follows; this is the run
+on 2026-12-26 (04:20 to 04:33 UTC) were read as follows; this is the run
 that the results above name, not a run of ``.ci/run``.
 
-* A script compared the 216 cells.spice files with their first comment
-  line left out. 212 are one netlist, the top as Magic extracted it (its
+* A script compared the 224 cells.spice files with their first comment
+  line left out. 220 are one netlist, the top as Magic extracted it (its
   first line after the bench's reads "alcren, extracted by Magic"). The
-  other four, those of the model bench, hold the five leaves, each
-  extracted on its own, and then the same top, whose subcircuit text is
-  identical to that of the 212.
-* In it the top holds 219 sg13_hv_nmos and 22 sg13_hv_pmos (the fingers
-  of the leaves' devices, dummies included), 77 rppd, the one cap_cmim
-  unit of the Miller capacitor from ng to d2, 807 wire capacitors, and
-  77 resistors of 1e15 Ohm that signoff puts on nets joined to no device.
-  Wire capacitance sums to 95.4 fF on pg (18 capacitors), 62.7 fF on ng
-  (16) and 80.7 fF on d2 (9); a leaf's inner nets carry its instance's
-  name (xcore_ngf, xota_cs, xstartup_pd2).
+  other four, those of the model bench, hold the five leaves that its
+  block decks use, each extracted on its own, and then the same top. The
+  supply filter is not among those leaves, because no block deck uses it.
+* In it the top holds 230 sg13_hv_nmos and 22 sg13_hv_pmos (the fingers
+  of the leaves' devices, dummies and the filter's eleven gate-capacitor
+  fingers included), 78 rppd (the filter's RF among them), the one
+  cap_cmim unit of the Miller capacitor from ng to d2, 816 wire
+  capacitors, and 78 resistors of 1e15 Ohm that signoff puts on nets
+  joined to no device. Wire capacitance sums to 95.4 fF on pg (18
+  capacitors), 62.7 fF on ng (17), 80.7 fF on d2 (9) and 564.6 fF on
+  vddf (39); a leaf's inner nets carry its instance's name (xcore_ngf,
+  xota_cs, xstartup_pd2).
 * The function deck at tt (run.sp) instantiates that netlist through
   ``.include cells.spice``; the deck's own include of spice/alcren.spice
   is gone. The stability command's deck includes the probed copy that
   scripts/probe_top.tcl wrote from the same netlist, and its log names
-  the cut: the pmos X234 and X246 (tail xota_cs), the nmos X25 (mirror
-  xota_xa) and the capacitor X211 on NGO. The start-up's floor device on
+  the cut: the pmos X239 and X252 (tail xota_cs), the nmos X25 (mirror
+  xota_xa) and the capacitor X216 on NGO. The start-up's floor device on
   NG is not among them.
 * The model bench's log at tt names its block decks (core.spice,
   rs.spice, string.spice, mirror.spice, diode.spice, switches.spice, in
   which the leaves are instantiated by name), the top's search deck
   (search.spice), the fits' largest residuals and the Icarus sweep
-  (sweep.sv), and reads 0.096 mV at code 21 and 125 C.
+  (sweep.sv), and reads 0.126 mV.
 * The logs were searched, not read in full, for transient operating
   points: none was found.

@@ -14,8 +14,8 @@ A simulation names the bench and the corner; you can repeat it with
 ``signoff sim signoff/alcren.toml BENCH --corner CORNER``, which simulates
 the top extracted from its layout. Unless a figure says otherwise, it
 comes from ``signoff run signoff/alcren.toml`` in the working tree on
-2026-12-25 (23:37 to 23:49 UTC, SIGNOFF PASS) or from ``signoff sim`` of
-the same tree that day.
+2026-12-26 (04:20 to 04:33 UTC, SIGNOFF PASS) or from ``signoff sim`` of
+the same tree that day. Figures of earlier designs name their own runs.
 
 Core and trim step
 ------------------
@@ -43,7 +43,7 @@ Core and trim step
      - hand, from the fit
    * - Trim step, one string unit equal to one RS unit
      - 58.9 mV / 10 = 5.9 mV at 27 C, rising as T
-     - hand; 5.74 to 6.37 mV at tt and 5.71 to 6.57 mV over the four
+     - hand; 5.74 to 6.38 mV at tt and 5.71 to 6.57 mV over the four
        corners, mean 5.84 to 5.95 mV (codes bench of ``make plots``)
 
 The step was 4.7 mV with twelve RS units. The nominal parts then needed
@@ -60,21 +60,21 @@ and 3.3 V (trim bench), and the 30 mismatch samples need:
      - Codes of 30 samples
      - Margin to 0 or 31
    * - tt
-     - 0.9886 V (nominal), 4.8 mV
-     - 12 to 16
+     - 0.9877 V, 4.5 mV
+     - 12 to 15
      - 12
    * - ff_hot
-     - 0.9457 V, 4.9 mV
-     - 5 to 9
+     - 0.9453 V, 4.6 mV
+     - 5 to 8
      - 5
    * - ss_hot_bcs
-     - 1.0525 V, 4.9 mV
-     - 24 to 26
+     - 1.0521 V, 4.6 mV
+     - 23 to 26
      - 5
 
 These are extracted figures from the sign-off run named at the top. The
-300 samples of ``make trim-300`` at tt (2026-12-26, 00:08 to 00:24 UTC)
-need codes 11 to 16, with an untrimmed sigma of 4.9 mV.
+300 samples of ``make trim-300`` at tt (2026-12-26, 04:50 to 05:06 UTC)
+need codes 12 to 16, with an untrimmed sigma of 5.0 mV.
 The operating-point guard's VREF window moves with the code, 5 mV for
 each count below 16, inside a window 300 mV wide, so every live code
 passes it.
@@ -93,7 +93,7 @@ Accuracy after trim (10 mV)
      - codes bench, 6.57 mV from code 15 to 16 at ss_hot_bcs
    * - Step error at the code 15 to 16 transition (segment 4 against segments 0 to 3, and the on-resistance of three more closed switches)
      - counted in the largest step above
-     - codes bench, 6.37 mV against 5.74 mV at tt
+     - codes bench, 6.38 mV against 5.74 mV at tt
    * - Segment mismatch elsewhere
      - 0.5 mV
      - hand
@@ -106,8 +106,8 @@ Accuracy after trim (10 mV)
 
 The trim search picks the code nearest 1.000 V, so a part lies within
 half of the largest step, 3.3 mV. The 90 mismatch samples of the sign-off
-run trimmed to 0.9970 to 1.0028 V, and the 300 of ``make trim-300`` to
-0.9966 to 1.0032 V.
+run trimmed to 0.9971 to 1.0029 V, and the 300 of ``make trim-300`` to
+0.9969 to 1.0032 V.
 
 Line and drift do not enter the accuracy row, which is taken at 27 C and
 3.3 V, but they do enter the application and have their own budgets.
@@ -148,22 +148,22 @@ to the flat point, on top of the curvature of the flat curve.
      - 7.0 mV
      - flatpoint bench
    * - Core pair offset, 3 sigma, left as slope
-     - 3.5 mV
-     - 7.9 mV
-     - 10.0 mV
+     - 3.1 mV
+     - 8.3 mV
+     - 10.3 mV
      - not sampled
      - 3 sigma of 30 samples' drift (drift bench), times 165 K
    * - Sum, slope and curvature added
-     - 13 mV
-     - 47 mV
+     - 12 mV
+     - 48 mV
      - 45 mV
      -
      -
    * - Drift bench at the corner's code, worst supply
-     - 8.1 mV (49.0 ppm/C)
-     - 33.8 mV (204.7 ppm/C)
-     - 28.0 mV (170.0 ppm/C)
-     - 32.2 mV (195.3 ppm/C)
+     - 8.1 mV (48.9 ppm/C)
+     - 33.7 mV (204.5 ppm/C)
+     - 28.0 mV (169.9 ppm/C)
+     - 32.1 mV (194.8 ppm/C)
      - extracted, run named at the top
 
 The slope and the curvature do not add in full: the box of a sloped,
@@ -186,24 +186,24 @@ the drift bench, each sample trimmed at 27 C first:
      - Run
    * - ff_hot, 3.6 V
      - 30
-     - 170.0 ppm/C
-     - 129.2 to 211.0 ppm/C
-     - 20.2 ppm/C
+     - 169.9 ppm/C
+     - 139.6 to 212.9 ppm/C
+     - 20.8 ppm/C
      - drift_mismatch row of the run named at the top
    * - tt, 3.3 V
      - 30
      - 48.4 ppm/C
-     - 45.0 to 74.1 ppm/C
-     - 7.0 ppm/C
-     - ``make drift-mismatch``, 23:53 to 23:57 UTC
+     - 43.5 to 64.5 ppm/C
+     - 6.4 ppm/C
+     - ``make drift-mismatch``, 2026-12-26, 04:47 to 04:50 UTC
    * - ss_cold, 2.4 V
      - 30
-     - 204.7 ppm/C
-     - 163.8 to 223.6 ppm/C
-     - 15.9 ppm/C
+     - 204.5 ppm/C
+     - 163.8 to 228.1 ppm/C
+     - 16.8 ppm/C
      - ``signoff sim signoff/alcren.toml drift --corner ss_cold --samples
-       30 --at vdd=2.4``, 2026-12-25 23:54 to 2026-12-26 00:04 UTC (not
-       a sign-off row)
+       30 --at vdd=2.4``, 2026-12-26 05:11 to 05:14 UTC (not a sign-off
+       row)
 
 The flat point could not be raised to 1.000 V with an NMOS diode in this
 kit. See the failure notes. A PMOS diode with its own n-well tied to its
@@ -221,28 +221,27 @@ the PTAT term until the slope from end to end is zero:
      - Box of the flat curve
      - PTAT scale against code 16
    * - tt
-     - 1.0039 V
-     - 7.23 mV
+     - 1.0040 V
+     - 7.22 mV
      - 1.057
    * - ss_cold (ss MOS, wcs rppd)
-     - 1.0591 V
-     - 7.42 mV
+     - 1.0593 V
+     - 7.41 mV
      - 1.102
    * - ff_hot (ff MOS, bcs rppd)
-     - 0.9487 V
+     - 0.9488 V
      - 7.02 mV
      - 1.009
    * - ss_hot_bcs (ss MOS, bcs rppd)
-     - 1.0594 V
+     - 1.0595 V
      - 6.95 mV
      - 1.024
 
 These are extracted figures (flatpoint bench, ``signoff sim
-signoff/alcren.toml flatpoint --corner CORNER -j 1`` at each corner,
-2026-12-26 00:08 UTC). The drift bench reads, at the corner's trim code,
-48.4 to 49.0 ppm/C at tt, 203.1 to 204.7 ppm/C at ss_cold, 166.4 to
-170.0 ppm/C at ff_hot and 194.9 to 195.3 ppm/C at ss_hot_bcs over the
-three supplies.
+signoff/alcren.toml flatpoint`` at the four corners, 2026-12-26 at
+04:58 UTC). The drift bench reads, at the corner's trim code, 48.4 to
+48.9 ppm/C at tt, 203.3 to 204.5 ppm/C at ss_cold, 166.5 to 169.9 ppm/C
+at ff_hot and 194.8 ppm/C at ss_hot_bcs over the three supplies.
 
 Line (20 mV from 2.4 to 3.6 V)
 ------------------------------
@@ -310,10 +309,15 @@ helps only if the string shrinks with it.
      - 13 mV (0.038 mV per fF at 1.87 uA)
      - 14.8 / 16.9 mV
      - 40.3 dB (ss_cold)
-   * - 0.15 pF Miller, the same gate RC and core current (final)
+   * - 0.15 pF Miller, the same gate RC and core current
      - 0.32 pF
      - 12 mV (0.038 mV per fF at 1.87 uA)
      - 13.7 / 15.5 mV
+     - 40.9 dB (ss_cold)
+   * - The same with the supply filter and a 53 kOhm gate RC (final)
+     - 0.32 pF
+     - 12 mV
+     - 13.4 / 15.2 mV
      - 40.9 dB (ss_cold)
 
 The C column is the Miller capacitor plus about 0.1 pF inside MN2 and
@@ -322,7 +326,8 @@ from the extracted top. The bench figures come from ``signoff run
 signoff/alcren.toml`` in the working tree on 2026-12-25 (the 0.25 pF
 design at 19:33 to 19:42 UTC, the 0.15 pF design with the 75 kOhm gate
 RC at 20:04 to 20:15 UTC, the 0.18 pF design at 22:06 to 22:27 UTC, the
-final design at 23:37 to 23:49 UTC). The ss_cold corner reads about 15 %
+0.15 pF design at 23:37 to 23:49 UTC) and on 2026-12-26 (the final design
+at 04:20 to 04:33 UTC). The ss_cold corner reads about 15 %
 more than tt, because its core current is the lowest. Raising the
 core current lowers the drop in proportion only because the string's
 resistance falls with it (VREF, and so the 0.354 V, stays), which is
@@ -332,13 +337,52 @@ The fall to 2.0 V of the brownout bench runs at 0.16 V/us, a third faster
 than the supply event, so a trip error within 50 mV asks for about 20 %
 less than the supply rows do. The 0.18 pF design tripped 48.6 mV from
 2.3 V at ss_cold, and 30 mismatch samples there read 47.2 to 50.0 mV, one
-of them over the limit (failure notes); the final design trips 33.5 to
-44.5 mV from 2.3 V (ss_cold the largest), and 30 mismatch samples at
-ss_cold trip 43.2 to 45.8 mV, sigma 0.64 mV (``signoff sim
-signoff/alcren.toml brownout --corner ss_cold --samples 30``, 23:38 to
-23:44 UTC). The 1 us fall is a stretch row, and it needs a C of about
-0.1 pF, less than the devices and wiring at D2 alone; it reads 129 to
-337 mV.
+of them over the limit (failure notes); the final design trips 32.6 to
+43.5 mV from 2.3 V (ss_cold the largest), and 30 mismatch samples at ss_cold trip 42.6 to
+44.6 mV (``signoff sim`` of the brownout bench from a scratch copy of the
+configuration whose rows carry 30 samples, 04:36 to 04:50 UTC). The 1 us fall is
+a stretch row, and it needs a C of about 0.04 pF, less than the devices
+and wiring at D2 alone; it reads 116 to 172 mV, down from 129 to 337 mV
+before the supply filter, whose corner slows the fastest part of the
+fall.
+
+Supply ripple (5 mV shift at 1 to 20 MHz)
+-----------------------------------------
+
+A 100 mVpp supply sine near the loop's crossover is rectified by MN1,
+whose gate sees NG's ripple (failure notes), and the shift of VREF's mean
+grows with the square of that ripple. Every block therefore runs from
+VDDF behind a first-order RC, and the shift falls with the square of the
+filter's attenuation. The row's worst case before the filter was
+-52.9 mV at 5 MHz at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - Result
+   * - Series resistor RF, rppd 0.5/19.7 um
+     - 10 kOhm, drop 0.12 V at 12.1 uA
+     - 121.7 mV at 12 uA (filter_leaf, tt, extracted leaf)
+   * - Gate capacitance CF, 3905 um2 of sg13_hv_nmos at L = 10 um
+     - 17 pF at 4.4 fF/um2 (hand, from the kit's model at 2.5 V)
+     -
+   * - Corner
+     - 0.94 MHz
+     -
+   * - Loss at 5 MHz
+     - 14.7 dB, so 5 MHz ripple at a fifth and the shift at a
+       thirtieth (1.8 mV at ss_cold)
+     - 13.9 to 15.5 dB (filter_loss, four corners); shift 0.97 to
+       1.39 mV (ripple bench, four corners)
+   * - Drop at ss_hot_bcs and 125 C, 17.3 uA
+     - 0.17 V, so VDDF stays above the 2.1 V where the start-up can cycle
+     - vddmin 1.84 V at 125 C, every power-up live
+
+The stretch row of 1 mV needs a corner near 0.7 MHz, about 23 pF at the
+same resistor, or 1300 um2 more gate. The resistor can't grow instead,
+because a larger drop leaves the start-up cycling at 2.4 V and 125 C.
 
 Supply current (16 uA at tt)
 ----------------------------
@@ -368,13 +412,18 @@ Supply current (16 uA at tt)
      - 12.1 uA (function bench at tt, extracted: 12.12 uA)
      -
 
-The operating-point guard of every DC, AC and noise bench still uses the
-first budget of 9.4 uA and fails a run whose IDD lies outside 4.7 to
-18.8 uA; the live parts read 8.61 to 17.39 uA at the four corners
-(function bench), inside that window. ff_hot lies 1.4 uA below its top,
-so a mismatch sample there with 8 % more current would be voided as dead
-rather than passed: the guard fails safe, and the 30 ff_hot samples of
-the sign-off run all passed it.
+The operating-point guard of every DC, AC, noise and supply bench takes
+its current window from this budget, half to twice 12.1 uA (6.05 to
+24.2 uA). The live parts read 8.59 to 17.34 uA at the four corners
+(function bench), 2.5 uA above the window's bottom at ss_cold and 6.8 uA
+below its top at ff_hot. The dead state (no current), the relaxation
+cycle of a starved OTA (2.1 to 3 uA on average) and the latch with PG at
+0 V (about five times the live current) all lie outside it, and the
+guard's tests hold each of them.
+
+The supply filter (alcren_filter) carries the whole current, so its
+10 kOhm drops about 0.12 V at tt and up to 0.17 V at ss_hot_bcs and
+125 C, which the vddmin row sees.
 
 Phase margin (50 degrees)
 -------------------------
@@ -382,7 +431,7 @@ Phase margin (50 degrees)
 The budget was 60 degrees. The loop's nodes are NG (OTA output), NGF (the
 MN2 gates behind the gate resistor RG1 and RG2), D2 (drain of the
 degenerated MN2) and PG (the diode-connected MP1). The table is printed
-by the nodes bench (``make nodes``, 2026-12-26 at 00:11 UTC) from the
+by the nodes bench (``make nodes``, 2026-12-26 at 05:06 UTC) from the
 devices' small-signal parameters at the operating point of the leaf
 schematics, whose device names it reads; the extracted top renumbers its
 devices. The capacitance of NG and of D2 includes the 0.15 pF Miller
@@ -401,49 +450,58 @@ out.
      - ss_hot_bcs
    * - NG resistance, capacitance, pole
      - 7.5 MOhm, 0.25 pF, 86 kHz
-     - 9.6 MOhm, 0.26 pF, 63 kHz
-     - 3.2 MOhm, 0.24 pF, 212 kHz
-     - 4.7 MOhm, 0.23 pF, 146 kHz
+     - 9.5 MOhm, 0.26 pF, 64 kHz
+     - 3.2 MOhm, 0.24 pF, 211 kHz
+     - 4.6 MOhm, 0.23 pF, 148 kHz
    * - NGF: RG, MN2 gate capacitance, pole
-     - 57.2 kOhm, 0.53 pF, 5.2 MHz
-     - 62.3 kOhm, 0.52 pF, 5.0 MHz
-     - 52.5 kOhm, 0.58 pF, 5.3 MHz
-     - 52.5 kOhm, 0.55 pF, 5.5 MHz
+     - 53.1 kOhm, 0.53 pF, 5.6 MHz
+     - 57.8 kOhm, 0.52 pF, 5.3 MHz
+     - 48.8 kOhm, 0.58 pF, 5.7 MHz
+     - 48.8 kOhm, 0.55 pF, 5.9 MHz
    * - D2 resistance, capacitance, pole
      - 14.1 MOhm, 0.20 pF, 56 kHz
-     - 15.3 MOhm, 0.21 pF, 48 kHz
-     - 12.3 MOhm, 0.19 pF, 69 kHz
-     - 12.4 MOhm, 0.19 pF, 69 kHz
+     - 15.3 MOhm, 0.21 pF, 49 kHz
+     - 12.5 MOhm, 0.19 pF, 67 kHz
+     - 12.3 MOhm, 0.19 pF, 70 kHz
    * - PG resistance, capacitance, pole
      - 139 kOhm, 0.84 pF, 1.37 MHz
      - 145 kOhm, 0.81 pF, 1.35 MHz
      - 135 kOhm, 0.87 pF, 1.36 MHz
-     - 140 kOhm, 0.81 pF, 1.39 MHz
+     - 140 kOhm, 0.81 pF, 1.40 MHz
 
 Above the PG pole the mirror path through PG fades and MN2's direct path
 from NG into D2, which is positive feedback, is left. The gate RC puts a
-pole on that path at about 5 MHz, so the 0.15 pF Miller capacitor holds
+pole on that path at about 5.5 MHz, so the 0.15 pF Miller capacitor holds
 the loop where 2 pF were needed without it. With the 2 pF Miller
 capacitor and no gate RC the margin was 75.5 to 78.8 degrees, but every
 supply event drew its current through that capacitor (PSRR and supply
-events, above). The stability bench on the extracted top reads 57.1
-degrees at tt, 55.4 at ss_cold, 58.1 at ff_hot and 56.1 at ss_hot_bcs,
-with the unity-gain frequency at 6.6 to 7.4 MHz (6.9 MHz at tt), and the
-crossings run reads 55.3 to 56.6 degrees. That is 5 to 8 degrees above
-the limit and 2 to 5 below the budget of 60. The 0.18 pF capacitor gave
-57.3 to 59.9 degrees; the 0.15 pF one was chosen for the brown-out trip
-at ss_cold with mismatch (failure notes), and the 5 degrees left at
-ss_cold are the thinnest margin of the loop.
+events, above). The 0.18 pF capacitor gave 57.3 to 59.9 degrees; the
+0.15 pF one was chosen for the brown-out trip at ss_cold with mismatch
+(failure notes).
+
+The supply filter costs margin, because the OTA's tail sources its
+signal current from VDDF, whose impedance at the crossover is about
+1 kOhm. With the 57 kOhm gate RC the margin fell from 55.4 to 52.1
+degrees at ss_cold, and a 53 kOhm gate RC (two 0.5/52 um rppd) gives
+back 1.5 degrees. A shorter one gives more but cycles at power-up at
+ss_hot_bcs, 2.4 V and 125 C (failure notes). The stability bench on the
+extracted top now reads 55.4 degrees at tt, 53.6 at ss_cold, 56.5 at
+ff_hot and 54.5 at ss_hot_bcs, 52.9 to 54.6 degrees on 30 mismatch
+samples at ss_cold (``signoff sim`` from a scratch copy of the
+configuration whose rows carry 30 samples, 05:06 to 05:11 UTC), and the
+crossings run reads
+53.7 to 55.1 degrees. The 3.6 degrees left at ss_cold are the thinnest margin of
+the loop.
 
 Power-up (100 us)
 -----------------
 
 The budget was 20 us for the start-up kick and 30 us for the loop to
 settle with its compensation. On the extracted top the powerup bench
-settles within 13.63 us in all of its 16 runs (worst at ss_cold, -40 C and
-2.4 V), each ending live with no cycle. The ramps bench peaks at 0.943 to
-1.167 V on ramps of 1 us, 10 us and 1 ms; the stretch row of 1.1 V is
-missed at 6 of its 16 points.
+settles within 14.21 us in all of its 16 runs (worst at ff_hot, 125 C and
+2.4 V), each ending live with no cycle. The ramps bench peaks at 0.942 to
+1.129 V on ramps of 1 us, 10 us and 1 ms; the stretch row of 1.1 V is
+missed at 4 of its 16 points.
 
 Crossings of the ranges
 -----------------------
@@ -451,8 +509,8 @@ Crossings of the ranges
 The corners pair ss MOS with wcs passives and ff MOS with bcs ones. The
 crossings run (``make crossings``, configuration
 crossings/alcren_crossings.toml, outside CI and not a sign-off; run on the
-extracted top of the final design from the working tree on 2026-12-25 at
-23:53 UTC, SIGNOFF PASS) runs each block's shortest
+extracted top of the final design from the working tree on 2026-12-26 at
+05:06 UTC, SIGNOFF PASS) runs each block's shortest
 bench once where the ranges cross: the function and
 powerup benches for the start-up, core and output, the stability bench for
 the OTA loop and the switch bench for the trim, against the limits of the
@@ -468,23 +526,23 @@ matching rows.
      - Switch, of one unit
    * - ss MOS, bcs passives, -40 C, 2.4 V
      - 1.050 V
-     - 12.7 us
-     - 55.3 deg
+     - 13.0 us
+     - 53.7 deg
      - 0.064
    * - ss MOS, bcs passives, 125 C, 2.4 V
      - 1.046 V
-     - 12.7 us
-     - 56.1 deg
+     - 12.9 us
+     - 54.5 deg
      - 0.092
    * - ff MOS, bcs passives, 125 C, 2.4 V
      - 0.940 V
-     - 11.7 us
-     - 56.6 deg
+     - 14.2 us
+     - 55.1 deg
      - 0.063
    * - ff MOS, wcs passives, -40 C, 2.4 V
      - 0.926 V
-     - 12.4 us
-     - 55.8 deg
+     - 12.7 us
+     - 54.1 deg
      - 0.032
 
 Every figure meets its row. Line, PSRR, noise, drift and the trim search

@@ -615,3 +615,156 @@ at each trial code. The four corners' data files came out identical to
 those of the ramped bench before this change, and the plot redrawn with
 the 30 samples was byte for byte the same (``signoff sim`` and ``make
 plots`` on 2026-12-26, 01:02 and 01:02 to 01:07 UTC).
+
+Supply ripple rectified at NG
+-----------------------------
+
+A 100 mVpp sine on a 3.3 V supply (code 16, the bench load) moved the
+mean of VREF by -0.6 mV at 1 MHz, -40.0 mV at 5 MHz and -30.5 mV at
+20 MHz at tt, and by -52.9 mV at 5 MHz at ss_cold (2.45 V), while the
+ripple left on VREF at 20 MHz was only 0.5 mVpp. The ripple deck
+(benches/ripple.sp) gave the nodes below on the extracted top of the
+design before the fix (``signoff sim signoff/alcren.toml ripple --corner
+tt``, 2026-12-26, 03:18 UTC, and the same deck at ss_cold from a
+scratch copy of its run folder, 03:23 UTC). Each entry is the shift of
+the node's mean against the settled value before the ripple and the
+node's peak-to-peak ripple, both in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt, 5 MHz
+     - tt, 20 MHz
+     - ss_cold, 5 MHz
+     - ss_cold, 20 MHz
+   * - VREF
+     - -39.95 / 10.3
+     - -30.46 / 0.5
+     - -52.87 / 6.8
+     - -30.16 / 0.5
+   * - PG
+     - +33.76 / 89.5
+     - +24.42 / 112.0
+     - +43.57 / 99.6
+     - +23.55 / 108.4
+   * - D2
+     - +32.21 / 44.7
+     - +23.68 / 42.5
+     - +41.46 / 52.2
+     - +22.77 / 37.7
+   * - NG
+     - -14.13 / 84.8
+     - -10.43 / 71.4
+     - -18.71 / 84.8
+     - -10.26 / 62.9
+   * - NGF (MN2 gates)
+     - -14.11 / 46.8
+     - -10.43 / 13.0
+     - -18.70 / 45.5
+     - -10.26 / 10.9
+   * - SR (MN2 sources)
+     - -6.92 / 23.1
+     - -5.29 / 6.0
+     - -9.14 / 22.0
+     - -5.25 / 5.1
+
+PG follows VDD through MP1, but D2 keeps only about half of the ripple,
+so the OTA sees the difference and drives NG with nearly the whole
+ripple. Above a few MHz the passive coupling from NG to nodes that
+follow VDD adds to it. MN1 sits in weak inversion with its gate on NG and
+no degeneration, so its mean current rises with the square of NG's
+ripple, while MN2 sees its gate through the gate RC and its source
+through RS. The loop restores the balance of the mean currents by
+lowering NG (14 mV at tt, 5 MHz), the core current falls (IDD 12.1 to
+10.8 uA) and VREF with it. The worst band is near 5 MHz, just below the
+loop's crossover (6.6 MHz at ss_cold).
+
+The candidates below were added by a script to the extracted netlist of
+the landed top and run outside the project: the ripple deck and the
+stability command on that netlist (``SIGNOFF_NETLIST`` set by hand), and
+the power-up, function, supply, brown-out, vddmin, ramps, line and PSRR
+benches by ``signoff sim --schematic`` on a scratch configuration that
+simulates the same netlist (2026-12-26, 03:20 to 03:58 UTC). The
+prediction of a filter is the shift times the square of its attenuation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Prediction
+     - Result (ss_cold unless named)
+   * - cap_cmim of 0.94 pF from NG to VSS
+     - NG's ripple falls three times, the shift ten times
+     - the loop oscillates under a 5 MHz ripple at tt (VREF swings
+       233 mVpp), as DR1 found for shunt capacitance at NG
+   * - cap_cmim of 0.94 pF from D2 to VDD
+     - D2 follows VDD as PG does, so the OTA sees less ripple
+     - -4.0 mV at 5 MHz but -15.7 mV at 20 MHz, and the phase margin
+       falls to 31 degrees
+   * - rppd from NG to MN1's gate, 228 and 456 kOhm, or MN1 on NGF
+     - MN1 sees the ripple that MN2 sees
+     - the lead path through MN1 is lost: -8 and -84 degrees
+   * - An RC from VDD to the blocks' own supply, 20 kOhm and 6.3 pF of
+       cap_cmim
+     - 3.2 mV at 5 MHz
+     - -1.80 mV at 5 MHz and -0.12 mV at 20 MHz, but 48.4 degrees;
+       with 11.5 pF, -0.62 mV and 50.9 degrees
+   * - The same with the OTA tail alone on the raw supply
+     - the margin returns
+     - 56.5 degrees, but -10.5 mV at 5 MHz through the tail
+   * - 20 kOhm, 11.4 pF of sg13_hv_nmos gate capacitance, and a lag
+       network at NG (100 kOhm and 1 pF to VSS)
+     - the lag network gives the margin back
+     - 56.2 degrees and at most -0.64 mV at every corner, but the
+       power-up at ss_hot_bcs, 2.4 V and 125 C ends in the relaxation
+       cycle (IDD 2.8 uA); so does the lag network alone, and the 0.3 V
+       drop of 20 kOhm raised vdd_min at 125 C to 2.0 V
+   * - 10 kOhm and 17 pF of gate capacitance (39 sg13_hv_nmos of
+       10/10 um)
+     - 1.8 mV at 5 MHz
+     - -1.40 mV at 5 MHz, -0.32 mV at 1 MHz, -0.09 mV at 20 MHz,
+       52.1 degrees, every power-up live
+   * - The same with the gate RC shortened from two 56 um to two 44, 48
+       and 52 um rppd
+     - the MN2 path's pole moves up and the margin with it
+     - 56.4, 55.0 and 53.6 degrees. At ss_hot_bcs, 2.4 V and 125 C the
+       44 um RC cycles at power-up and the 48 um one settles only after
+       18.5 us, against 12.9 us with 52 um
+
+The margin falls with a filter because the OTA's tail sits on the
+filtered rail, whose impedance at the crossover (about 1 kOhm with
+17 pF) carries the tail's signal current. A larger capacitor gives it
+back only slowly (54.6 degrees with 100 pF).
+
+Fix: a new leaf, alcren_filter, feeds every block from VDDF through an
+rppd of 10 kOhm (0.5/19.7 um), with 17 pF of sg13_hv_nmos gate
+capacitance (three times as dense as cap_cmim) from VDDF to VSS, a corner
+near 0.94 MHz. Its drop is about 0.12 V at tt and 0.17 V at ss_hot_bcs and
+125 C. The gate RC is two 0.5/52 um rppd (53 kOhm). The extracted figures
+at every corner are in the README's results table.
+
+Hinting transients stalled with the supply filter
+-------------------------------------------------
+
+With the supply filter, ``signoff run signoff/alcren.toml`` (2026-12-26,
+04:20 to 04:33 UTC) left the noise stretch row unmeasured at ss_hot_bcs:
+the bench's hinting transient stopped with "timestep too small" at
+4.5 us on the core's SR node. The same stop met one of 30 mismatch
+samples at ss_cold in each of the psrr and stability benches (a scratch
+configuration with sampled rows, 04:36 to 04:50 UTC) and 2 of 30 samples
+of the curves bench at tt (``make plots``, 04:41 to 04:47 UTC). These
+benches power the part up only to hint an operating point, with Gear
+integration at ngspice's default tolerance, and the noise bench still
+stepped its supplies from rest, while every row bench that is a
+transient ramps them and runs at reltol=1e-4.
+
+Fix: every hinting bench ramps its supplies from 0 V in 10 us and keeps
+their DC value for the operating point and the small-signal analyses,
+and runs at reltol=1e-4. A copy of the failed curves sample passed with
+either change alone. At the four corners the psrr, stability, line and
+switch benches then printed the same figures as the sign-off run to the
+last digit, and the noise bench the same as with the ramp alone, 0.595,
+0.531, 0.698 and 0.745 uV/rtHz at tt, ss_cold, ff_hot and ss_hot_bcs
+(``signoff sim``, 04:52 to 04:58 UTC). The flatpoint bench ran at the
+four corners too, with no earlier figure of this design to compare.

@@ -15,6 +15,10 @@ from NG to D2. D2 must follow the supply, so every femtofarad from D2 to
 NG moves VREF when VDD falls or rises. A start-up kick lifts NG while the
 core is off, and a floor in the start-up keeps PG off the ground rail on a
 slow supply ramp.
+Every block runs from VDDF, the output of an RC low-pass (a 10 kOhm rppd
+and 17 pF of MOS gate capacitance, a corner near 0.94 MHz), because
+supply ripple of a few MHz that reaches NG is rectified by MN1 and moves
+VREF's mean.
 The current is mirrored into a diode-connected PMOS in series with an rppd
 string. The diode's falling voltage and the string's rising I·R term add
 up to a flat 1.000 V, and five switches that bypass binary-weighted string
@@ -29,14 +33,18 @@ the rows of the specification are simulated on the extracted top
 Top layout from build/gds/alcren.gds (`make layout-plot`, drawn by
 scripts/layout_plot.tcl): the core at the top left with the start-up to
 its right and the gate resistor in the band below them, the OTA and its
-Miller capacitor below it, the output string along the bottom with the
-trim switches at its right, all inside the substrate guard ring tied to
-VSS.
+Miller capacitor below it with the supply filter's gate capacitor to
+their right and a second bank of it right of the core, the output string
+along the bottom with the trim switches at its right, all inside the
+substrate guard ring tied to VSS.
 
 ## Block diagram
 
 ```
- VDD ──┬──────────────┬───────────────────┬──────────────────────┐
+        ┌──────────────────────────────────┐
+ VDD ───┤ filter: RF 10 kOhm, CF 17 pF to VSS├──┐
+        └──────────────────────────────────┘  │
+ VDDF ─┬──────────────┬───────────────────┬───┴──────────────────┐
        │              │                   │                      │
  ┌─────┴──────┐ ┌─────┴──────┐      ┌─────┴──────┐         ┌─────┴──────┐
  │ start-up   │ │ core       │      │ OTA        │         │ output     │
@@ -71,85 +79,90 @@ up to 2 pF. The datasheet (doc/datasheet.rst) gives the integration notes.
 ## Results
 
 The figures come from `signoff run signoff/alcren.toml` in the working
-tree on 2026-12-25 (23:37 to 23:49 UTC, SIGNOFF PASS), which simulates
+tree on 2026-12-26 (04:20 to 04:33 UTC, SIGNOFF PASS), which simulates
 the top as Magic extracted it from build/gds/alcren.gds, with the wiring
-capacitance between and inside the leaves. The column Netlist says which
-netlist gave
-each figure; each names the bench and the condition of its worst value.
+capacitance between and inside the leaves. The noise row was measured
+again by `signoff sim` of the noise bench at 04:34 UTC, after its
+hinting transient was mended (failure notes), because that run left it
+unmeasured at ss_hot_bcs. The column Netlist says which netlist gave each
+figure, and each names the bench and the condition of its worst value.
 The rows below the specification's are the project's own, for the supply
-events that the brown-out comparator meets and for the margins under
-mismatch at the extreme corners.
+events and supply ripple that the brown-out comparator meets, the
+settling after a trim load and the margins under mismatch at the extreme
+corners.
 
 | Row | Limit | Worst figure | Where (bench, corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| VREF at code 16, tt | 0.97 to 1.03 V | 0.9886 V | function, tt | extracted | met |
-| VREF at code 16, every corner | 0.85 to 1.15 V | 1.0460 V | function, ss_hot_bcs (least 0.9386 V, ff_hot) | extracted | met |
-| Supply current | at most 16 uA | 12.12 uA | function, tt | extracted | met |
-| Power-up settling | at most 100 us | 13.63 us | powerup, ss_cold -40 C 2.4 V | extracted | met |
-| Phase margin | at least 50 deg | 55.4 deg | stability, ss_cold | extracted | met |
-| VREF after trim, corners | 0.99 to 1.01 V | 0.9973 V | trim, ss_cold 27 C 3.3 V | extracted | met |
-| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 0.9972 V | trim, tt sample 23 | extracted | met |
-| VREF after trim, 300 mismatch samples | 0.99 to 1.01 V | 0.9966 V | `make trim-300`, tt sample 196 (not a sign-off row) | extracted | met |
-| Untrimmed sigma (stretch) | at most 10 mV | 4.8 mV | trim, tt, 30 samples | extracted | met |
+| VREF at code 16, tt | 0.97 to 1.03 V | 0.9887 V | function, tt | extracted | met |
+| VREF at code 16, every corner | 0.85 to 1.15 V | 1.0464 V | function, ss_hot_bcs (least 0.9386 V, ff_hot) | extracted | met |
+| Supply current | at most 16 uA | 12.09 uA | function, tt | extracted | met |
+| Power-up settling | at most 100 us | 14.21 us | powerup, ff_hot 125 C 2.4 V | extracted | met |
+| Phase margin | at least 50 deg | 53.6 deg | stability, ss_cold | extracted | met |
+| VREF after trim, corners | 0.99 to 1.01 V | 0.9974 V | trim, ss_cold 27 C 3.3 V | extracted | met |
+| VREF after trim, 30 mismatch samples | 0.99 to 1.01 V | 0.9977 V | trim, tt sample 15 | extracted | met |
+| Untrimmed sigma (stretch) | at most 10 mV | 4.5 mV | trim, tt, 30 samples | extracted | met |
 | Switch on-resistance over one unit | at most 0.1 | 0.092 | switch, ss_hot_bcs 125 C | extracted | met |
-| Drift, box method | at most 250 ppm/C | 204.7 ppm/C | drift, ss_cold 2.4 V | extracted | met |
+| Drift, box method | at most 250 ppm/C | 204.5 ppm/C | drift, ss_cold 2.4 V | extracted | met |
 | Drift at tt (stretch) | at most 120 ppm/C | 48 ppm/C | drift, tt 3.3 V | extracted | met |
-| Drift at tt, 30 mismatch samples (stretch) | at most 120 ppm/C | 74.1 ppm/C | `make drift-mismatch`, tt 3.3 V sample 1 (not a sign-off row) | extracted | met |
-| Line, 2.4 to 3.6 V | at most 20 mV | 2.69 mV | line, ss_hot_bcs | extracted | met |
+| Line, 2.4 to 3.6 V | at most 20 mV | 2.94 mV | line, ss_hot_bcs | extracted | met |
 | PSRR at 10 kHz | at least 20 dB | 40.9 dB | psrr, ss_cold | extracted | met |
-| Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.74 uV/rtHz | noise, ss_hot_bcs | extracted | met |
-| Model against transistors | at most 3 mV | 0.34 mV | model, ff_hot (least 0.10 mV, tt) | model against extracted | met |
-| Supply fall 3.6 to 2.4 V in 10 us | at most 20 mV | 15.5 mV | supply, ss_cold | extracted | met |
-| Supply rise 2.4 to 3.6 V in 10 us | at most 20 mV | 15.3 mV | supply, ss_cold | extracted | met |
-| Supply fall in 1 us (stretch) | at most 50 mV | 337 mV | supply, tt | extracted | missed |
+| Output noise at 1 kHz (stretch) | at most 1 uV/rtHz | 0.75 uV/rtHz | noise, ss_hot_bcs (`signoff sim`) | extracted | met |
+| Model against transistors | at most 3 mV | 0.35 mV | model, ff_hot (least 0.13 mV, tt) | model against extracted | met |
+| Supply fall 3.6 to 2.4 V in 10 us | at most 20 mV | 15.2 mV | supply, ss_cold | extracted | met |
+| Supply rise 2.4 to 3.6 V in 10 us | at most 20 mV | 15.0 mV | supply, ss_cold | extracted | met |
+| Supply fall in 1 us (stretch) | at most 50 mV | 172 mV | supply, ss_cold | extracted | missed |
 | PSRR at 10 kHz, own row | at least 40 dB | 40.9 dB | psrr, ss_cold | extracted | met |
-| Lowest PSRR, 1 Hz to 10 MHz (stretch) | at least 20 dB | 8.8 dB | psrr, ff_hot | extracted | missed |
-| Lowest supply on a 1 V/ms ramp | at most 2.2 V | 1.82 V | vddmin, ss_hot_bcs -40 C | extracted | met |
-| Brown-out trip error at 2.3 V | at most 50 mV | 44.5 mV | brownout, ss_cold | extracted | met |
-| Brown-out trip error, 30 mismatch samples at ss_cold | at most 50 mV | 45.8 mV | `signoff sim` brownout, ss_cold (not a sign-off row) | extracted | met |
+| Lowest PSRR, 1 Hz to 10 MHz (stretch) | at least 20 dB | 13.6 dB | psrr, ss_hot_bcs | extracted | missed |
+| Lowest supply on a 1 V/ms ramp | at most 2.2 V | 1.84 V | vddmin, ss_hot_bcs 125 C | extracted | met |
+| Brown-out trip error at 2.3 V | at most 50 mV | 43.5 mV | brownout, ss_cold | extracted | met |
 | False brown-out on a rise | 0 us | 0 us | brownout, every corner | extracted | met |
-| Power-up peak of VREF (stretch) | at most 1.1 V | 1.167 V | ramps, ff_hot 125 C 3.6 V | extracted | missed |
-| Drift of 30 samples at ss_cold, 2.4 V | at most 250 ppm/C | 223.6 ppm/C | `signoff sim` drift, ss_cold 2.4 V sample 1 (not a sign-off row) | extracted | met |
-| Drift of 30 samples at ff_hot, 3.6 V | at most 250 ppm/C | 211 ppm/C | drift, ff_hot sample 8 | extracted | met |
-| VREF after trim, 30 samples at ss_hot_bcs and ff_hot | 0.99 to 1.01 V | 0.9970 V | trim, ss_hot_bcs sample 4 | extracted | met |
-| Trim code margin, same samples | at least 2 codes | 5 codes | trim, ss_hot_bcs and ff_hot | extracted | met |
+| Power-up peak of VREF (stretch) | at most 1.1 V | 1.129 V | ramps, ss_hot_bcs -40 C 3.6 V | extracted | missed |
+| Ripple shift, 100 mVpp at 1, 5 and 20 MHz | at most 5 mV | 1.39 mV | ripple, ss_cold 5 MHz | extracted | met |
+| Ripple shift (stretch) | at most 1 mV | 1.39 mV | ripple, ss_cold 5 MHz | extracted | missed |
+| Settling after a trim-code change | at most 10 us | 1.72 us | codechange, tt 31 to 0 | extracted | met |
+| Drift of 30 samples at ff_hot, 3.6 V | at most 250 ppm/C | 212.9 ppm/C | drift, ff_hot sample 19 | extracted | met |
+| VREF after trim, 30 samples at ss_hot_bcs and ff_hot | 0.99 to 1.01 V | 0.9971 V | trim, ff_hot sample 22 | extracted | met |
+| Trim code margin, same samples | at least 2 codes | 5 codes | trim, ff_hot sample 18 | extracted | met |
+| VREF after trim, 300 mismatch samples | 0.99 to 1.01 V | 0.9969 V | `make trim-300`, tt (not a sign-off row) | extracted | met |
+| Drift at tt, 30 mismatch samples (stretch) | at most 120 ppm/C | 64.5 ppm/C | `make drift-mismatch`, tt 3.3 V sample 10 (not a sign-off row) | extracted | met |
+| Drift of 30 samples at ss_cold, 2.4 V | at most 250 ppm/C | 228.1 ppm/C | `signoff sim` drift, ss_cold 2.4 V sample 9 (not a sign-off row) | extracted | met |
+| Phase margin, 30 mismatch samples at ss_cold | at least 50 deg | 52.9 deg | `signoff sim` stability, ss_cold sample 30 (not a sign-off row) | extracted | met |
+| PSRR at 10 kHz, 30 mismatch samples at ss_cold | at least 40 dB | 40.8 dB | `signoff sim` psrr, ss_cold sample 19 (not a sign-off row) | extracted | met |
+| Brown-out trip error, 30 mismatch samples at ss_cold | at most 50 mV | 44.6 mV | `signoff sim` brownout, ss_cold sample 19 (not a sign-off row) | extracted | met |
+| Ripple shift, 30 mismatch samples at ss_cold | at most 5 mV | 1.46 mV | `signoff sim` ripple, ss_cold sample 25 (not a sign-off row) | extracted | met |
 
-The thinnest margins are the phase margin at ss_cold (55.4 deg against
-50 deg), PSRR at ss_cold (40.9 dB against 40 dB; 40.78 to 40.99 dB on 30
-mismatch samples there, `signoff sim` of the psrr bench, 2026-12-26, 00:18
-to 00:19 UTC), the switch
-on-resistance at ss_hot_bcs (0.092 against 0.1, no mismatch run) and the
-IDD window of the operating-point guard at ff_hot (17.39 uA against its
-18.8 uA top). The brown-out trip at ss_cold, 44.5 mV against 50 mV, was
-also read on 30 mismatch samples (43.2 to 45.8 mV, sigma 0.64 mV; 2026-12-25,
-23:38 to 23:44 UTC). The other rows marked as not sign-off rows come from
-runs of the same tree: `make trim-300` on 2026-12-26, 00:08 to 00:24 UTC,
-`make drift-mismatch` on 2026-12-25, 23:53 to 23:57 UTC, and the drift
-bench on 30 samples at ss_cold and 2.4 V from 2026-12-25 23:54 to
-2026-12-26 00:04 UTC.
-The three stretch rows missed (the 1 us fall, the lowest PSRR and the
-power-up peak) print as missed in every sign-off run and gate nothing,
-so nothing fails under them and they are not open items. They moved only
-with the steps for the binding rows (the failure notes), no step aimed at
-them alone, and so none carries out_of_reach. The open items
-(signoff/pending) hold only the curvature-corrected precision variant,
+The rows marked as not sign-off rows come from runs of the same tree on
+2026-12-26: `make trim-300` from 04:50 to 05:06 UTC, `make
+drift-mismatch` from 04:47 to 04:50 UTC, the drift bench on 30 samples at
+ss_cold and 2.4 V from 05:11 to 05:14 UTC, and the stability, psrr,
+brownout and ripple benches on 30 samples at ss_cold, run by `signoff
+sim` from a scratch copy of signoff/alcren.toml whose rows carry samples
+(brownout and ripple from 04:36 to 04:50 UTC, stability and psrr from
+05:06 to 05:11 UTC, after the hinting benches were mended).
+The thinnest margins are the phase margin at ss_cold (53.6 deg against
+50 deg), PSRR at 10 kHz at ss_cold (40.9 dB against 40 dB), the switch
+on-resistance at ss_hot_bcs (0.092 against 0.1, no mismatch run), the
+brown-out trip at ss_cold (43.5 mV against 50 mV) and, in the layout, the
+farthest N+ point of the filter's gate capacitor, 18.37 um from its
+substrate tie against the 20 um of LU.b.
+The four stretch rows missed (the 1 us fall, the lowest PSRR, the
+power-up peak and the ripple stretch row) print as missed in every
+sign-off run and gate nothing. Each stands in the open items
+(signoff/pending) under a key of the project's own, with its figure,
+corner and cause, beside the curvature-corrected precision variant,
 which is not built.
 
 Each leaf has its own configuration, signoff/alcren_LEAF.toml, with DRC,
 LVS against its xschem netlist and one row simulated on that leaf alone,
 and signoff/alcren_top.toml runs DRC and LVS of the top against
 spice/alcren.spice with the leaf netlists, and VREF at code 16 after a
-supply ramp at the four corners (0.9386 to 1.0460 V, 2026-12-26 at 00:10
-UTC, SIGNOFF PASS). `make rules` measures LU.b and the wide-metal spacing
-rules on the top with the project's own Magic scripts
-(layout/rule_latchup.tcl, layout/rule_wide_metal.tcl): zero violations
-(the farthest N+ point lies 11.31 um from its nearest substrate tie, against
-20 um), run from the working tree on 2026-12-26 at 00:08 UTC. In CI's run
-on a clean clone (2026-12-26, 00:25 to 00:39 UTC) the five leaf
-configurations and the top's each gave SIGNOFF PASS, with the top's
-planted layout fault caught, and `signoff run signoff/alcren.toml` gave
-SIGNOFF PASS with both circuit faults caught and the same figures as the
-results table.
+supply ramp at the four corners. The supply filter's own row is its loss
+at 5 MHz, 13.9 to 15.5 dB at the four corners against 12 dB. `make rules`
+measures LU.b and the wide-metal spacing rules on the top with the
+project's own Magic scripts (layout/rule_latchup.tcl,
+layout/rule_wide_metal.tcl): zero violations, with the farthest N+ point
+18.37 um from its nearest substrate tie, against 20 um.
+@CIRUN@
 
 ## Curves
 
@@ -158,7 +171,7 @@ results table.
 VREF from -40 to 125 C at each corner's supply, each corner trimmed at
 27 C and 3.3 V by the curves bench's own search (the last code at or
 above 1.000 V), with 30 mismatch samples at tt in grey, on the extracted
-top (`make plots`, run on 2026-12-26 from 01:02 to 01:07 UTC).
+top (`make plots`, run on 2026-12-26 from 05:06 to 05:11 UTC).
 
 ![Power-up](doc/plots/powerup_tt.png)
 
