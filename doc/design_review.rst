@@ -151,7 +151,8 @@ result names an earlier design's figure say so.
      - ``signoff run signoff/alcren_top.toml``; the rows of
        ``signoff run signoff/alcren.toml``; the run folders read below
      - SIGNOFF PASS for the top: DRC and LVS clean, VREF 0.9386 to
-       1.0464 V (``signoff run signoff/alcren_top.toml`` in @TOPRUN@), and the
+       1.0464 V (``signoff run signoff/alcren_top.toml`` in CI's run on a clean clone,
+       2026-12-26, 05:17 to 05:32 UTC), and the
        fault missing_ng_via caught by LVS (the layout's NG split in two
        nets). Every row of the models configuration is an
        extracted figure.
@@ -357,9 +358,10 @@ result names an earlier design's figure say so.
      - Only drift_mismatch and the two trim rows are sampled, at the
        corners they name.
      - CI's log and its run folders
-     - CI on a clean clone took 13 min 23 s on 8 cores (2026-12-26,
-       00:25 to 00:39 UTC), against an aim of 15 minutes; the README
-       gives its parts and the error budget each bench's cost.
+     - CI on a clean clone took 14 min 36 s on 8 cores (2026-12-26,
+       05:17 to 05:32 UTC), against an aim of 15 minutes and the
+       specification's 30; the README gives its parts and the error
+       budget each bench's cost.
    * - R6-1
      - A 100 mVpp supply sine above 1 MHz is rectified in the loop: the
        mean of VREF fell by 40.0 mV at 5 MHz at tt and 52.9 mV at

@@ -594,17 +594,19 @@ CI cost of each row
 -------------------
 
 The bench of each row runs once at each corner it names in
-``signoff run signoff/alcren.toml``; CI runs that and the five leaf
+``signoff run signoff/alcren.toml``; CI runs that and the six leaf
 configurations and the drawn top's (README, Sign-off). The times are
 read from CI's run on a clean clone (``.ci/run`` with an empty HOME,
-2026-12-26, 00:25 to 00:39 UTC, on this machine's 8 cores), from the file
+2026-12-26, 05:17 to 05:32 UTC, on this machine's 8 cores), from the file
 times of each run folder under build/signoff/alcren/spec/ in that clone:
 a run lasts from the writing of its deck to the last write of its logs,
 and a bench's runs are summed. Each run is one ngspice thread and the
 runs overlap on the cores, so the sum is about the processor time, and
 the last column is the bench's wall time
-inside the spec check. The two faults took another 37 s, and the five
-leaf configurations and the drawn top's 46 s together.
+inside the spec check. The two faults took another 54 s, and the six
+leaf configurations and the drawn top's 49 s together. The ripple and
+codechange benches are new with the supply stage; the ripple bench's
+20 MHz run, at 1 ns steps, is most of its cost.
 
 .. list-table::
    :header-rows: 1
@@ -618,94 +620,107 @@ leaf configurations and the drawn top's 46 s together.
    * - trim
      - accuracy, accuracy_mismatch, untrimmed_sigma, accuracy_corners, code_margin
      - 94: four corners, 30 samples at tt, 30 at ss_hot_bcs, 30 at ff_hot
-     - 2275 s
-     - 42.4 %
-     - 654 s
+     - 2202 s
+     - 38.7 %
+     - 700 s
    * - drift
      - drift, drift_typical, drift_mismatch
      - 42: four corners at three supplies, 30 samples at ff_hot and 3.6 V
-     - 1704 s
-     - 31.8 %
-     - 360 s
+     - 1710 s
+     - 30.1 %
+     - 432 s
    * - ramps
      - ramp_peak (stretch)
      - 16
-     - 410 s
-     - 7.7 %
-     - 65 s
-   * - vddmin
-     - vdd_min
-     - 8
-     - 200 s
-     - 3.7 %
-     - 39 s
+     - 390 s
+     - 6.9 %
+     - 68 s
+   * - ripple
+     - ripple_shift, ripple_shift_stretch (stretch)
+     - 4
+     - 380 s
+     - 6.7 %
+     - 101 s
    * - powerup
      - powerup
      - 16
-     - 192 s
-     - 3.6 %
-     - 33 s
+     - 188 s
+     - 3.3 %
+     - 31 s
+   * - vddmin
+     - vdd_min
+     - 8
+     - 188 s
+     - 3.3 %
+     - 28 s
    * - switch
      - switch_ron
      - 8
-     - 155 s
-     - 2.9 %
+     - 154 s
+     - 2.7 %
      - 39 s
-   * - supply
-     - supply_fall, supply_rise, supply_fall_fast (stretch)
-     - 4
-     - 111 s
-     - 2.1 %
-     - 37 s
    * - model
      - model
      - 4
-     - 108 s
-     - 2.0 %
-     - 28 s
+     - 104 s
+     - 1.8 %
+     - 27 s
+   * - supply
+     - supply_fall, supply_rise, supply_fall_fast (stretch)
+     - 4
+     - 103 s
+     - 1.8 %
+     - 27 s
    * - brownout
      - brownout_trip, brownout_false
      - 4
-     - 76 s
-     - 1.4 %
-     - 27 s
+     - 69 s
+     - 1.2 %
+     - 20 s
+   * - codechange
+     - trim_settle
+     - 4
+     - 63 s
+     - 1.1 %
+     - 22 s
    * - line
      - line
      - 4
-     - 47 s
+     - 50 s
      - 0.9 %
-     - 23 s
+     - 20 s
    * - function
      - function_tt, function, power
      - 4
-     - 31 s
-     - 0.6 %
-     - 10 s
+     - 28 s
+     - 0.5 %
+     - 8 s
    * - stability
      - stability
      - 4
-     - 20 s
+     - 21 s
      - 0.4 %
-     - 9 s
-   * - psrr
-     - psrr, psrr_10k_40, psrr_band (stretch)
-     - 4
-     - 18 s
-     - 0.3 %
-     - 13 s
+     - 8 s
    * - noise
      - noise (stretch)
      - 4
-     - 15 s
+     - 17 s
      - 0.3 %
      - 7 s
+   * - psrr
+     - psrr, psrr_10k_40, psrr_band (stretch)
+     - 4
+     - 16 s
+     - 0.3 %
+     - 12 s
    * - all benches
-     - 27 rows
-     - 216
-     - 5362 s
+     - 30 rows
+     - 224
+     - 5685 s
      - 100 %
-     - 681 s (the spec check printed 683 s)
+     - 727 s (the spec check printed 728 s)
 
 The trim and drift benches, which carry the sampled rows (90 trim
-samples and 30 drift samples at ff_hot), cost 74 % of the run. CI took 13 min 23 s in all, against
-an aim of 15 minutes (README).
+samples and 30 drift samples at ff_hot), cost 69 % of the run. CI took
+14 min 36 s in all, against an aim of 15 minutes and the specification's
+30 (README).

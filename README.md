@@ -157,12 +157,19 @@ LVS against its xschem netlist and one row simulated on that leaf alone,
 and signoff/alcren_top.toml runs DRC and LVS of the top against
 spice/alcren.spice with the leaf netlists, and VREF at code 16 after a
 supply ramp at the four corners. The supply filter's own row is its loss
-at 5 MHz, 13.9 to 15.5 dB at the four corners against 12 dB. `make rules`
-measures LU.b and the wide-metal spacing rules on the top with the
-project's own Magic scripts (layout/rule_latchup.tcl,
-layout/rule_wide_metal.tcl): zero violations, with the farthest N+ point
-18.37 um from its nearest substrate tie, against 20 um.
-@CIRUN@
+at 5 MHz, 13.9 to 15.5 dB at the four corners against 12 dB, in the CI
+run named below. `make rules` measures LU.b and the wide-metal spacing
+rules on the top with the project's own Magic scripts
+(layout/rule_latchup.tcl, layout/rule_wide_metal.tcl): zero violations
+in the same CI run, with the farthest N+ point 18.37 um from its nearest
+substrate tie, against 20 um.
+In CI's run on a clean clone with an empty HOME (2026-12-26, 05:17 to
+05:32 UTC, at commit 7985fa0) the six leaf configurations and the top's
+each gave SIGNOFF PASS, with the top's planted layout fault caught, and
+`signoff run signoff/alcren.toml` gave SIGNOFF PASS with both circuit
+faults caught and the figures of the results table; only the line row's
+last digits differ, from the hinting benches' tighter tolerance, and the
+noise row there is measured at every corner.
 
 ## Curves
 
@@ -205,13 +212,13 @@ make test
 ```
 
 `.ci/run` installs what the tests need and runs `make test`. On a clean
-clone with an empty HOME (2026-12-26, 00:25 to 00:39 UTC) it passed in
-13 min 23 s on this machine's 8 cores (94 min of processor time), against
-an aim of 15 minutes: 37 s to install, build and run the Tcl tests, the
-model testbench and `make rules`, 12 min 0 s for `signoff run
-signoff/alcren.toml` (683 s of benches on the extracted top and 37 s of
-planted faults) and 46 s for the five leaves and the drawn top. The error
-budget gives each bench's cost.
+clone with an empty HOME (2026-12-26, 05:17 to 05:32 UTC) it passed in
+14 min 36 s on this machine's 8 cores (100 min of processor time), against
+an aim of 15 minutes and the specification's 30: 43 s to install, build
+and run the Tcl tests, the model testbench and `make rules`, 13 min 4 s
+for `signoff run signoff/alcren.toml` (728 s of benches on the extracted
+top and 54 s of planted faults) and 49 s for the six leaves and the drawn
+top. The error budget gives each bench's cost.
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner.
 `make model-test` runs the real-number model's testbench in Icarus, and
@@ -257,7 +264,7 @@ items in signoff/pending, which `make test` prints at the end.
 | spice/ | alcren.spice, the top level |
 | model/ | alcren.sv, the real-number model, and its Icarus testbench |
 | layout/ | Magic Tcl scripts that draw each leaf and the top into build/gds/, and the LU.b and wide-metal rule scripts |
-| benches/ | ngspice testbenches and the VREF load |
+| benches/ | ngspice testbenches, the VREF load and the operating-point hint files they include |
 | scripts/ | trim search, drift, settling and loop-gain measures, the model bench and its fits, schematic and plot generators, install script |
 | tests/ | Tcl tests, their cases and the planted faults |
 | signoff/ | sign-off configurations (the extracted top against the copied limits, the drawn top, each drawn leaf), the copied limits and the open items |
