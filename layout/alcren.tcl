@@ -317,11 +317,4 @@ for {set bit 0} {$bit <= 4} {incr bit} {
     pin TRIM$bit metal2 [expr {$width - 0.6}] [expr {$y - 0.15}] $width [expr {$y + 0.15}]
 }
 
-select top cell
-puts "layout: $cell spans [box values]"
-drc on
-drc check
-drc catchup
-puts "layout: Magic DRC count [drc list count total]"
-write_gds $cell
-quit -noprompt
+finish $cell

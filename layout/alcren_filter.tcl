@@ -112,11 +112,4 @@ pin VSS metal1 0 0 2.0 0.5
 pin VDDF metal2 $riser_left $low_top $right $tower_bottom
 
 # Write the GDS
-select top cell
-puts "layout: $cell spans [box values]"
-drc on
-drc check
-drc catchup
-puts "layout: Magic DRC count [drc list count total]"
-write_gds $cell
-quit -noprompt
+finish $cell

@@ -206,11 +206,4 @@ label_port INN 0 [lindex $inn_bus 0] $edge [lindex $inn_bus 1] metal1
 label_port BIAS 0 [lindex $bias_bus 0] $edge [lindex $bias_bus 1] metal1
 label_port OUT 0 [lindex $out_bus 0] $edge [lindex $out_bus 1] metal1
 
-select top cell
-puts "alcren_ota: bounding box [box values]"
-drc on
-drc check
-drc catchup
-puts "alcren_ota: Magic DRC count [drc list count total]"
-write_gds alcren_ota
-quit -noprompt
+finish alcren_ota

@@ -169,11 +169,4 @@ label_port VSS [expr {$width / 2.0 - 1}] 0 [expr {$width / 2.0 + 1}] $rail_heigh
 label_port PG 0 [lindex $pg_bus 0] $edge [lindex $pg_bus 1] metal1
 label_port NG [expr {$width - $edge}] [lindex $ng_wire 0] $width [lindex $ng_wire 1] metal1
 
-select top cell
-puts "alcren_startup: bounding box [box values]"
-drc on
-drc check
-drc catchup
-puts "alcren_startup: Magic DRC count [drc list count total]"
-write_gds alcren_startup
-quit -noprompt
+finish alcren_startup

@@ -120,3 +120,15 @@ if not needed.is_empty():
     }
     puts $result
 }
+
+# Check the finished cell with Magic's DRC, write its GDS and leave Magic
+proc finish {cell} {
+    select top cell
+    puts "layout: $cell spans [box values]"
+    drc on
+    drc check
+    drc catchup
+    puts "layout: Magic DRC count [drc list count total]"
+    write_gds $cell
+    quit -noprompt
+}
