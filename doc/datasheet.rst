@@ -485,11 +485,13 @@ Load on VREF
 VREF is the top of the string, fed by a current source, so its output
 resistance is that of the string and MD, about 180 kOhm at tt and code 16
 (45 units of 3.15 kOhm plus MD's 71.6 mV over 1.87 uA, from the model
-bench's parameters at tt in run S). Connect VREF only to MOS gates, such as
-the input pair of the comparator and of the ADC's reference buffer, and up
-to 2 pF. The load of every bench is that input pair and a 2 pF cap_cmim
-(benches/vref_load.spice). A DC load of 1 nA lowers VREF by about 0.18 mV,
-and any resistive load must go behind a buffer.
+bench's parameters at tt in run S). Load VREF with MOS gates, such as the
+input pair of the comparator and of the ADC's reference buffer, and 2 pF,
+the load of every figure here: every bench loads VREF with that input pair
+and a 2 pF cap_cmim (benches/vref_load.spice). With less capacitance the
+power-up peak and the lowest supply rejection fail the figures given; no
+bench of the project runs VREF with less. A DC load of 1 nA lowers VREF
+by about 0.18 mV, and any resistive load must go behind a buffer.
 
 Power-up
 ~~~~~~~~
@@ -506,6 +508,11 @@ from 0 V at every corner, temperature and supply end of the powerup bench
 (run S), and the specification allows 100 us. Hold off the brown-out
 comparator and the ADC until then, for example for 100 us after VDD
 passes 2.4 V. The power-up plot shows the waveform at tt.
+
+At ss_hot_bcs and 2.4 V the start-up relies on the drawn coupling from D2
+to MN2's gates, so the schematic netlist (spice/alcren.spice with the
+xschem leaves) does not start there; simulate power-up on the extracted
+netlist, as the powerup and ramps benches do.
 
 Supply events and low supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -539,9 +546,11 @@ takes its final value, and a run whose guard fails is void.
   above 1.58 to 1.84 V (ss_hot_bcs at 125 C the highest), below the
   2.4 V of the supply range. Below that VREF is not regulated, and no
   bench prints its value there.
-* A power-up that stops between 2.0 and 2.1 V can cycle at the hot
-  corners (failure notes); this lies below the supply range, where VREF is
-  not specified.
+* A fast power-up that stops below 2.4 V can leave VREF cycling at the
+  hot corners, below VDD/2.3, so a brown-out comparator reads that supply
+  as good. VREF is specified from 2.4 V. No bench here enters this state:
+  the vddmin bench rises at 1 V/ms and the brownout bench falls from a
+  regulated 3.6 V.
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -612,9 +621,12 @@ bypassed segment in parallel with its switch, and the effect of the
 supply on the core current and on MP3. Below 2.4 V it gives 0 V up to
 0.8 V, then at most VDD less 0.3 V, up to the regulated value taken at
 2.4 V, so a brown-out simulation has a value at every supply. Below the
-1.5 to 1.8 V where the vddmin bench finds VREF regulated, it is a bound
+1.58 to 1.84 V where the vddmin bench finds VREF regulated, it is a bound
 for simulation, not a figure of the transistors (see Supply events and
-low supply). An
+low supply). Below 2.4 V it follows the transistors only on a slow rise,
+as in the vddmin bench, or on a fall from a regulated state; after a fast
+power-up into such a supply the transistors can cycle, which the model
+does not show. An
 X or Z on a trim bit, a negative supply, a supply above 3.6 V or a
 temperature outside -40 to 125 C gives NaN. tables/alcren_model_corners.sv
 holds a fitted parameter set for each corner (alcren_tt and so on),

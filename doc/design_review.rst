@@ -7,8 +7,9 @@ Each finding below names the failing case, its severity, the fix now in the
 design and the run that covers it. Findings DR1 to DR9 come from the first
 review of the plan, R2-1 to R2-3 from a second one, R3-1 to R3-4 from a
 review of the drawing stage, R4-1 to R4-7 from a review of the drawn
-reference, R5-1 to R5-5 from a review of the plan for its second stage
-and R6-1 to R6-3 from a review of the supply stage on the extracted top.
+reference, R5-1 to R5-5 from a review of the plan for its second stage,
+R6-1 to R6-3 from a review of the supply stage on the extracted top
+and R7-1 from a review of the documents.
 Unless a row names another run, its result comes from ``signoff run
 signoff/alcren.toml`` in the working tree on 2026-12-26 (04:20 to 04:33
 UTC, SIGNOFF PASS), the run named in the README's results table, which
@@ -394,6 +395,14 @@ result names an earlier design's figure say so.
        charge kicks VREF against the change by up to 126 mV (ff_hot, 31
        to 0), which the datasheet's trim section tells the integrator to
        blank.
+   * - R7-1
+     - Documents claimed cycling only at 2.0 to 2.1 V, loads under 2 pF,
+       a schematic start everywhere, 240 kOhm.
+     - Medium
+     - Narrowed: specified from 2.4 V, 2 pF load, extracted power-up,
+       180 kOhm.
+     - documents only
+     - not simulated
 
 What the run folders of the extracted sign-off hold
 ---------------------------------------------------

@@ -73,8 +73,11 @@ substrate guard ring tied to VSS.
 TRIM must be 16 (10000) from power-up until the trimmed code is loaded,
 so the trim register that drives it must reset to 16. At code 0 VREF is
 about 75 mV high, which would move the brown-out trip point up by 7 %.
-VREF is high impedance (about 240 kOhm): load it only with MOS gates and
-up to 2 pF. The datasheet (doc/datasheet.rst) gives the integration notes.
+VREF is high impedance (about 180 kOhm at tt, from the model bench's
+parameters in the run that Results names): load it with MOS gates and
+2 pF, the load of every figure here; with less capacitance the power-up
+peak and the lowest supply rejection fail the figures given. The
+datasheet (doc/datasheet.rst) gives the integration notes.
 
 ## Results
 
