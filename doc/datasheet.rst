@@ -489,9 +489,9 @@ bench's parameters at tt in run S). Load VREF with MOS gates, such as the
 input pair of the comparator and of the ADC's reference buffer, and 2 pF,
 the load of every figure here: every bench loads VREF with that input pair
 and a 2 pF cap_cmim (benches/vref_load.spice). With less capacitance the
-power-up peak and the lowest supply rejection fail the figures given; no
-bench of the project runs VREF with less. A DC load of 1 nA lowers VREF
-by about 0.18 mV, and any resistive load must go behind a buffer.
+power-up peak and the lowest supply rejection fail the figures given. A DC
+load of 1 nA lowers VREF by about 0.18 mV, and any resistive load must go
+behind a buffer.
 
 Power-up
 ~~~~~~~~

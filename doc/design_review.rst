@@ -396,8 +396,8 @@ result names an earlier design's figure say so.
        to 0), which the datasheet's trim section tells the integrator to
        blank.
    * - R7-1
-     - Documents claimed cycling only at 2.0 to 2.1 V, loads under 2 pF,
-       a schematic start everywhere, 240 kOhm.
+     - Documents claimed cycling only at 2.0 to 2.1 V, any load to 2 pF,
+       a schematic netlist starting everywhere, 240 kOhm.
      - Medium
      - Narrowed: specified from 2.4 V, 2 pF load, extracted power-up,
        180 kOhm.

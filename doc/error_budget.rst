@@ -377,8 +377,7 @@ filter's attenuation. The row's worst case before the filter was
      - 13.9 to 15.5 dB (filter_loss, four corners); shift 0.97 to
        1.39 mV (ripple bench, four corners)
    * - Drop at ss_hot_bcs and 125 C, 17.3 uA
-     - 0.17 V, which a fast power-up to 2.4 V still starts behind; below
-       2.4 V at VDD a fast power-up can leave the start-up cycling
+     - 0.17 V, small enough that a fast power-up to 2.4 V starts at 125 C
      - vddmin 1.84 V at 125 C on a 1 V/ms rise; powerup live at 2.4 V and
        125 C at every corner
 

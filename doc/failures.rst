@@ -536,9 +536,8 @@ the OTA stays inside its input range. The ratio must lie between about 6
 and 12. In the live state FLOOR sits at 2 to 12 mV and the floor costs
 about 0.4 uA. The vddmin bench on the extracted top then read 1.472 and
 1.791 V at ss_hot_bcs (``signoff sim signoff/alcren.toml vddmin --corner
-ss_hot_bcs``, 20:38 UTC). A fast power-up that stops below 2.4 V can
-still leave VREF cycling at the hot corners, below the supply range (see
-the datasheet's Supply events and low supply).
+ss_hot_bcs``, 20:38 UTC). The datasheet's Supply events and low supply
+gives what a fast power-up that stops below the supply range still does.
 
 The stability command's probe took the floor's MR for a second output
 device of the OTA, because it also pulls NG to VSS. It now keeps only the
